@@ -1,0 +1,63 @@
+* powerup.sp  whole mixer from zero supply and bench current
+.include ip/mixer.sp
+
+.param arf = 20m
+
+* supply and bench current, ramped from zero in 20 ns
+Vdd    vdd    0      PWL(0 0 20n {vdd})
+Ibias  vdd    ibias  PWL(0 0 20n 50u)
+
+* LO source and IF load
+.include benches/stimulus.inc
+
+* RF, 2.4 GHz, arf peak differential
+Vrfp   rfp_s  0      SIN(0 {arf/2} 2.4G)
+Vrfn   rfn_s  0      SIN(0 {-arf/2} 2.4G)
+Rrfp   rfp_s  rf_p   50
+Rrfn   rfn_s  rf_n   50
+
+Xdut   vdd 0 ibias lo_p lo_n rf_p rf_n if_p if_n  mixer
+
+.save v(if_p) v(if_n) v(rf_p) v(rf_n)
++ v(xdut.lo_bp) v(xdut.lo_bn) v(xdut.vb_lo)
++ v(xdut.lo_qp) v(xdut.lo_qn) v(xdut.xbody.vb_q)
++ v(xdut.xbody.rf_gp) v(xdut.xbody.rf_gn) v(xdut.xbody.vb_rf)
++ v(xdut.xbody.xif_buffer.gate_p) v(xdut.xbody.xif_buffer.gate_n) v(xdut.xbody.vb_if)
+
+.control
+* the 20 ns window opens at 400 ns: the bias lines slew the 6 pF RF coupling
+* caps with 75 uA, which takes about 200 ns after the 20 ns ramp
+tran 2p 420n 0 4p uic
+let vif = v(if_p) - v(if_n)
+let vrf = v(rf_p) - v(rf_n)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt vif vrf
+
+* settling of every AC-coupled node: mean distance from its bias over one 10 ns common period
+let d_lo_bp = v(xdut.lo_bp) - v(xdut.vb_lo)
+let d_lo_bn = v(xdut.lo_bn) - v(xdut.vb_lo)
+let d_lo_qp = v(xdut.lo_qp) - v(xdut.xbody.vb_q)
+let d_lo_qn = v(xdut.lo_qn) - v(xdut.xbody.vb_q)
+let d_rf_gp = v(xdut.xbody.rf_gp) - v(xdut.xbody.vb_rf)
+let d_rf_gn = v(xdut.xbody.rf_gn) - v(xdut.xbody.vb_rf)
+let d_if_gp = v(xdut.xbody.xif_buffer.gate_p) - v(xdut.xbody.vb_if)
+let d_if_gn = v(xdut.xbody.xif_buffer.gate_n) - v(xdut.xbody.vb_if)
+meas tran s_lo_bp avg d_lo_bp from=400n to=410n
+meas tran s_lo_bn avg d_lo_bn from=400n to=410n
+meas tran s_lo_qp avg d_lo_qp from=400n to=410n
+meas tran s_lo_qn avg d_lo_qn from=400n to=410n
+meas tran s_rf_gp avg d_rf_gp from=400n to=410n
+meas tran s_rf_gn avg d_rf_gn from=400n to=410n
+meas tran s_if_gp avg d_if_gp from=400n to=410n
+meas tran s_if_gn avg d_if_gn from=400n to=410n
+echo "lo_bp = $&s_lo_bp" > settle.txt
+echo "lo_bn = $&s_lo_bn" >> settle.txt
+echo "lo_qp = $&s_lo_qp" >> settle.txt
+echo "lo_qn = $&s_lo_qn" >> settle.txt
+echo "rf_gp = $&s_rf_gp" >> settle.txt
+echo "rf_gn = $&s_rf_gn" >> settle.txt
+echo "if_gp = $&s_if_gp" >> settle.txt
+echo "if_gn = $&s_if_gn" >> settle.txt
+.endc
+.end

@@ -1,0 +1,54 @@
+*-------------------------------------------------------------------------------
+* bias.sp  Mirror bias and replica lines from the bench current
+*-------------------------------------------------------------------------------
+* Every line comes from the 50 uA bench current through plain mirrors, so the
+* cell has no loop and no start-up state to lose.
+.subckt bias ibias vn_bias vn_sink vp_bleed vb_rf vb_lo vb_q vb_if vdd vss
+
+* reference diode, 2 units of 25 uA
+XMN1  ibias    ibias    vss    vss   sg13_lv_nmos w=8u   l=0.5u  ng=2
+
+* vn_bias decoupling
+* 1 kohm only: the line carries about 3 pF of mirror gates, and a larger
+* filter resistor kept the whole bias below its value 100 ns into power-up
+XRnb  ibias    vn_bias  vss          rppd         w=1u   l=3.6u  b=0
+XCnb  vn_bias  vss                   cap_cmim     w=36u  l=36u
+
+* vp_bleed diode, unit 4/1 um at 25 uA
+XMN2  vp_bleed vn_bias  vss    vss   sg13_lv_nmos w=4u   l=0.5u  ng=1
+XMP1  vp_bleed vp_bleed vdd    vdd   sg13_lv_pmos w=4u   l=1u    ng=1
+XCpb  vdd      vp_bleed              cap_cmim     w=20u  l=20u
+
+* vn_sink diode, 2 units at 12.5 uA each
+XMP2  vn_sink  vp_bleed vdd    vdd   sg13_lv_pmos w=4u   l=1u    ng=1
+XMN3  vn_sink  vn_sink  vss    vss   sg13_lv_nmos w=8u   l=0.5u  ng=2
+XCsk  vn_sink  vss                   cap_cmim     w=20u  l=20u
+
+* vb_rf replica, two RF fingers at the pair's density (150 uA in 16 um)
+* the 1.4 kohm under it stands for the tail's 0.2 V, so the real tail keeps
+* Vds = vb_rf - Vgs(RF) = 0.2 V; 150 uA slews the 12 pF of RF coupling
+* behind the line within 100 ns of power-up
+XMP3  vb_rf    vp_bleed vdd    vdd   sg13_lv_pmos w=24u  l=1u    ng=6
+XMN4  vb_rf    vb_rf    rf_t   vss   sg13_lv_nmos w=16u  l=0.13u ng=2
+XRrf  rf_t     vss      vss          rppd         w=4u   l=22u   b=0
+XCrf  vb_rf    vss                   cap_cmim     w=30u  l=30u
+
+* vb_q, 0.12 V under vdd
+* A replica stack (source level plus switch Vgs) runs out of supply at ss,
+* 1.08 V and -20 C, so the quad gates ride just under vdd instead: the switch
+* sources then sit as high as the supply allows at every corner.
+XMN5  vb_q     vn_bias  vss    vss   sg13_lv_nmos w=4u   l=0.5u  ng=1
+XRq   vdd      vb_q     vss          rppd         w=1u   l=18u   b=0
+XCq   vdd      vb_q                  cap_cmim     w=30u  l=30u
+
+* vb_lo replica, LO input pair at its density
+XMP5  vb_lo    vp_bleed vdd    vdd   sg13_lv_pmos w=4u   l=1u    ng=1
+XMN6  vb_lo    vb_lo    lo_t   vss   sg13_lv_nmos w=2u   l=0.13u ng=1
+XRlo  lo_t     vss      vss          rppd         w=1u   l=38u   b=0
+XClo  vb_lo    vss                   cap_cmim     w=30u  l=30u
+
+* vb_if, 0.1 V under vdd: the followers keep if_p/n above 0.3 V at ss, -20 C
+XMN7  vb_if    vn_bias  vss    vss   sg13_lv_nmos w=4u   l=0.5u  ng=1
+XRif  vdd      vb_if    vss          rppd         w=1u   l=15u   b=0
+XCif  vdd      vb_if                 cap_cmim     w=30u  l=30u
+.ends bias

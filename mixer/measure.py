@@ -1,0 +1,395 @@
+# ----------------------------------------------------------------------------
+# measure.py
+# Mixer figures from ngspice waveform dumps
+# ----------------------------------------------------------------------------
+"""Mixer figures from ngspice waveform dumps."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+RF_HZ = 2.4e9
+LO_HZ = 2.5e9
+IF_HZ = 100e6
+WINDOW = 20e-9
+
+# Uniform grid step: far below the 40 ps period of the 25 GHz harmonics.
+GRID_STEP = 0.5e-12
+
+# An RF tone below 1 uV means the bench drove no RF.
+RF_FLOOR = 1e-6
+
+# Window edges may miss the data by this share of the window (print rounding).
+EDGE_SLACK = 1e-6
+
+# Cycles per window this close to a whole number count as coherent.
+CYCLE_SLACK = 1e-6
+
+
+class MeasureError(Exception):
+    """A figure cannot be measured from the given data."""
+
+
+# Readers
+
+def _resolve(path):
+    if os.path.isabs(path):
+        return path
+    base = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    return os.path.join(base, path)
+
+
+def _read_lines(path):
+    try:
+        with open(_resolve(path), encoding="utf-8") as handle:
+            return handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path} is not a text file") from None
+
+
+def read_wave(path, columns):
+    """Return time and the named columns of an ngspice wrdata file."""
+    lines = [(number, line.split()) for number, line in enumerate(_read_lines(path), 1)]
+    lines = [(number, fields) for number, fields in lines if fields]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    header = lines[0][1]
+    if header[0] != "time":
+        raise MeasureError(f"{path}: header must start with 'time', found '{header[0]}'")
+    if len(set(header)) != len(header):
+        raise MeasureError(f"{path}: repeated column name in header")
+    for name in columns:
+        if name not in header:
+            raise MeasureError(f"{path}: no column '{name}' (header: {' '.join(header)})")
+
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(header):
+            raise MeasureError(
+                f"{path} line {number}: {len(fields)} values, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: not a number row") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than 2 data rows")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        row = int(np.argmax(~np.all(np.isfinite(data), axis=1)))
+        raise MeasureError(f"{path}: NaN or infinite value in data row {row + 1}")
+    time = data[:, 0]
+    if not np.all(np.diff(time) > 0):
+        row = int(np.argmax(np.diff(time) <= 0))
+        raise MeasureError(f"{path}: time not strictly increasing at data row {row + 2}")
+    return time, {name: data[:, header.index(name)] for name in columns}
+
+
+def read_values(path, keys=None):
+    """Return the `name = value` lines of a file as a dict of floats."""
+    values = {}
+    for number, line in enumerate(_read_lines(path), 1):
+        text = line.strip()
+        if not text or text.startswith(("#", "*")):
+            continue
+        name, equals, value = text.partition("=")
+        name = name.strip()
+        if not equals or not name or len(name.split()) != 1:
+            raise MeasureError(f"{path} line {number}: not a 'name = value' line")
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: value of '{name}' is not a number") from None
+        if not math.isfinite(number_value):
+            raise MeasureError(f"{path} line {number}: value of '{name}' is not finite")
+        if name in values:
+            raise MeasureError(f"{path} line {number}: '{name}' given twice")
+        values[name] = number_value
+    for key in keys or ():
+        if key not in values:
+            raise MeasureError(f"{path}: no value '{key}'")
+    return values
+
+
+# Signal checks
+
+def _check_trace(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasureError("time and value must be 1-D arrays of one length")
+    if len(t) < 2:
+        raise MeasureError("fewer than 2 samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("NaN or infinite sample")
+    if not np.all(np.diff(t) > 0):
+        raise MeasureError("time not strictly increasing")
+    return t, v
+
+
+def _check_window(t, t_start, window):
+    if not (math.isfinite(t_start) and math.isfinite(window) and window > 0):
+        raise MeasureError(f"bad window: start {t_start!r} s, length {window!r} s")
+    slack = EDGE_SLACK * window
+    if t_start < t[0] - slack or t_start + window > t[-1] + slack:
+        raise MeasureError(
+            f"window {t_start:.4g} s to {t_start + window:.4g} s is outside the data "
+            f"({t[0]:.4g} s to {t[-1]:.4g} s)")
+
+
+def _window_samples(t, v, t_start, window):
+    """Samples inside the window with interpolated end points."""
+    t_end = t_start + window
+    inside = (t > t_start) & (t < t_end)
+    times = np.concatenate(([t_start], t[inside], [t_end]))
+    values = np.concatenate(([np.interp(t_start, t, v)], v[inside], [np.interp(t_end, t, v)]))
+    return times, values
+
+
+# Figures
+
+def tone(t, v, freq, t_start, window=WINDOW):
+    """Complex peak amplitude of the tone at freq over a coherent window."""
+    t, v = _check_trace(t, v)
+    _check_window(t, t_start, window)
+    if not (math.isfinite(freq) and freq > 0):
+        raise MeasureError(f"bad tone frequency {freq!r} Hz")
+    cycles = freq * window
+    if round(cycles) < 1 or abs(cycles - round(cycles)) > CYCLE_SLACK:
+        raise MeasureError(
+            f"{freq:.6g} Hz makes {cycles:.6g} periods in {window:.4g} s; "
+            "only whole periods are coherent")
+
+    count = max(int(math.ceil(window / GRID_STEP - 1e-6)), 8 * int(round(cycles)))
+    grid = t_start + window * np.arange(count) / count
+    samples = np.interp(grid, t, v)
+    return complex(2.0 / count * np.sum(samples * np.exp(-2j * np.pi * freq * grid)))
+
+
+def conversion_gain_db(t, vif, vrf, t_start, window=WINDOW):
+    """Gain in dB from the 2.4 GHz RF tone to the 100 MHz IF tone."""
+    rf = abs(tone(t, vrf, RF_HZ, t_start, window))
+    if rf < RF_FLOOR:
+        raise MeasureError(f"RF tone is absent ({rf:.3g} V peak)")
+    intermediate = abs(tone(t, vif, IF_HZ, t_start, window))
+    if intermediate == 0:
+        raise MeasureError("IF tone is zero")
+    return 20 * math.log10(intermediate / rf)
+
+
+def lo_leakage_mv(t, vif, t_start, window=WINDOW):
+    """Peak 2.5 GHz LO at the IF output in mV."""
+    return abs(tone(t, vif, LO_HZ, t_start, window)) * 1e3
+
+
+def offset_mv(t, vif, t_start, window=WINDOW):
+    """Signed time-weighted mean of the IF output in mV."""
+    t, vif = _check_trace(t, vif)
+    _check_window(t, t_start, window)
+    times, values = _window_samples(t, vif, t_start, window)
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+    return area / window * 1e3
+
+
+def balanced_fraction(t, vlo, v_threshold, t_start, window=WINDOW):
+    """Time share of the window where |vlo| is below the threshold."""
+    t, vlo = _check_trace(t, vlo)
+    _check_window(t, t_start, window)
+    if not (math.isfinite(v_threshold) and v_threshold > 0):
+        raise MeasureError(f"bad LO threshold {v_threshold!r} V")
+    times, values = _window_samples(t, vlo, t_start, window)
+
+    # Share of each linear segment inside the band, solved exactly
+    start, step = values[:-1], np.diff(values)
+    flat = step == 0
+    safe_step = np.where(flat, 1.0, step)
+    low_cross = (-v_threshold - start) / safe_step
+    high_cross = (v_threshold - start) / safe_step
+    enter = np.clip(np.minimum(low_cross, high_cross), 0.0, 1.0)
+    leave = np.clip(np.maximum(low_cross, high_cross), 0.0, 1.0)
+    share = np.where(flat, (np.abs(start) < v_threshold).astype(float), leave - enter)
+
+    return float(np.sum(share * np.diff(times)) / window)
+
+
+def input_noise_nv(onoise_switched, onoise_balanced, frac_balanced, gain_db):
+    """Input-referred noise in nV/rtHz from frozen-LO output noise."""
+    for name, value in (("switched", onoise_switched), ("balanced", onoise_balanced)):
+        if not (math.isfinite(value) and value >= 0):
+            raise MeasureError(f"bad {name} output noise {value!r} V/rtHz")
+    if not (math.isfinite(frac_balanced) and 0 <= frac_balanced <= 1):
+        raise MeasureError(f"balanced fraction {frac_balanced!r} is outside 0 to 1")
+    if not math.isfinite(gain_db):
+        raise MeasureError(f"conversion gain {gain_db!r} dB is not finite")
+
+    density = ((1 - frac_balanced) * onoise_switched ** 2
+               + frac_balanced * onoise_balanced ** 2)
+    gain = 10 ** (gain_db / 20)
+    return math.sqrt(density) / gain * 1e9
+
+
+def worst_settle(deltas):
+    """Node and magnitude in mV of the largest distance from bias."""
+    if not deltas:
+        raise MeasureError("no settle values")
+    for node, value in deltas.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"settle value of '{node}' is not finite")
+    node = max(deltas, key=lambda name: abs(deltas[name]))
+    return node, abs(deltas[node]) * 1e3
+
+
+# Compression search
+
+def _secant_root(first, second):
+    (x_first, y_first), (x_second, y_second) = first, second
+    if x_first == x_second:
+        raise MeasureError("two gain points at one amplitude; no slope")
+    slope = (y_second - y_first) / (x_second - x_first)
+
+    # Compression means gain falls with amplitude.
+    if not slope < 0:
+        amplitudes = f"{10 ** (x_first / 20) * 1e3:.1f} and {10 ** (x_second / 20) * 1e3:.1f} mV"
+        raise MeasureError(f"gain does not fall between {amplitudes}; no 1 dB root")
+    return x_first - y_first / slope
+
+
+def _best_pair(points):
+    above = [point for point in points if point[1] > 0]
+    below = [point for point in points if point[1] < 0]
+    if above and below:
+        return min(above, key=lambda point: point[1]), max(below, key=lambda point: point[1])
+    nearest = sorted(points, key=lambda point: abs(point[1]))
+    return nearest[0], nearest[1]
+
+
+def compression_search(gain_db_at, a_ref=0.020, a_first=0.100, a_second=0.150,
+                       max_runs=4, a_max=0.400):
+    """Input 1 dB compression amplitude in volts and the runs made."""
+    if not (0 < a_ref < a_max and a_ref < a_first <= a_max and a_ref < a_second <= a_max
+            and a_first != a_second):
+        raise MeasureError("amplitudes must hold 0 < a_ref < a_first, a_second <= a_max")
+    if max_runs < 3:
+        raise MeasureError("the search needs at least 3 runs")
+    runs = []
+
+    def run(amplitude):
+        gain = float(gain_db_at(amplitude))
+        if not math.isfinite(gain):
+            raise MeasureError(f"gain at {amplitude * 1e3:.1f} mV is not finite")
+        runs.append((amplitude, gain))
+        return gain
+
+    # x in dBV, y zero at 1 dB below the reference gain
+    gain_ref = run(a_ref)
+    points = [(20 * math.log10(a_ref), 1.0)]
+    for amplitude in (a_first, a_second):
+        points.append((20 * math.log10(amplitude), run(amplitude) - gain_ref + 1))
+
+    pair = points[1], points[2]
+    while len(runs) < max_runs and all(point[1] != 0 for point in points):
+        x_next = _secant_root(*pair)
+        amplitude = min(max(10 ** (x_next / 20), a_ref), a_max)
+        if any(math.isclose(amplitude, done, rel_tol=1e-9) for done, _ in runs):
+            break
+        points.append((20 * math.log10(amplitude), run(amplitude) - gain_ref + 1))
+        pair = _best_pair(points)
+
+    # Final root from the best pair, not another run
+    exact = [point for point in points if point[1] == 0]
+    x_root = exact[0][0] if exact else _secant_root(*_best_pair(points))
+    estimate = 10 ** (x_root / 20)
+    if not a_ref < estimate < 2 * a_max:
+        raise MeasureError(
+            f"1 dB point estimate {estimate * 1e3:.1f} mV is outside "
+            f"{a_ref * 1e3:.1f} to {2 * a_max * 1e3:.1f} mV")
+    return estimate, runs
+
+
+# Command line
+
+def _command_gain(arguments):
+    t, columns = read_wave(arguments.wave, ["vif", "vrf"])
+    window = arguments.window
+    intermediate = abs(tone(t, columns["vif"], IF_HZ, arguments.t_start, window))
+    rf = abs(tone(t, columns["vrf"], RF_HZ, arguments.t_start, window))
+    gain = conversion_gain_db(t, columns["vif"], columns["vrf"], arguments.t_start, window)
+    return [("gain_db", gain), ("if_mv", intermediate * 1e3), ("rf_mv", rf * 1e3)]
+
+
+def _command_mismatch(arguments):
+    t, columns = read_wave(arguments.wave, ["vif"])
+    leak = lo_leakage_mv(t, columns["vif"], arguments.t_start, arguments.window)
+    offset = offset_mv(t, columns["vif"], arguments.t_start, arguments.window)
+    return [("lo_leak_mv", leak), ("if_offset_mv", offset)]
+
+
+def _command_noise(arguments):
+    t, columns = read_wave(arguments.wave, ["vif", "vrf", "vlo"])
+    noise = read_values(arguments.noise, ["onoise_sw", "onoise_bal"])
+    window = arguments.window
+    gain = conversion_gain_db(t, columns["vif"], columns["vrf"], arguments.t_start, window)
+    fraction = balanced_fraction(t, columns["vlo"], arguments.v_threshold,
+                                 arguments.t_start, window)
+    noise_nv = input_noise_nv(noise["onoise_sw"], noise["onoise_bal"], fraction, gain)
+    return [("gain_db", gain), ("frac_balanced", fraction), ("vn_nv", noise_nv)]
+
+
+def _command_settle(arguments):
+    node, worst_mv = worst_settle(read_values(arguments.values))
+    print(f"measure: worst node {node}", file=sys.stderr)
+    return [("settle_mv", worst_mv)]
+
+
+def _parser():
+    parser = argparse.ArgumentParser(
+        prog="python3 -m mixer.measure",
+        description="Mixer figures from ngspice dumps; relative paths are read "
+                    "from $SIGNOFF_DIR, else the current folder.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    def wave_command(name, function, help_text):
+        command = commands.add_parser(name, help=help_text)
+        command.add_argument("--wave", required=True, help="wrdata file")
+        command.add_argument("--t-start", type=float, required=True, help="window start, s")
+        command.add_argument("--window", type=float, default=WINDOW, help="window length, s")
+        command.set_defaults(function=function)
+        return command
+
+    wave_command("gain", _command_gain, "conversion gain, IF and RF amplitudes")
+    wave_command("mismatch", _command_mismatch, "LO leakage and IF offset")
+    noise = wave_command("noise", _command_noise, "frozen-LO input noise")
+    noise.add_argument("--noise", required=True, help="file of onoise_sw, onoise_bal")
+    noise.add_argument("--v-threshold", type=float, required=True,
+                       help="|vlo| below this is balanced, V")
+
+    settle = commands.add_parser("settle", help="worst distance from bias")
+    settle.add_argument("--values", required=True, help="file of node = volts lines")
+    settle.set_defaults(function=_command_settle)
+    return parser
+
+
+def main(argv=None):
+    arguments = _parser().parse_args(argv)
+    try:
+        figures = arguments.function(arguments)
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not finite")
+    except MeasureError as error:
+        print(f"measure: error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,205 @@
+# ----------------------------------------------------------------------------
+# test_measure.py
+# Tests of the mixer measurement module
+# ----------------------------------------------------------------------------
+"""Tests of the mixer measurement module."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from mixer.measure import (MeasureError, balanced_fraction, compression_search,  # noqa: E402
+                           conversion_gain_db, input_noise_nv, lo_leakage_mv, offset_mv,
+                           read_values, read_wave, tone, worst_settle)
+
+T_START = 5e-9
+
+
+# Synthetic mixer output
+
+def synthetic_wave():
+    generator = np.random.default_rng(7)
+    steps = generator.uniform(1e-12, 5e-12, 10000)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    vrf = 0.02 * np.sin(2 * np.pi * 2.4e9 * t)
+    vif = (0.05 * np.sin(2 * np.pi * 100e6 * t + 0.7)
+           + 0.003 * np.sin(2 * np.pi * 2.5e9 * t + 1.9)
+           + 0.004)
+    return t, vif, vrf
+
+
+def write_wave(path, t, columns):
+    names = " ".join(["time", *columns])
+    table = np.column_stack([t, *columns.values()])
+    np.savetxt(path, table, fmt="%.12e", header=names, comments="")
+
+
+def test_gain_leakage_offset():
+    t, vif, vrf = synthetic_wave()
+
+    assert conversion_gain_db(t, vif, vrf, T_START) == pytest.approx(20 * math.log10(2.5), abs=0.05)
+    assert lo_leakage_mv(t, vif, T_START) == pytest.approx(3.0, rel=0.02)
+    assert offset_mv(t, vif, T_START) == pytest.approx(4.0, abs=0.1)
+    assert abs(tone(t, vrf, 2.4e9, T_START)) == pytest.approx(0.02, rel=0.002)
+
+
+def test_tone_refuses_bad_windows():
+    t, vif, _ = synthetic_wave()
+
+    with pytest.raises(MeasureError, match="whole periods"):
+        tone(t, vif, 135e6, T_START)
+    with pytest.raises(MeasureError, match="outside the data"):
+        tone(t, vif, 100e6, t[-1] - 10e-9)
+    with pytest.raises(MeasureError, match="outside the data"):
+        offset_mv(t, vif, -1e-9)
+
+
+# Compression search
+
+def tanh_gain(amplitude, corner=0.2, gain_0=10.0):
+    ratio = amplitude / corner
+    return gain_0 + 20 * math.log10(math.tanh(ratio) / ratio)
+
+
+def exact_compression(law, a_ref=0.020):
+    target = law(a_ref) - 1
+    low, high = a_ref, 5.0
+    while high - low > 1e-9:
+        middle = (low + high) / 2
+        low, high = (middle, high) if law(middle) > target else (low, middle)
+    return (low + high) / 2
+
+
+def test_compression_search_finds_the_1db_point():
+    calls = []
+
+    def counted(amplitude):
+        calls.append(amplitude)
+        return tanh_gain(amplitude)
+
+    estimate, runs = compression_search(counted)
+
+    assert estimate == pytest.approx(exact_compression(tanh_gain), rel=0.02)
+    assert len(calls) <= 4
+    assert [amplitude for amplitude, _ in runs] == calls
+    assert calls[:3] == [0.020, 0.100, 0.150]
+
+
+def test_compression_search_refuses_bad_laws():
+    with pytest.raises(MeasureError, match="does not fall"):
+        compression_search(lambda amplitude: 10 + 20 * amplitude)
+    with pytest.raises(MeasureError, match="not finite"):
+        compression_search(lambda amplitude: math.nan if amplitude > 0.1 else 10.0)
+
+
+# Frozen-LO noise
+
+def test_balanced_fraction_of_trapezoid_lo():
+    period, rise, swing, threshold = 400e-12, 40e-12, 0.6, 0.15
+    generator = np.random.default_rng(11)
+    t = np.concatenate(([0.0], np.cumsum(generator.uniform(1e-12, 5e-12, 10000))))
+    corners = [0.0, rise, period / 2, period / 2 + rise, period]
+    vlo = np.interp(t % period, corners, [-swing, swing, swing, -swing, -swing])
+
+    # Two edges a period, each inside the band for threshold / swing * rise
+    expected = 2 * (threshold / swing * rise) / period
+
+    fraction = balanced_fraction(t, vlo, threshold, T_START)
+
+    assert expected == pytest.approx(0.05)
+    assert fraction == pytest.approx(expected, rel=1e-6)
+
+
+def test_input_noise_hand_case():
+    # S = 0.8 * 30^2 + 0.2 * 50^2 = 1220 nV^2/Hz; 12 dB is 3.98107x
+    assert input_noise_nv(30e-9, 50e-9, 0.2, 12.0) == pytest.approx(8.773632, rel=1e-5)
+    # S = 0.8 * 50^2 + 0.2 * 30^2 = 2180 nV^2/Hz
+    assert input_noise_nv(50e-9, 30e-9, 0.2, 12.0) == pytest.approx(11.728221, rel=1e-5)
+
+    with pytest.raises(MeasureError):
+        input_noise_nv(-1e-9, 30e-9, 0.2, 12.0)
+    with pytest.raises(MeasureError):
+        input_noise_nv(30e-9, 50e-9, 1.2, 12.0)
+    with pytest.raises(MeasureError):
+        input_noise_nv(30e-9, 50e-9, 0.2, math.inf)
+
+
+def test_worst_settle_keeps_sign_and_node():
+    assert worst_settle({"outp": -7e-3, "outn": 3e-3}) == ("outp", pytest.approx(7.0))
+    assert worst_settle({"outp": 3e-3, "outn": -7e-3}) == ("outn", pytest.approx(7.0))
+    assert worst_settle({"outp": 7e-3, "outn": -3e-3}) == ("outp", pytest.approx(7.0))
+    with pytest.raises(MeasureError):
+        worst_settle({})
+
+
+# Garbled inputs
+
+GOOD_HEADER = "time vif vrf\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("time vrf\n0 1\n1e-12 2\n", "no column 'vif'"),
+    (GOOD_HEADER + "0 1 2\n1e-12 volts 2\n", "not a number"),
+    (GOOD_HEADER + "0 1 2\n1e-12 1\n", "header has 3"),
+    (GOOD_HEADER + "0 1 2\n", "fewer than 2"),
+    (GOOD_HEADER + "0 1 2\n1e-12 nan 2\n", "NaN"),
+    (GOOD_HEADER + "0 1 2\n2e-12 1 2\n2e-12 1 2\n", "not strictly increasing"),
+])
+def test_garbled_wave(tmp_path, text, message):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+
+    with pytest.raises(MeasureError, match=message):
+        read_wave(str(path), ["vif", "vrf"])
+
+
+def test_garbled_values(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_wave(str(tmp_path / "absent.txt"), ["vif"])
+
+    path = tmp_path / "noise.txt"
+    path.write_text("onoise_sw = 3e-08\n")
+    with pytest.raises(MeasureError, match="onoise_bal"):
+        read_values(str(path), ["onoise_sw", "onoise_bal"])
+
+    path.write_text("")
+    with pytest.raises(MeasureError, match="no settle values"):
+        worst_settle(read_values(str(path)))
+
+
+# Command line
+
+def run_cli(tmp_path, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    return subprocess.run([sys.executable, "-m", "mixer.measure", *arguments],
+                          cwd=ROOT, env=environment, capture_output=True, text=True,
+                          timeout=60)
+
+
+def test_cli_gain(tmp_path):
+    t, vif, vrf = synthetic_wave()
+    write_wave(tmp_path / "wave.txt", t, {"vif": vif, "vrf": vrf})
+
+    result = run_cli(tmp_path, "gain", "--wave", "wave.txt", "--t-start", str(T_START))
+
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["gain_db"]) == pytest.approx(20 * math.log10(2.5), abs=0.05)
+    assert float(figures["if_mv"]) == pytest.approx(50.0, rel=0.01)
+
+
+def test_cli_missing_file(tmp_path):
+    result = run_cli(tmp_path, "gain", "--wave", "absent.txt", "--t-start", "5e-9")
+
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("measure: error: cannot read")
