@@ -1,4 +1,7 @@
+conversion: conversion gain at 20 mV from the operating point
+*-------------------------------------------------------------------------------
 * conversion.sp  conversion gain at 20 mV from the operating point
+*-------------------------------------------------------------------------------
 .include ip/mixer.sp
 
 .param arf = 20m

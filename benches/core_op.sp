@@ -1,4 +1,7 @@
+core_op: core headroom over one LO period
+*-------------------------------------------------------------------------------
 * core_op.sp  core headroom over one LO period
+*-------------------------------------------------------------------------------
 .include ip/mixer.sp
 
 * supply and bench current
@@ -16,16 +19,16 @@ Xdut   vdd 0 ibias lo_p lo_n rf_p rf_n if_p if_n  mixer
 op
 let vdsat_rf   = @n.xdut.xbody.xcore.xm1.nsg13_lv_nmos[vdss]
 let vdsat_tail = @n.xdut.xbody.xcore.xm0.nsg13_lv_nmos[vdss]
-let id_rf      = @n.xdut.xbody.xcore.xm1.nsg13_lv_nmos[ids]
-let id_sw      = @n.xdut.xbody.xcore.xm3.nsg13_lv_nmos[ids]
-let id_tail    = @n.xdut.xbody.xcore.xm0.nsg13_lv_nmos[ids]
+let id_rf      = 1e3 * @n.xdut.xbody.xcore.xm1.nsg13_lv_nmos[ids]
+let id_sw      = 1e3 * @n.xdut.xbody.xcore.xm3.nsg13_lv_nmos[ids]
+let id_tail    = 1e3 * @n.xdut.xbody.xcore.xm0.nsg13_lv_nmos[ids]
 let vb_rf      = v(xdut.xbody.vb_rf)
 let vb_q       = v(xdut.xbody.vb_q)
 let vb_lo      = v(xdut.vb_lo)
 let vb_if      = v(xdut.xbody.vb_if)
 let ifc        = v(xdut.xbody.ifc_p)
 let if_dc      = v(if_p)
-let idd        = -i(Vdd)
+let idd        = -1e3 * i(Vdd)
 set s_vdsat_rf   = "$&vdsat_rf"
 set s_vdsat_tail = "$&vdsat_tail"
 echo "vb_rf_v = $&vb_rf"
@@ -43,9 +46,9 @@ echo "vdsat_tail_v = $&vdsat_tail"
 tran 1p 4n 0 2p
 let rf_vds   = v(xdut.xbody.xcore.src_p) - v(xdut.xbody.xcore.tail)
 let tail_vds = v(xdut.xbody.xcore.tail)
-meas tran rf_vds_min   min rf_vds   from=3.2n to=3.6n
-meas tran tail_vds_min min tail_vds from=3.2n to=3.6n
-meas tran src_min      min v(xdut.xbody.xcore.src_p) from=3.2n to=3.6n
+meas tran rf_vds_min   min rf_vds   from=3.2n to=3.6n > /dev/null
+meas tran tail_vds_min min tail_vds from=3.2n to=3.6n > /dev/null
+meas tran src_min      min v(xdut.xbody.xcore.src_p) from=3.2n to=3.6n > /dev/null
 let rf_margin   = rf_vds_min - $s_vdsat_rf
 let tail_margin = tail_vds_min - $s_vdsat_tail
 echo "rf_vds_min_v = $&rf_vds_min"

@@ -1,4 +1,7 @@
+mismatch: LO leakage and IF offset of one mismatch sample
+*-------------------------------------------------------------------------------
 * mismatch.sp  LO leakage and IF offset of one mismatch sample
+*-------------------------------------------------------------------------------
 .include ip/mixer.sp
 
 * supply and bench current

@@ -1,4 +1,7 @@
+noise: frozen-LO noise estimate at 100 MHz
+*-------------------------------------------------------------------------------
 * noise.sp  frozen-LO noise estimate at 100 MHz
+*-------------------------------------------------------------------------------
 .include ip/mixer.sp
 
 .param arf = 20m
@@ -38,10 +41,10 @@ let qp = v(lo_qp) - v(xbody.vb_q)
 let qn = v(lo_qn) - v(xbody.vb_q)
 let bp = v(lo_bp) - v(vb_lo)
 let bn = v(lo_bn) - v(vb_lo)
-meas tran qp_hi max qp from=5n to=25n
-meas tran qn_hi max qn from=5n to=25n
-meas tran bp_hi max bp from=5n to=25n
-meas tran bn_hi max bn from=5n to=25n
+meas tran qp_hi max qp from=5n to=25n > /dev/null
+meas tran qn_hi max qn from=5n to=25n > /dev/null
+meas tran bp_hi max bp from=5n to=25n > /dev/null
+meas tran bn_hi max bn from=5n to=25n > /dev/null
 let q_level = (qp_hi + qn_hi) / 2
 let b_level = (bp_hi + bn_hi) / 2
 set s_q_level = "$&q_level"
@@ -88,7 +91,7 @@ op
 noise v(if_p, if_n) Vrfp lin 1 100meg 100meg 1
 let onoise_bal = onoise_spectrum
 set s_onoise_bal = "$&onoise_bal"
-print all > contrib_bal.txt
+
 echo "onoise_sw = $s_onoise_sw" > noise.txt
 echo "onoise_bal = $s_onoise_bal" >> noise.txt
 .endc

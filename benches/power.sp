@@ -1,4 +1,7 @@
+power: supply power with LO and RF running
+*-------------------------------------------------------------------------------
 * power.sp  supply power with LO and RF running
+*-------------------------------------------------------------------------------
 .include ip/mixer.sp
 
 .param arf = 20m
@@ -23,7 +26,7 @@ Xdut   vdd 0 ibias lo_p lo_n rf_p rf_n if_p if_n  mixer
 tran 2p 25n 0 4p
 * the bench current comes from vdd too, so it is in i(Vdd)
 let supply_power = -v(vdd) * i(Vdd)
-meas tran power_avg avg supply_power from=5n to=25n
+meas tran power_avg avg supply_power from=5n to=25n > /dev/null
 let total_mw = 1000 * power_avg
 echo "total_mw = $&total_mw"
 .endc

@@ -1,4 +1,7 @@
+powerup: whole mixer from zero supply and bench current
+*-------------------------------------------------------------------------------
 * powerup.sp  whole mixer from zero supply and bench current
+*-------------------------------------------------------------------------------
 .include ip/mixer.sp
 
 .param arf = 20m
@@ -25,9 +28,9 @@ Xdut   vdd 0 ibias lo_p lo_n rf_p rf_n if_p if_n  mixer
 + v(xdut.xbody.xif_buffer.gate_p) v(xdut.xbody.xif_buffer.gate_n) v(xdut.xbody.vb_if)
 
 .control
-* the 20 ns window opens at 400 ns: the bias lines slew the 6 pF RF coupling
-* caps with 75 uA, which takes about 200 ns after the 20 ns ramp
-tran 2p 420n 0 4p uic
+* the 20 ns window opens at 600 ns: at ss, 1.08 V, -20 C the replica lines
+* (vb_rf, vb_lo, vb_if) take about 500 ns to charge the coupling caps behind them
+tran 2p 620n 0 4p uic
 let vif = v(if_p) - v(if_n)
 let vrf = v(rf_p) - v(rf_n)
 set wr_singlescale
@@ -43,14 +46,14 @@ let d_rf_gp = v(xdut.xbody.rf_gp) - v(xdut.xbody.vb_rf)
 let d_rf_gn = v(xdut.xbody.rf_gn) - v(xdut.xbody.vb_rf)
 let d_if_gp = v(xdut.xbody.xif_buffer.gate_p) - v(xdut.xbody.vb_if)
 let d_if_gn = v(xdut.xbody.xif_buffer.gate_n) - v(xdut.xbody.vb_if)
-meas tran s_lo_bp avg d_lo_bp from=400n to=410n
-meas tran s_lo_bn avg d_lo_bn from=400n to=410n
-meas tran s_lo_qp avg d_lo_qp from=400n to=410n
-meas tran s_lo_qn avg d_lo_qn from=400n to=410n
-meas tran s_rf_gp avg d_rf_gp from=400n to=410n
-meas tran s_rf_gn avg d_rf_gn from=400n to=410n
-meas tran s_if_gp avg d_if_gp from=400n to=410n
-meas tran s_if_gn avg d_if_gn from=400n to=410n
+meas tran s_lo_bp avg d_lo_bp from=600n to=610n > /dev/null
+meas tran s_lo_bn avg d_lo_bn from=600n to=610n > /dev/null
+meas tran s_lo_qp avg d_lo_qp from=600n to=610n > /dev/null
+meas tran s_lo_qn avg d_lo_qn from=600n to=610n > /dev/null
+meas tran s_rf_gp avg d_rf_gp from=600n to=610n > /dev/null
+meas tran s_rf_gn avg d_rf_gn from=600n to=610n > /dev/null
+meas tran s_if_gp avg d_if_gp from=600n to=610n > /dev/null
+meas tran s_if_gn avg d_if_gn from=600n to=610n > /dev/null
 echo "lo_bp = $&s_lo_bp" > settle.txt
 echo "lo_bn = $&s_lo_bn" >> settle.txt
 echo "lo_qp = $&s_lo_qp" >> settle.txt

@@ -30,15 +30,15 @@ XCsk  vn_sink  vss                   cap_cmim     w=20u  l=20u
 * behind the line within 100 ns of power-up
 XMP3  vb_rf    vp_bleed vdd    vdd   sg13_lv_pmos w=24u  l=1u    ng=6
 XMN4  vb_rf    vb_rf    rf_t   vss   sg13_lv_nmos w=16u  l=0.13u ng=2
-XRrf  rf_t     vss      vss          rppd         w=4u   l=22u   b=0
+XRrf  rf_t     vss      vss          rppd         w=4u   l=25u   b=0
 XCrf  vb_rf    vss                   cap_cmim     w=30u  l=30u
 
-* vb_q, 0.12 V under vdd
+* vb_q, about 0.11 V under vdd
 * A replica stack (source level plus switch Vgs) runs out of supply at ss,
 * 1.08 V and -20 C, so the quad gates ride just under vdd instead: the switch
 * sources then sit as high as the supply allows at every corner.
 XMN5  vb_q     vn_bias  vss    vss   sg13_lv_nmos w=4u   l=0.5u  ng=1
-XRq   vdd      vb_q     vss          rppd         w=1u   l=18u   b=0
+XRq   vdd      vb_q     vss          rppd         w=1u   l=13u   b=0
 XCq   vdd      vb_q                  cap_cmim     w=30u  l=30u
 
 * vb_lo replica, LO input pair at its density
@@ -47,7 +47,8 @@ XMN6  vb_lo    vb_lo    lo_t   vss   sg13_lv_nmos w=2u   l=0.13u ng=1
 XRlo  lo_t     vss      vss          rppd         w=1u   l=38u   b=0
 XClo  vb_lo    vss                   cap_cmim     w=30u  l=30u
 
-* vb_if, 0.1 V under vdd: the followers keep if_p/n above 0.3 V at ss, -20 C
+* vb_if, about 0.13 V under vdd: the followers keep if_p/n above 0.3 V at
+* ss, 1.08 V, -20 C
 XMN7  vb_if    vn_bias  vss    vss   sg13_lv_nmos w=4u   l=0.5u  ng=1
 XRif  vdd      vb_if    vss          rppd         w=1u   l=15u   b=0
 XCif  vdd      vb_if                 cap_cmim     w=30u  l=30u

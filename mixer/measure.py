@@ -25,6 +25,10 @@ RF_FLOOR = 1e-6
 # Window edges may miss the data by this share of the window (print rounding).
 EDGE_SLACK = 1e-6
 
+# Switched and balanced output noise closer than this share mean that .noise
+# saw one LO state twice.
+STATE_SPLIT = 0.05
+
 # Cycles per window this close to a whole number count as coherent.
 CYCLE_SLACK = 1e-6
 
@@ -117,6 +121,47 @@ def read_values(path, keys=None):
     return values
 
 
+def read_contributions(path):
+    """Return the per-generator output noise of an ngspice `print all` file."""
+    values = {}
+    for number, line in enumerate(_read_lines(path), 1):
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not line.strip():
+            continue
+        if not equals or not name:
+            raise MeasureError(f"{path} line {number}: not a 'name = value' line")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: value of '{name}' is not a number") from None
+    generators = {name: value for name, value in values.items()
+                  if name.startswith("onoise_") and name != "onoise_spectrum"}
+    if not generators:
+        raise MeasureError(f"{path}: no onoise_ contributions")
+    return generators
+
+
+def part_noise(contributions, pattern):
+    """Root-sum-square of the device totals whose names contain pattern, V/rtHz.
+
+    A pattern may hold alternatives separated by '|'.
+
+    ngspice lists each device's total and then its generators as the total's
+    name plus a suffix; only the totals are summed.
+    """
+    totals = [name for name in contributions
+              if not any(name != other and name.startswith(other + "_") for other in contributions)]
+    alternatives = [text for text in pattern.split("|") if text]
+    chosen = [contributions[name] for name in totals
+              if any(text in name for text in alternatives)]
+    if not chosen:
+        raise MeasureError(f"no noise contribution matches '{pattern}'")
+    if any(value < 0 or not math.isfinite(value) for value in chosen):
+        raise MeasureError(f"a contribution matching '{pattern}' is negative or not finite")
+    return math.sqrt(sum(value * value for value in chosen))
+
+
 # Signal checks
 
 def _check_trace(t, v):
@@ -170,6 +215,23 @@ def tone(t, v, freq, t_start, window=WINDOW):
     grid = t_start + window * np.arange(count) / count
     samples = np.interp(grid, t, v)
     return complex(2.0 / count * np.sum(samples * np.exp(-2j * np.pi * freq * grid)))
+
+
+def line_spectrum(t, v, t_start, window=WINDOW, f_max=10e9):
+    """Peak amplitudes of every whole-period line up to f_max, by one FFT.
+
+    The lines are 1/window apart (50 MHz in 20 ns); the DC line is the mean.
+    """
+    t, v = _check_trace(t, v)
+    _check_window(t, t_start, window)
+    count = int(math.ceil(window / GRID_STEP - 1e-6))
+    grid = t_start + window * np.arange(count) / count
+    lines = np.fft.rfft(np.interp(grid, t, v)) / count
+    amplitudes = np.abs(lines) * 2.0
+    amplitudes[0] /= 2.0
+    freqs = np.arange(len(lines)) / window
+    keep = freqs <= f_max
+    return freqs[keep], amplitudes[keep]
 
 
 def conversion_gain_db(t, vif, vrf, t_start, window=WINDOW):
@@ -232,6 +294,16 @@ def input_noise_nv(onoise_switched, onoise_balanced, frac_balanced, gain_db):
                + frac_balanced * onoise_balanced ** 2)
     gain = 10 ** (gain_db / 20)
     return math.sqrt(density) / gain * 1e9
+
+
+def check_states_differ(onoise_switched, onoise_balanced):
+    """Fail when the two frozen LO states gave the same output noise."""
+    larger = max(abs(onoise_switched), abs(onoise_balanced))
+    if larger <= 0 or abs(onoise_switched - onoise_balanced) < STATE_SPLIT * larger:
+        raise MeasureError(
+            f"switched and balanced output noise agree within {STATE_SPLIT:.0%} "
+            f"({onoise_switched:.4g} and {onoise_balanced:.4g} V/rtHz): "
+            "the LO was not frozen in two states")
 
 
 def worst_settle(deltas):
@@ -333,12 +405,38 @@ def _command_mismatch(arguments):
 def _command_noise(arguments):
     t, columns = read_wave(arguments.wave, ["vif", "vrf", "vlo"])
     noise = read_values(arguments.noise, ["onoise_sw", "onoise_bal"])
+    check_states_differ(noise["onoise_sw"], noise["onoise_bal"])
     window = arguments.window
     gain = conversion_gain_db(t, columns["vif"], columns["vrf"], arguments.t_start, window)
     fraction = balanced_fraction(t, columns["vlo"], arguments.v_threshold,
                                  arguments.t_start, window)
     noise_nv = input_noise_nv(noise["onoise_sw"], noise["onoise_bal"], fraction, gain)
-    return [("gain_db", gain), ("frac_balanced", fraction), ("vn_nv", noise_nv)]
+    figures = [("gain_db", gain), ("frac_balanced", fraction), ("vn_nv", noise_nv)]
+
+    # named parts of the switched-state noise, referred to the input
+    if arguments.part and not arguments.contrib:
+        raise MeasureError("--part needs --contrib")
+    if arguments.contrib:
+        contributions = read_contributions(arguments.contrib)
+        for part in arguments.part or ():
+            name, equals, pattern = part.partition("=")
+            if not equals or not name or not pattern:
+                raise MeasureError(f"--part '{part}' is not NAME=PATTERN")
+            share = part_noise(contributions, pattern) / 10 ** (gain / 20)
+            figures.append((f"{name}_nv", share * 1e9))
+    return figures
+
+
+def _command_spectrum(arguments):
+    t, columns = read_wave(arguments.wave, [arguments.column])
+    freqs, amplitudes = line_spectrum(t, columns[arguments.column], arguments.t_start,
+                                      arguments.window)
+    order = np.argsort(amplitudes)[::-1][:arguments.lines]
+    print(f"{'MHz':>8} {'mV peak':>10} {'dBV':>8}")
+    for index in sorted(order):
+        amplitude = max(amplitudes[index], 1e-15)
+        print(f"{freqs[index] / 1e6:8.0f} {amplitude * 1e3:10.4f} {20 * math.log10(amplitude):8.1f}")
+    return []
 
 
 def _command_settle(arguments):
@@ -368,6 +466,13 @@ def _parser():
     noise.add_argument("--noise", required=True, help="file of onoise_sw, onoise_bal")
     noise.add_argument("--v-threshold", type=float, required=True,
                        help="|vlo| below this is balanced, V")
+    noise.add_argument("--contrib", help="ngspice 'print all' of the switched-state .noise")
+    noise.add_argument("--part", action="append",
+                       help="NAME=PATTERN: print NAME_nv, the devices matching PATTERN (a|b for either)")
+
+    spectrum = wave_command("spectrum", _command_spectrum, "strongest lines of one column")
+    spectrum.add_argument("--column", default="vif", help="column to analyse")
+    spectrum.add_argument("--lines", type=int, default=12, help="how many lines")
 
     settle = commands.add_parser("settle", help="worst distance from bias")
     settle.add_argument("--values", required=True, help="file of node = volts lines")

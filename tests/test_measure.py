@@ -18,8 +18,9 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from mixer.measure import (MeasureError, balanced_fraction, compression_search,  # noqa: E402
-                           conversion_gain_db, input_noise_nv, lo_leakage_mv, offset_mv,
-                           read_values, read_wave, tone, worst_settle)
+                           check_states_differ, conversion_gain_db, input_noise_nv, lo_leakage_mv, offset_mv,
+                           line_spectrum, part_noise, read_contributions, read_values, read_wave, tone,
+                           worst_settle)
 
 T_START = 5e-9
 
@@ -203,3 +204,72 @@ def test_cli_missing_file(tmp_path):
     assert result.returncode == 1
     assert result.stdout == ""
     assert result.stderr.startswith("measure: error: cannot read")
+
+
+# Noise contributions
+
+CONTRIBUTIONS = """frequency = 1.0000000000e+08
+onoise_spectrum = 1.0e-08
+inoise_spectrum = 2.5e-09
+onoise_n.xbody.xrf_input.xrp.nr1 = 3.0e-09
+onoise_n.xbody.xrf_input.xrp.nr1_body thermal noise = 2.9e-09
+onoise_n.xbody.xrf_input.xrn.nr1 = 4.0e-09
+onoise_n.xbody.xrf_input.xrn.nr1_body thermal noise = 3.9e-09
+onoise_n.xbody.xcore.xm1.nsg13_lv_nmos = 5.0e-09
+onoise_n.xbody.xcore.xm1.nsg13_lv_nmos_idid = 4.0e-09
+"""
+
+
+def test_part_noise_sums_device_totals(tmp_path):
+    path = tmp_path / "contrib.txt"
+    path.write_text(CONTRIBUTIONS)
+    contributions = read_contributions(str(path))
+    # totals 3 and 4 nV add to 5 nV; the generator lines below them are not counted again
+    assert part_noise(contributions, "xrf_input.") == pytest.approx(5.0e-09, rel=1e-9)
+    assert part_noise(contributions, "xcore.xm1") == pytest.approx(5.0e-09, rel=1e-9)
+    assert part_noise(contributions, "xrp.|xcore.xm1") == pytest.approx(34e-18 ** 0.5, rel=1e-9)
+    with pytest.raises(MeasureError):
+        part_noise(contributions, "xif_buffer")
+
+
+def test_cli_noise_part(tmp_path):
+    t = np.arange(0, 30e-9, 2e-12)
+    vrf = 0.02 * np.sin(2 * np.pi * 2.4e9 * t)
+    vif = 0.04 * np.sin(2 * np.pi * 100e6 * t)
+    vlo = np.full_like(t, 0.6)
+    write_wave(tmp_path / "wave.txt", t, {"vif": vif, "vrf": vrf, "vlo": vlo})
+    (tmp_path / "noise.txt").write_text("onoise_sw = 2e-08\nonoise_bal = 1e-08\n")
+    (tmp_path / "contrib.txt").write_text(CONTRIBUTIONS)
+    result = subprocess.run(
+        [sys.executable, "-m", "mixer.measure", "noise", "--wave", "wave.txt",
+         "--noise", "noise.txt", "--t-start", "5e-9", "--v-threshold", "0.15",
+         "--contrib", "contrib.txt", "--part", "rf_bias=xrf_input."],
+        cwd=ROOT, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+        capture_output=True, text=True, check=False)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    # never balanced, gain 2 (6.02 dB): 20 nV out is 10 nV in, 5 nV of bias
+    # network is 2.5 nV in
+    assert float(figures["vn_nv"]) == pytest.approx(10.0, rel=1e-3)
+    assert float(figures["rf_bias_nv"]) == pytest.approx(2.5, rel=1e-3)
+
+
+def test_line_spectrum_matches_tone():
+    t, vif, _ = synthetic_wave()
+    freqs, amplitudes = line_spectrum(t, vif, T_START)
+    assert freqs[1] == pytest.approx(50e6)
+    assert amplitudes[0] == pytest.approx(0.004, abs=1e-4)
+    assert amplitudes[np.argmin(abs(freqs - 100e6))] == pytest.approx(0.05, rel=1e-3)
+    assert amplitudes[np.argmin(abs(freqs - 2.5e9))] == pytest.approx(0.003, rel=2e-2)
+    assert amplitudes[np.argmin(abs(freqs - 1.0e9))] < 1e-5
+
+
+def test_frozen_states_must_differ():
+    # the noise bench's own figures at tt (tests/cases/noise_states_tt.txt)
+    values = read_values(str(ROOT / "tests" / "cases" / "noise_states_tt.txt"))
+    check_states_differ(values["onoise_sw"], values["onoise_bal"])
+    assert values["onoise_sw"] > 1.2 * values["onoise_bal"]
+    with pytest.raises(MeasureError, match="not frozen"):
+        check_states_differ(7.0e-9, 7.1e-9)
+    with pytest.raises(MeasureError, match="not frozen"):
+        check_states_differ(7.1e-9, 7.0e-9)

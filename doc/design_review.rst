@@ -1,0 +1,94 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases through it and reported nine faults (DR1 to DR9). A second review of the
+plan later added one case (R2-1). The table gives each failing case, its severity, the fix
+and the bench or test that covers it. Figures come from ``signoff run signoff/mixer.toml``
+on 2026-12-24 (schematic netlists) unless a single bench run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - RF gate bias noise at ss_hot: 20 kohm behind 1 pF passes 100 MHz noise at gm RL in
+       the frozen switched state, about 3.2 nV/rtHz at the input.
+     - high
+     - ``rf_input``: 6 pF and 6.4 kohm a side (C sqrt(R) = 480 pF sqrt(ohm), tau 38 ns).
+     - noise bench prints ``rf_bias_nv``, the bias resistors' switched-state share at the
+       input: 1.06 nV/rtHz at tt, 1.12 at ss_hot (about 0.1 over the plan's budget, inside
+       the row).
+   * - DR2
+     - The LO enters through AC coupling, so the operating point under .noise always finds
+       the LO buffer balanced and both .noise runs describe one state.
+     - high
+     - ``mixer_body`` brings out ``lo_bp``, ``lo_bn`` and ``vb_lo``; the noise bench sets
+       them as in R2-1.
+     - noise bench (``off_share_pct``, stops at 2 %); ``mixer.measure`` refuses switched
+       and balanced noise within 5 % of each other (pytest
+       ``test_frozen_states_must_differ``, on the bench's tt figures).
+   * - R2-1
+     - The quad gates sit behind the LO buffer's output coupling caps, so holding the
+       buffer gates at DC still leaves both quad gates at ``vb_q`` under .noise; the 2 %
+       check can never pass, and a relaxed check would hide the RF pair's noise.
+     - high
+     - ``mixer_body`` also brings out ``lo_qp`` and ``lo_qn``. The noise bench injects
+       equal and opposite noiseless DC currents into the buffer gates and the quad gates,
+       through their own bias resistors, to the peak levels of its own transient.
+     - noise bench: frozen differential LO 0.72 V and off-switch share below 1e-4 % at tt,
+       every corner under 2 %.
+   * - DR3
+     - ss_cold, 80 mV RF: a DC-coupled follower sits at 0.13 to 0.18 V and its sink leaves
+       saturation at the trough.
+     - high
+     - Followers AC-coupled (3 pF, 10 kohm to ``vb_if``); ``vb_if`` = vdd - 0.13 V (the
+       plan's vdd - 0.2 V left if_p/n at 0.25 V at ss_cold); sinks on ``vn_sink``.
+     - ``if_follower`` block bench at a swing equal to 120 mV RF, row
+       ``if_sink_headroom``: sink Vds 338 mV at the trough, 217 mV above its Vdsat at
+       ss_cold.
+   * - DR4
+     - ss_cold: with the CML output common mode on the quad gates, the switch sources fall
+       to 0.17 to 0.3 V at the LO crossing and the RF pair and tail leave saturation.
+     - high
+     - LO buffer outputs AC-coupled to the quad gates. ``vb_q`` comes from vdd less
+       about 0.11 V, not from a replica stack, which runs out of supply at ss_cold.
+     - ``core_op`` bench, rows ``core_rf_headroom`` and ``core_tail_headroom``: RF pair
+       +5 mV and tail +48 mV at ss_cold; the tail is -20 mV at ss_hot and stays on the
+       pending list.
+   * - DR5
+     - The model leaves out the RF coupling divider, the LO edge rate and the switch
+       source pole, and reads about 1.5 dB high at ss_hot.
+     - high
+     - Those terms go into the Verilog-A model, fitted from dynamic block runs.
+     - row ``model_gain``; the model is not built yet and the row is pending.
+   * - DR6
+     - The power-up window opened before the AC-coupled nodes settled.
+     - medium
+     - The window opens at 600 ns (the bias lines were slower than planned, see
+       doc/failures.md), and the bench measures every AC-coupled node's distance from its
+       bias at the window start.
+     - powerup bench, row ``settle`` (at most 5 mV): 0.88 mV at ss_cold.
+   * - DR7
+     - IF offset 15.9 mV at 3 sigma with DC-coupled followers and 1 um loads.
+     - medium
+     - AC-coupled followers, 3 um wide loads.
+     - row ``if_offset``, 30 seeds at tt: mean +/- 3 sigma within -8.9 and +10.2 mV.
+   * - DR8
+     - CI time was stated for 8 cores only and left out faults and the build.
+     - medium
+     - Compression search limited to 4 runs by count; faults aimed at the 620 ns power-up
+       at tt only; no bench run over 5 minutes.
+     - ``.ci/run`` prints its wall time; the README gives the run's figure.
+   * - DR9
+     - LO leakage: a gm/Id 10 pair at L = 0.13 um has WL of about 3 um2 and 19 uA of
+       current offset, about 2.6 mV worst of 30.
+     - medium
+     - RF pair W = 64 um, L = 0.13 um (WL 8.3 um2).
+     - row ``lo_leakage``, 30 seeds at tt: worst 3.43 mV (seed 13), most seeds under
+       1.3 mV.

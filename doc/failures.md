@@ -1,0 +1,63 @@
+# Design failures
+
+Each entry gives what was seen, its cause, the fix and the run that shows the fix. Runs
+are single benches (`signoff sim signoff/mixer.toml BENCH --corner C`) unless named.
+
+## Tail current 14% short
+Seen: the tail of 48 units of 25 uA carried 1.03 mA at tt (core_op).
+Cause: the tail sits at 0.2 V Vds and its reference diode at about 0.45 V; at L = 0.5 um
+the output conductance takes the difference.
+Fix: 54 units. core_op at tt: 1.18 mA.
+
+## RF pair in triode at the balanced operating point
+Seen: at tt the RF pair had 0.14 V Vds against a Vdsat of 0.16 V (core_op, first cut).
+Cause: `vb_q` came from a replica stack (0.3 V plus a switch Vgs) that gave only 0.86 V at
+tt; at ss, 1.08 V, -20 C the same stack would need more than the supply.
+Fix: `vb_q` is vdd less a resistor drop of about 0.11 V. core_op: RF pair margin +0.13 V at tt,
++5 mV at ss_cold.
+
+## Power-up gain measured before the bias had settled
+Seen: the powerup bench gave -3.4 dB at tt with its window at 260 ns; the RF gates were
+119 mV off their bias.
+Cause: a 20 kohm filter on `vn_bias` against 3 pF of mirror gates, and 75 uA in the
+`vb_rf` replica slewing 12 pF of RF coupling, held the bias lines low for 250 ns. At
+ss_cold the `vb_if`, `vb_rf` and `vb_lo` lines still moved at 400 ns (11 mV at the
+follower gates).
+Fix: 1 kohm on `vn_bias`, 150 uA in the `vb_rf` replica, follower gate resistors of
+10 kohm (was 20 kohm), and the window at 600 ns. signoff run: settle at most 0.88 mV.
+
+## LO coupling caps charged with a false offset
+Seen: quad gate levels 0.35 V and 0.39 V, buffer gates 0.31 V and 0.17 V, in the noise
+bench's transient.
+Cause: a PULSE source starts at its low level, so the operating point charged the LO
+coupling caps with a 0.4 V differential offset that takes tens of ns to decay.
+Fix: the LO is a repeating PWL that starts mid-edge at its mean (benches/stimulus.inc).
+
+## LO swing short at ss_hot
+Seen: 487 mV peak differential at the quad gates at ss_hot (lo_drive, first sizes).
+Cause: rhigh gate bias resistors fall to about 6 kohm at bcs and 85 C and shunted the
+670 ohm loads.
+Fix: 15 kohm rppd bias, 38 tail units and 940 ohm loads. lo_drive: 613 mV at ss_hot.
+
+## Quad gate common mode not settled in the LO bench
+Seen: -7 to -9 mV common-mode error at the quad gates after 10 ns at ss_cold (lo_drive).
+Cause: the buffer's common mode steps once the LO switches it, and the 15 to 18 ns gate
+coupling had not settled.
+Fix: the bench runs 40 ns and measures its last two LO periods. lo_drive: -1.7 mV.
+
+## IF follower output too low at ss_cold
+Seen: if_p/n at 0.25 V at the trough with `vb_if` at vdd - 0.2 V (if_follower, ss_cold).
+Cause: follower Vgs with body effect at -20 C.
+Fix: `vb_if` at vdd - 0.13 V (0.1 V in the block bench). if_follower at ss_cold: 338 mV at the trough.
+
+## IF sink current 20% high
+Seen: 0.60 mA a side at tt with 40 sink units.
+Cause: the sinks run at 0.66 V Vds against 0.35 V on the `vn_sink` diode.
+Fix: 34 units. if_follower at tt: 0.52 mA a side.
+
+## Bench figures polluted by meas
+Seen: block benches printed extra figures.
+Cause: every `meas` in a control block prints `name = value`, which the sign-off tool
+reads as a figure.
+Fix: the block benches print only with `echo`, or send `meas` output elsewhere; the
+mixer benches print only figures that mean something.
