@@ -26,7 +26,7 @@ Cblo   vb_lo    0        1p
 Vbq    vbq_s    0        {vbq}
 Rbq    vbq_s    vb_q     1k
 Cbq    vb_q     0        1p
-Ibias  0        vn_bias  25u
+Ibias  0        vn_bias  12.5u
 XMd    vn_bias  vn_bias  0      0      sg13_lv_nmos  w=4u   l=0.5u   ng=1
 
 * device under test
@@ -39,9 +39,9 @@ XM3    dq       lo_qp    s1     0      sg13_lv_nmos  w=16u  l=0.13u  ng=4
 XM4    dq       lo_qn    s1     0      sg13_lv_nmos  w=16u  l=0.13u  ng=4
 XM5    dq       lo_qn    s2     0      sg13_lv_nmos  w=16u  l=0.13u  ng=4
 XM6    dq       lo_qp    s2     0      sg13_lv_nmos  w=16u  l=0.13u  ng=4
-* 0.4 mA sink per pair, 16 x 25 uA
-XMs1   s1       vn_bias  0      0      sg13_lv_nmos  w=64u  l=0.5u   ng=16
-XMs2   s2       vn_bias  0      0      sg13_lv_nmos  w=64u  l=0.5u   ng=16
+* 0.4 mA sink per pair, 32 x 12.5 uA
+XMs1   s1       vn_bias  0      0      sg13_lv_nmos  w=128u l=0.5u   ng=32
+XMs2   s2       vn_bias  0      0      sg13_lv_nmos  w=128u l=0.5u   ng=32
 * wire
 Cwp    lo_qp    0        20f
 Cwn    lo_qn    0        20f

@@ -5,8 +5,9 @@
 * cell has no loop and no start-up state to lose.
 .subckt bias ibias vn_bias vn_sink vp_bleed vb_rf vb_lo vb_q vb_if vdd vss
 
-* reference diode, 2 units of 25 uA
-XMN1  ibias    ibias    vss    vss   sg13_lv_nmos w=8u   l=0.5u  ng=2
+* reference diode, 4 units of 12.5 uA
+* 3.1 uA/um keeps the tails' Vdsat near 0.15 V even at 85 C
+XMN1  ibias    ibias    vss    vss   sg13_lv_nmos w=16u  l=0.5u  ng=4
 
 * vn_bias decoupling
 * 1 kohm only: the line carries about 3 pF of mirror gates, and a larger
@@ -15,7 +16,7 @@ XRnb  ibias    vn_bias  vss          rppd         w=1u   l=3.6u  b=0
 XCnb  vn_bias  vss                   cap_cmim     w=36u  l=36u
 
 * vp_bleed diode, unit 4/1 um at 25 uA
-XMN2  vp_bleed vn_bias  vss    vss   sg13_lv_nmos w=4u   l=0.5u  ng=1
+XMN2  vp_bleed vn_bias  vss    vss   sg13_lv_nmos w=8u   l=0.5u  ng=2
 XMP1  vp_bleed vp_bleed vdd    vdd   sg13_lv_pmos w=4u   l=1u    ng=1
 XCpb  vdd      vp_bleed              cap_cmim     w=20u  l=20u
 
@@ -33,12 +34,12 @@ XMN4  vb_rf    vb_rf    rf_t   vss   sg13_lv_nmos w=16u  l=0.13u ng=2
 XRrf  rf_t     vss      vss          rppd         w=4u   l=25u   b=0
 XCrf  vb_rf    vss                   cap_cmim     w=30u  l=30u
 
-* vb_q, about 0.11 V under vdd
+* vb_q, about 0.1 V under vdd
 * A replica stack (source level plus switch Vgs) runs out of supply at ss,
 * 1.08 V and -20 C, so the quad gates ride just under vdd instead: the switch
 * sources then sit as high as the supply allows at every corner.
-XMN5  vb_q     vn_bias  vss    vss   sg13_lv_nmos w=4u   l=0.5u  ng=1
-XRq   vdd      vb_q     vss          rppd         w=1u   l=13u   b=0
+XMN5  vb_q     vn_bias  vss    vss   sg13_lv_nmos w=8u   l=0.5u  ng=2
+XRq   vdd      vb_q     vss          rppd         w=1u   l=11u   b=0
 XCq   vdd      vb_q                  cap_cmim     w=30u  l=30u
 
 * vb_lo replica, LO input pair at its density
@@ -49,7 +50,7 @@ XClo  vb_lo    vss                   cap_cmim     w=30u  l=30u
 
 * vb_if, about 0.13 V under vdd: the followers keep if_p/n above 0.3 V at
 * ss, 1.08 V, -20 C
-XMN7  vb_if    vn_bias  vss    vss   sg13_lv_nmos w=4u   l=0.5u  ng=1
+XMN7  vb_if    vn_bias  vss    vss   sg13_lv_nmos w=8u   l=0.5u  ng=2
 XRif  vdd      vb_if    vss          rppd         w=1u   l=15u   b=0
 XCif  vdd      vb_if                 cap_cmim     w=30u  l=30u
 .ends bias

@@ -81,7 +81,6 @@ the pending list, `signoff/pending`, which `.ci/run` prints:
 
 ```
 mixer:spec:model_gain           the Verilog-A model and its per-corner block parameters are not built yet
-mixer:spec:core_tail_headroom   -20 mV at ss_hot (85 C, rppd bcs): the tail's Vdsat rises to 0.19 V hot while the replica resistor under vb_rf gives it 0.17 V; the stack at 1.08 V is closed with the corners
 mixer_core_layout               the RF pair, quad and bleed are not drawn yet: gain and compression are judged on the schematic, not the extracted core
 layout_rules                    the own script for LU.b and wide-metal spacing comes with the drawn core
 fault_bleed_width               planted fault B (bleed width x3, quad starves) comes with the model
@@ -89,6 +88,7 @@ fault_layout_quad_gate          planted layout fault (a quad gate strapped to th
 fault_logic                     no logic yet: its planted fault comes with the quadrature LO divider
 quadrature_channel              the quadrature channel is not built
 lo_divider                      the 25% duty-cycle LO divider (logic, its bench, reset test and flow) is not built
+corner_crossings                each block's shortest bench at the crossings (ss cold, ff hot at 1.08 V, passives against transistors) is not run yet
 ```
 
 ## 5. Files
