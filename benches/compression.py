@@ -14,12 +14,13 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from mixer import measure  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DECK = os.path.join(ROOT, "benches", "compression.sp")
+DECK = os.path.join(ROOT, "benches", "conversion.sp")
+AMPLITUDE_LINE = ".param arf = 20m"
 T_START = 5e-9
 
 
 def _environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise measure.MeasureError("not run by the sign-off tool: " + ", ".join(missing) + " unset")
@@ -45,13 +46,14 @@ def _run(settings, amplitude, index):
 
     with open(DECK, encoding="utf-8") as handle:
         body = handle.read().split("\n", 1)[1]
+    if body.count(AMPLITUDE_LINE) != 1:
+        raise measure.MeasureError(f"{DECK} has no single line '{AMPLITUDE_LINE}' to set")
+    body = body.replace(AMPLITUDE_LINE, f".param arf = {amplitude:.6e}")
     deck = os.path.join(folder, "run.sp")
     with open(deck, "w", encoding="utf-8") as handle:
         handle.write(f"* compression search, arf = {amplitude * 1e3:.3f} mV\n")
         handle.write(f".include {settings['SIGNOFF_HEADER']}\n")
         handle.write(f".include {settings['SIGNOFF_NETLIST']}\n")
-        handle.write(f".param vdd = {settings['SIGNOFF_VDD']}\n")
-        handle.write(f".param arf = {amplitude:.6e}\n")
         handle.write(body)
 
     with open(os.path.join(folder, "run.log"), "w", encoding="utf-8") as log:

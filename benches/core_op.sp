@@ -8,8 +8,13 @@ core_op: core headroom over one LO period
 Vdd    vdd    0      {vdd}
 Ibias  vdd    ibias  50u
 
-* LO source and IF load, RF idle
-.include benches/stimulus.inc
+* LO source, RF idle
+.include benches/lo_source.inc
+
+* IF load
+Clp    if_p   0      1p
+Cln    if_n   0      1p
+
 Rrfp   rf_p   0      50
 Rrfn   rf_n   0      50
 

@@ -11,13 +11,8 @@ lo_drive: LO input and buffer driving the switching quad
 * supply, buffer only
 Vdd    vdd      0        {vdd}
 
-* LO source, 2.5 GHz square, +/-200 mV a side open circuit, 40 ps edges
-* Each wave starts mid-edge at its mean, so the input coupling caps start as
-* charged in steady state.
-Vlop   lop_s    0        PWL(0 0 20p  0.2 180p  0.2 220p -0.2 380p -0.2 400p 0) r=0
-Vlon   lon_s    0        PWL(0 0 20p -0.2 180p -0.2 220p  0.2 380p  0.2 400p 0) r=0
-Rsp    lop_s    lo_p     50
-Rsn    lon_s    lo_n     50
+* LO source
+.include benches/lo_source.inc
 
 * bias lines
 Vblo   vblo_s   0        {vblo}

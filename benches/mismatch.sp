@@ -8,8 +8,12 @@ mismatch: LO leakage and IF offset of one mismatch sample
 Vdd    vdd    0      {vdd}
 Ibias  vdd    ibias  50u
 
-* LO source and IF load
-.include benches/stimulus.inc
+* LO source
+.include benches/lo_source.inc
+
+* IF load
+Clp    if_p   0      1p
+Cln    if_n   0      1p
 
 * RF port idle into 50 ohm, so the 2.5 GHz line is the LO's own
 Rrfp   rf_p   0      50

@@ -10,8 +10,12 @@ noise: frozen-LO noise estimate at 100 MHz
 Vdd    vdd    0      {vdd}
 Ibias  vdd    ibias  50u
 
-* LO source and IF load
-.include benches/stimulus.inc
+* LO source
+.include benches/lo_source.inc
+
+* IF load
+Clp    if_p   0      1p
+Cln    if_n   0      1p
 
 * RF through noiseless 50 ohm; Vrfp is the input of .noise
 Vrfp   rfp_s  0      SIN(0 {arf/2} 2.4G) AC 0.5

@@ -10,8 +10,12 @@ powerup: whole mixer from zero supply and bench current
 Vdd    vdd    0      PWL(0 0 20n {vdd})
 Ibias  vdd    ibias  PWL(0 0 20n 50u)
 
-* LO source and IF load
-.include benches/stimulus.inc
+* LO source
+.include benches/lo_source.inc
+
+* IF load
+Clp    if_p   0      1p
+Cln    if_n   0      1p
 
 * RF, 2.4 GHz, arf peak differential
 Vrfp   rfp_s  0      SIN(0 {arf/2} 2.4G)

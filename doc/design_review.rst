@@ -22,7 +22,7 @@ on 2026-12-24 (schematic netlists) unless a single bench run is named.
      - high
      - ``rf_input``: 6 pF and 6.4 kohm a side (C sqrt(R) = 480 pF sqrt(ohm), tau 38 ns).
      - noise bench prints ``rf_bias_nv``, the bias resistors' switched-state share at the
-       input: 1.06 nV/rtHz at tt, 1.12 at ss_hot (about 0.1 over the plan's budget, inside
+       input: 1.05 nV/rtHz at tt, 1.11 at ss_hot (about 0.1 over the plan's budget, inside
        the row).
    * - DR2
      - The LO enters through AC coupling, so the operating point under .noise always finds
@@ -41,7 +41,7 @@ on 2026-12-24 (schematic netlists) unless a single bench run is named.
      - ``mixer_body`` also brings out ``lo_qp`` and ``lo_qn``. The noise bench injects
        equal and opposite noiseless DC currents into the buffer gates and the quad gates,
        through their own bias resistors, to the peak levels of its own transient.
-     - noise bench: frozen differential LO 0.72 V and off-switch share below 1e-4 % at tt,
+     - noise bench: frozen differential LO 0.74 V and off-switch share below 1e-5 % at tt,
        every corner under 2 %.
    * - DR3
      - ss_cold, 80 mV RF: a DC-coupled follower sits at 0.13 to 0.18 V and its sink leaves
@@ -57,10 +57,10 @@ on 2026-12-24 (schematic netlists) unless a single bench run is named.
        to 0.17 to 0.3 V at the LO crossing and the RF pair and tail leave saturation.
      - high
      - LO buffer outputs AC-coupled to the quad gates. ``vb_q`` comes from vdd less
-       about 0.11 V, not from a replica stack, which runs out of supply at ss_cold.
+       about 0.1 V, not from a replica stack, which runs out of supply at ss_cold. The
+       tails run at 3.1 uA/um so that their Vdsat stays under their Vds at 85 C.
      - ``core_op`` bench, rows ``core_rf_headroom`` and ``core_tail_headroom``: RF pair
-       +5 mV and tail +48 mV at ss_cold; the tail is -20 mV at ss_hot and stays on the
-       pending list.
+       +14 mV and tail +72 mV at ss_cold, RF pair +69 mV and tail +9 mV at ss_hot.
    * - DR5
      - The model leaves out the RF coupling divider, the LO edge rate and the switch
        source pole, and reads about 1.5 dB high at ss_hot.
@@ -73,22 +73,23 @@ on 2026-12-24 (schematic netlists) unless a single bench run is named.
      - The window opens at 600 ns (the bias lines were slower than planned, see
        doc/failures.md), and the bench measures every AC-coupled node's distance from its
        bias at the window start.
-     - powerup bench, row ``settle`` (at most 5 mV): 0.88 mV at ss_cold.
+     - powerup bench, row ``settle`` (at most 5 mV): 0.85 mV at ss_cold.
    * - DR7
      - IF offset 15.9 mV at 3 sigma with DC-coupled followers and 1 um loads.
      - medium
      - AC-coupled followers, 3 um wide loads.
-     - row ``if_offset``, 30 seeds at tt: mean +/- 3 sigma within -8.9 and +10.2 mV.
+     - row ``if_offset``, 30 seeds at tt: mean +/- 3 sigma within -9.1 and +10.4 mV.
    * - DR8
      - CI time was stated for 8 cores only and left out faults and the build.
      - medium
-     - Compression search limited to 4 runs by count; faults aimed at the 620 ns power-up
-       at tt only; no bench run over 5 minutes.
+     - Compression search limited to 4 runs by count; the planted fault aimed at the
+       25 ns conversion bench; no bench run over 5 minutes (the longest, powerup at
+       ss_cold, takes about 90 s).
      - ``.ci/run`` prints its wall time; the README gives the run's figure.
    * - DR9
      - LO leakage: a gm/Id 10 pair at L = 0.13 um has WL of about 3 um2 and 19 uA of
        current offset, about 2.6 mV worst of 30.
      - medium
      - RF pair W = 64 um, L = 0.13 um (WL 8.3 um2).
-     - row ``lo_leakage``, 30 seeds at tt: worst 3.43 mV (seed 13), most seeds under
+     - row ``lo_leakage``, 30 seeds at tt: worst 3.75 mV (seed 13), most seeds under
        1.3 mV.

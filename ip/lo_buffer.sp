@@ -13,8 +13,8 @@ XM1    out_n  lo_bp   tail   vss  sg13_lv_nmos  w=36u   l=0.13u  ng=12
 XM2    out_p  lo_bn   tail   vss  sg13_lv_nmos  w=36u   l=0.13u  ng=12
 
 * tail, 76 x 12.5 uA
-* It carries 0.88 to 0.92 mA at tt, not 0.95: its Vds sits below the diode's
-* and this L = 0.5u mirror gives up about 0.6 mA per volt of it.
+* It carries 0.94 mA at tt, a little under 76 units: its Vds sits below the
+* diode's and this L = 0.5u mirror gives up some current for it.
 XMt    tail   vn_bias vss    vss  sg13_lv_nmos  w=304u  l=0.5u   ng=76
 
 * loads, 940 ohm

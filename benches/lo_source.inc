@@ -1,5 +1,5 @@
 *-------------------------------------------------------------------------------
-* stimulus.inc  LO source and IF load shared by the mixer benches
+* lo_source.inc  LO source shared by the benches
 *-------------------------------------------------------------------------------
 * LO, 2.5 GHz square, 400 mV peak differential open-circuit, 40 ps edges.
 * Each wave starts mid-edge at its mean, so the operating point charges the
@@ -8,7 +8,3 @@ Vlop   lop_s  0      PWL(0 0 20p  0.2 180p  0.2 220p -0.2 380p -0.2 400p 0) r=0
 Vlon   lon_s  0      PWL(0 0 20p -0.2 180p -0.2 220p  0.2 380p  0.2 400p 0) r=0
 Rlop   lop_s  lo_p   50
 Rlon   lon_s  lo_n   50
-
-* IF load, 1 pF a side
-Clp    if_p   0      1p
-Cln    if_n   0      1p

@@ -33,27 +33,29 @@ gates brought out so that the noise bench can freeze the LO.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/mixer.toml` on 2026-12-24, on the
-schematic netlists (the core is not drawn yet), at the four corners of the specification
-(tt 1.2 V 27 C; ss 1.08 V -20 C; ss 1.08 V 85 C; ff 1.32 V -20 C). Noise is an estimate
-from .noise at frozen LO states, as ngspice has no periodic noise analysis.
+The figures below come from the CI run of `.ci/run` (`signoff run signoff/mixer.toml`) on
+2026-12-24, on the schematic netlists (the core is not drawn yet), at the four corners of
+the specification. Noise is an estimate from .noise at frozen LO states, because ngspice
+has no periodic noise analysis.
 
-| row | limit | worst | at | typical (tt) |
-|---|---|---|---|---|
-| conversion gain, 20 mV RF | >= 3 dB | 5.44 dB | ss_hot | 7.02 dB |
-| gain after power-up from zero | >= 3 dB | 5.40 dB | ss_hot | 6.94 dB |
-| input 1 dB compression | >= 80 mV | 107.7 mV | ss_cold | 123.7 mV |
-| LO leakage at the IF, worst of 30 seeds | <= 5 mV | 3.43 mV | tt, seed 13 | |
-| IF DC offset, mean +/- 3 sigma, 30 seeds | +/- 15 mV | 10.2 mV | tt | |
-| input-referred noise at 100 MHz | <= 6 nV/rtHz | 4.91 | ss_hot | 4.15 |
-| total power, LO and RF running | <= 7.5 mW | | | 4.22 mW |
-| model against transistors | <= 1 dB | not built | | |
-| stretch: gain | >= 6 dB | 5.44 dB (missed) | ss_hot | |
-| stretch: noise | <= 4 nV/rtHz | | | 4.15 (missed) |
+| row | limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| supply, temperature | | 1.2 V, 27 C | 1.08 V, -20 C | 1.08 V, 85 C | 1.32 V, -20 C |
+| conversion gain, 20 mV RF (dB) | >= 3 | 7.06 | 8.37 | 5.56 | 7.26 |
+| gain after power-up from zero (dB) | >= 3 | 6.95 | 8.31 | 5.48 | 7.16 |
+| input 1 dB compression (mV peak diff.) | >= 80 | 127.5 | 109.6 | 135.4 | 122.0 |
+| input-referred noise at 100 MHz (nV/rtHz) | <= 6 | 4.11 | 3.62 | 4.85 | 3.72 |
+| total power, LO and RF running (mW) | <= 7.5 | 4.35 | | | |
+| stretch: gain (dB) | >= 6 | met | met | 5.56, missed | met |
+| stretch: noise (nV/rtHz) | <= 4 | 4.11, missed | | | |
 
-The verdict of that run is SIGNOFF OPEN: everything that fails stands on the pending list
-below. Wall time of the whole `signoff run` on 8 cores was about 4 minutes (spec 102 s,
-planted fault 95 s); the CI figure is printed by `.ci/run` as `ci: wall time`.
+The mismatch rows come from 30 fixed seeds at tt: the LO leakage at the IF outputs is
+3.75 mV at its worst seed (limit 5 mV), and the IF DC offset lies within -9.1 and
++10.4 mV at mean +/- 3 sigma (limit +/- 15 mV). The model row (within 1 dB of the
+transistors) waits for the model.
+
+The verdict of that run is SIGNOFF OPEN, because the model row is not measured and stands
+on the pending list below. The whole CI run took 195 s on 8 cores.
 
 ## 3. Use
 
@@ -70,6 +72,11 @@ make test
 ```
 
 `make bench BENCH=noise CORNER=ss_hot` runs any one bench at one corner.
+
+The circuit has no feedback amplifier and no self-biased block: every bias line is a
+mirror or replica of the 50 uA bench current, so there is no loop to keep stable and no
+second state to start from. The powerup bench starts the whole mixer from zero supply and
+bench current at every corner.
 
 ## 4. Tools
 

@@ -4,17 +4,24 @@ Each entry gives what was seen, its cause, the fix and the run that shows the fi
 are single benches (`signoff sim signoff/mixer.toml BENCH --corner C`) unless named.
 
 ## Tail current 14% short
-Seen: the tail of 48 units of 25 uA carried 1.03 mA at tt (core_op).
+Seen: the tail of 48 units of 25 uA carried 1.03 mA at tt (core_op, first cut).
 Cause: the tail sits at 0.2 V Vds and its reference diode at about 0.45 V; at L = 0.5 um
 the output conductance takes the difference.
-Fix: 54 units. core_op at tt: 1.18 mA.
+Fix: 54 units, later 108 units of 12.5 uA. core_op at tt: 1.23 mA.
 
 ## RF pair in triode at the balanced operating point
 Seen: at tt the RF pair had 0.14 V Vds against a Vdsat of 0.16 V (core_op, first cut).
 Cause: `vb_q` came from a replica stack (0.3 V plus a switch Vgs) that gave only 0.86 V at
 tt; at ss, 1.08 V, -20 C the same stack would need more than the supply.
-Fix: `vb_q` is vdd less a resistor drop of about 0.11 V. core_op: RF pair margin +0.13 V at tt,
-+5 mV at ss_cold.
+Fix: `vb_q` is vdd less a resistor drop of about 0.1 V. core_op: RF pair margin +0.13 V at tt,
++14 mV at ss_cold.
+
+## Tail out of saturation at 85 C
+Seen: the core tail was 20 mV below its Vdsat at the LO crossing at ss_hot (core_op).
+Cause: at 6.25 uA/um the tail's Vdsat rises to 0.19 V at 85 C, while the replica
+resistor under `vb_rf` leaves it 0.17 V.
+Fix: the `vn_bias` unit carries 12.5 uA (3.1 uA/um); the core tail is 108 units and the
+LO buffer tail 76. core_op at ss_hot: tail +9 mV, RF pair +69 mV.
 
 ## Power-up gain measured before the bias had settled
 Seen: the powerup bench gave -3.4 dB at tt with its window at 260 ns; the RF gates were
@@ -24,7 +31,7 @@ Cause: a 20 kohm filter on `vn_bias` against 3 pF of mirror gates, and 75 uA in 
 ss_cold the `vb_if`, `vb_rf` and `vb_lo` lines still moved at 400 ns (11 mV at the
 follower gates).
 Fix: 1 kohm on `vn_bias`, 150 uA in the `vb_rf` replica, follower gate resistors of
-10 kohm (was 20 kohm), and the window at 600 ns. signoff run: settle at most 0.88 mV.
+10 kohm (was 20 kohm), and the window at 600 ns. signoff run: settle at most 0.85 mV.
 
 ## LO coupling caps charged with a false offset
 Seen: quad gate levels 0.35 V and 0.39 V, buffer gates 0.31 V and 0.17 V, in the noise
@@ -37,7 +44,8 @@ Fix: the LO is a repeating PWL that starts mid-edge at its mean (benches/stimulu
 Seen: 487 mV peak differential at the quad gates at ss_hot (lo_drive, first sizes).
 Cause: rhigh gate bias resistors fall to about 6 kohm at bcs and 85 C and shunted the
 670 ohm loads.
-Fix: 15 kohm rppd bias, 38 tail units and 940 ohm loads. lo_drive: 613 mV at ss_hot.
+Fix: 15 kohm rppd bias, 38 tail units of 25 uA (now 76 of 12.5 uA) and 940 ohm loads.
+lo_drive: 616 mV at ss_hot.
 
 ## Quad gate common mode not settled in the LO bench
 Seen: -7 to -9 mV common-mode error at the quad gates after 10 ns at ss_cold (lo_drive).
