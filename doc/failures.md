@@ -38,7 +38,7 @@ Seen: quad gate levels 0.35 V and 0.39 V, buffer gates 0.31 V and 0.17 V, in the
 bench's transient.
 Cause: a PULSE source starts at its low level, so the operating point charged the LO
 coupling caps with a 0.4 V differential offset that takes tens of ns to decay.
-Fix: the LO is a repeating PWL that starts mid-edge at its mean (benches/stimulus.inc).
+Fix: the LO is a repeating PWL that starts mid-edge at its mean (benches/lo_source.inc).
 
 ## LO swing short at ss_hot
 Seen: 487 mV peak differential at the quad gates at ss_hot (lo_drive, first sizes).
