@@ -10,7 +10,7 @@
 XMN1  ibias    ibias    vss    vss   sg13_lv_nmos w=16u  l=0.5u  ng=4
 
 * vn_bias decoupling
-* 1 kohm only: the line carries about 3 pF of mirror gates, and a larger
+* 1 kohm only: the line carries several pF of mirror gates, and a larger
 * filter resistor kept the whole bias below its value 100 ns into power-up
 XRnb  ibias    vn_bias  vss          rppd         w=1u   l=3.6u  b=0
 XCnb  vn_bias  vss                   cap_cmim     w=36u  l=36u
@@ -26,9 +26,9 @@ XMN3  vn_sink  vn_sink  vss    vss   sg13_lv_nmos w=8u   l=0.5u  ng=2
 XCsk  vn_sink  vss                   cap_cmim     w=20u  l=20u
 
 * vb_rf replica, two RF fingers at the pair's density (150 uA in 16 um)
-* the 1.4 kohm under it stands for the tail's 0.2 V, so the real tail keeps
-* Vds = vb_rf - Vgs(RF) = 0.2 V; 150 uA slews the 12 pF of RF coupling
-* behind the line within 100 ns of power-up
+* the 1.6 kohm under it stands for the tail's Vds, so the real tail keeps
+* Vds = vb_rf - Vgs(RF), about 0.24 V at tt and 0.17 V at ss, 85 C
+* 150 uA, not 25: the line charges the 12 pF of RF coupling at power-up
 XMP3  vb_rf    vp_bleed vdd    vdd   sg13_lv_pmos w=24u  l=1u    ng=6
 XMN4  vb_rf    vb_rf    rf_t   vss   sg13_lv_nmos w=16u  l=0.13u ng=2
 XRrf  rf_t     vss      vss          rppd         w=4u   l=25u   b=0

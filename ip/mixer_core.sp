@@ -10,8 +10,8 @@
 * never starve.
 .subckt mixer_core rf_gp rf_gn lo_qp lo_qn ifc_p ifc_n vn_bias vp_bleed vdd vss
 
-* tail, 108 units of 12.5 uA on vn_bias: 1.2 mA at a Vds of 0.2 V
-* 3.1 uA/um keeps Vdsat under the 0.17-0.2 V it gets, hot as well as cold
+* tail, 108 units of 12.5 uA on vn_bias: 1.2 mA
+* 3.1 uA/um keeps Vdsat (0.12-0.16 V) under the 0.17-0.24 V it gets
 XM0  tail   vn_bias  vss    vss   sg13_lv_nmos w=432u l=0.5u  ng=108
 
 * RF pair, 0.6 mA each
