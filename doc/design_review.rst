@@ -41,8 +41,8 @@ on 2026-12-24 (schematic netlists) unless a single bench run is named.
      - ``mixer_body`` also brings out ``lo_qp`` and ``lo_qn``. The noise bench injects
        equal and opposite noiseless DC currents into the buffer gates and the quad gates,
        through their own bias resistors, to the peak levels of its own transient.
-     - noise bench: frozen differential LO 0.74 V and off-switch share below 1e-5 % at tt,
-       every corner under 2 %.
+     - noise bench, row ``noise_frozen_state`` (off switch at most 2 % of its pair, every
+       corner): frozen differential LO 0.74 V and an off-switch share below 1e-5 % at tt.
    * - DR3
      - ss_cold, 80 mV RF: a DC-coupled follower sits at 0.13 to 0.18 V and its sink leaves
        saturation at the trough.
