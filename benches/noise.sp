@@ -2,6 +2,11 @@ noise: frozen-LO noise estimate at 100 MHz
 *-------------------------------------------------------------------------------
 * noise.sp  frozen-LO noise estimate at 100 MHz
 *-------------------------------------------------------------------------------
+* Output noise at 100 MHz is taken at two frozen LO states, switched and
+* balanced, and weighted by their time shares in this bench's own transient by
+* the post script. The LO counts as balanced while |v(lo_qp) - v(lo_qn)| is
+* under 0.15 V, where the off switch still carries about 2% of its pair, the
+* bound that the frozen switched state must meet.
 .include ip/mixer.sp
 
 .param arf = 20m
