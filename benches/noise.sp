@@ -5,8 +5,8 @@ noise: frozen-LO noise estimate at 100 MHz
 * Output noise at 100 MHz is taken at two frozen LO states, switched and
 * balanced, and weighted by their time shares in this bench's own transient by
 * the post script. The LO counts as balanced while |v(lo_qp) - v(lo_qn)| is
-* under 0.15 V, where the off switch still carries about 2% of its pair, the
-* bound that the frozen switched state must meet.
+* under 0.25 V: at tt the off switch carries 1.7% of its pair there (5.1% at
+* 0.2 V), near the 2% bound that the frozen switched state must meet.
 .include ip/mixer.sp
 
 .param arf = 20m

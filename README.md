@@ -44,10 +44,10 @@ has no periodic noise analysis.
 | conversion gain, 20 mV RF (dB) | >= 3 | 7.06 | 8.37 | 5.56 | 7.26 |
 | gain after power-up from zero (dB) | >= 3 | 6.95 | 8.31 | 5.48 | 7.16 |
 | input 1 dB compression (mV peak diff.) | >= 80 | 127.5 | 109.6 | 135.4 | 122.0 |
-| input-referred noise at 100 MHz (nV/rtHz) | <= 6 | 4.11 | 3.62 | 4.85 | 3.72 |
+| input-referred noise at 100 MHz (nV/rtHz) | <= 6 | 4.03 | 3.54 | 4.75 | 3.64 |
 | total power, LO and RF running (mW) | <= 7.5 | 4.35 | | | |
 | stretch: gain (dB) | >= 6 | met | met | 5.56, missed | met |
-| stretch: noise (nV/rtHz) | <= 4 | 4.11, missed | | | |
+| stretch: noise (nV/rtHz) | <= 4 | 4.03, missed | | | |
 
 The mismatch rows come from 30 fixed seeds at tt: the LO leakage at the IF outputs is
 3.75 mV at its worst seed (limit 5 mV), and the IF DC offset lies within -9.1 and

@@ -69,3 +69,10 @@ Cause: every `meas` in a control block prints `name = value`, which the sign-off
 reads as a figure.
 Fix: the block benches print only with `echo`, or send `meas` output elsewhere; the
 mixer benches print only figures that mean something.
+
+## Balanced LO share of the noise estimate undercounted
+Seen: the noise estimate counted the LO as balanced below 0.15 V differential, where a
+single operating point showed the off switch still carrying 12% of its pair at tt.
+Cause: the threshold was set by hand rather than from the switches.
+Fix: 0.25 V, where the off switch carries 1.7% at tt. The balanced share rose from 0.12
+to 0.19 and the estimate at tt fell from 4.11 to 4.03 nV/rtHz (noise bench).
