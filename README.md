@@ -55,7 +55,7 @@ The mismatch rows come from 30 fixed seeds at tt: the LO leakage at the IF outpu
 transistors) waits for the model.
 
 The verdict of that run is SIGNOFF OPEN, because the model row is not measured and stands
-on the pending list below. The whole CI run took 124 s on 8 cores.
+on the pending list below. The whole CI run took 117 s on 8 cores.
 
 ## 3. Use
 
