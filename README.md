@@ -96,6 +96,7 @@ fault_logic                     no logic yet: its planted fault comes with the q
 quadrature_channel              the quadrature channel is not built
 lo_divider                      the 25% duty-cycle LO divider (logic, its bench, reset test and flow) is not built
 corner_crossings                each block's shortest bench at the crossings (ss cold, ff hot at 1.08 V, passives against transistors) is not run yet
+quad_gate_stress                the quad gates peak near 1.55 V at ff_cold (vb_q 1.22 V plus 0.33 V of LO); the switches' gate stress is not checked against the kit's voltage ratings yet
 ```
 
 ## 5. Files
