@@ -1,36 +1,63 @@
 #-------------------------------------------------------------------------------
-# Makefile  Mixer benches, tests and sign-off
+# Makefile  Mixer benches, layout, tests and sign-off
 #-------------------------------------------------------------------------------
 CONFIG  := signoff/mixer.toml
+CORE    := signoff/core.toml
 CORNER  ?= tt
 PYTHON  ?= python3
+VENV    := build/venv
 
-.PHONY: all build test pytest signoff conversion bench clean
+# A Python that refuses pip (PEP 668) gets a virtual environment at $(VENV);
+# it comes first on PATH, so the benches' post scripts (python3 -m ...) run
+# in it too.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: all python build layout rules test pytest signoff conversion bench \
+        crossings clean
 
 all: test
 
+# numpy, pytest and klayout into the Python that runs, or into $(VENV)
+python:
+	@tools/python-env $(PYTHON) $(VENV) >/dev/null
+
 # Nothing is compiled yet: the circuits are SPICE netlists read as they are.
 # The Verilog-A model (OpenVAF) joins this target when it is built.
-build:
-	@echo "build: SPICE sources only, nothing to compile"
+build: layout
 
-pytest:
-	$(PYTHON) -m pytest -q tests
+# The drawn core: build/layout/mixer_core.gds and doc/mixer_core_layout.png
+layout: python
+	klayout -zz -r layout/mixer_core.py
 
-signoff: build
+# The project's own layout rules (LU.b, wide-metal spacing) on the drawn core
+rules: layout
+	python3 layout/rules.py build/layout/mixer_core.gds
+
+pytest: python
+	python3 -m pytest -q tests
+
+signoff: build python
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 
-test: pytest signoff
+test: pytest rules signoff
 
 # Main job: conversion gain at one corner, with the IF spectrum
-conversion:
+conversion: build python
 	signoff sim $(CONFIG) conversion --corner $(CORNER)
 	SIGNOFF_DIR=build/signoff/mixer.sim.conversion/spec/conversion/$(CORNER) \
-	  $(PYTHON) -m mixer.measure spectrum --wave wave.txt --t-start 5e-9
+	  python3 -m mixer.measure spectrum --wave wave.txt --t-start 5e-9
 
 # Any one bench at one corner: make bench BENCH=noise CORNER=ss_hot
-bench:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --schematic
+bench: build python
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Each block's shortest bench at the crossings, outside CI (doc/crossings.md)
+crossings: build python
+	tools/crossings
 
 clean:
 	rm -rf build

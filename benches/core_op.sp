@@ -20,13 +20,22 @@ Rrfn   rf_n   0      50
 
 Xdut   vdd 0 ibias lo_p lo_n rf_p rf_n if_p if_n  mixer
 
+* replicas of the RF device XM1 and the tail XM0: their terminals copy the
+* core's nodes through ideal buffers, so their Vdsat is the core's own whether
+* the core is a schematic or an extracted layout
+Er1d   r1d    0      xdut.xbody.xcore.src_p 0  1
+Er1g   r1g    0      xdut.xbody.rf_gp       0  1
+Er1s   r1s    0      xdut.xbody.xcore.tail  0  1
+Er0g   r0g    0      xdut.xbody.vn_bias     0  1
+XR1    r1d    r1g    r1s    0  sg13_lv_nmos w=64u  l=0.13u ng=8
+XR0    r1s    r0g    0      0  sg13_lv_nmos w=432u l=0.5u  ng=108
+
 .control
 op
-let vdsat_rf   = @n.xdut.xbody.xcore.xm1.nsg13_lv_nmos[vdss]
-let vdsat_tail = @n.xdut.xbody.xcore.xm0.nsg13_lv_nmos[vdss]
-let id_rf      = 1e3 * @n.xdut.xbody.xcore.xm1.nsg13_lv_nmos[ids]
-let id_sw      = 1e3 * @n.xdut.xbody.xcore.xm3.nsg13_lv_nmos[ids]
-let id_tail    = 1e3 * @n.xdut.xbody.xcore.xm0.nsg13_lv_nmos[ids]
+let vdsat_rf   = @n.xr1.nsg13_lv_nmos[vdss]
+let vdsat_tail = @n.xr0.nsg13_lv_nmos[vdss]
+let id_rf      = 1e3 * @n.xr1.nsg13_lv_nmos[ids]
+let id_tail    = 1e3 * @n.xr0.nsg13_lv_nmos[ids]
 let vb_rf      = v(xdut.xbody.vb_rf)
 let vb_q       = v(xdut.xbody.vb_q)
 let vb_lo      = v(xdut.vb_lo)
@@ -44,7 +53,6 @@ echo "ifc_dc_v = $&ifc"
 echo "if_dc_v = $&if_dc"
 echo "id_rf_ma = $&id_rf"
 echo "id_tail_ma = $&id_tail"
-echo "id_switch_ma = $&id_sw"
 echo "idd_op_ma = $&idd"
 echo "vdsat_rf_v = $&vdsat_rf"
 echo "vdsat_tail_v = $&vdsat_tail"

@@ -2,24 +2,36 @@
 * lo_buffer.sp  CML LO buffer, AC-coupled into the quad
 *-------------------------------------------------------------------------------
 * lo_qp follows lo_p: it is taken from out_p, the drain of M2, whose gate is
-* lo_bn. The swing is set by tail current times load (about 0.85 V), trimmed
-* by the coupling divider and the gate bias resistors. At ss, 1.08 V and -20 C
-* the low output reaches 0.34 V and the on device of the pair is in triode;
-* the tail stays in saturation and holds the current.
+* lo_bn. The swing is set by tail current times load (1.7 mA in 420 ohm, about
+* 0.7 V), trimmed by the coupling divider and the gate bias resistors.
+* The quad gate that rises loads out_p/out_n more than the one that falls (its
+* switch turns on against a source held by its partner), so a resistive
+* pull-up rises slower than the pair pulls down and the two gates cross low in
+* their swing. A low load with a large tail shortens both edges and brings the
+* crossing to 45-49% of the swing (lo_drive, every corner), where 0.94 mA in
+* 940 ohm crossed at 38-42%.
+* At ss, 1.08 V and -20 C the low output reaches 0.41 V and the on device of
+* the pair is in triode; the tail stays in saturation and holds the current.
 .subckt lo_buffer lo_bp lo_bn lo_qp lo_qn vb_q vn_bias vdd vss
 
-* input pair, 12.5 uA/um at balance
-XM1    out_n  lo_bp   tail   vss  sg13_lv_nmos  w=36u   l=0.13u  ng=12
-XM2    out_p  lo_bn   tail   vss  sg13_lv_nmos  w=36u   l=0.13u  ng=12
+* input pair, 14 uA/um at balance, close to the 12.5 uA/um of the vb_lo
+* replica, so the tail keeps the Vds the replica gives it; a narrower pair
+* switches harder but takes that Vds, a wider one slows the edges with its
+* drain capacitance
+XM1    out_n  lo_bp   tail   vss  sg13_lv_nmos  w=60u   l=0.13u  ng=20
+XM2    out_p  lo_bn   tail   vss  sg13_lv_nmos  w=60u   l=0.13u  ng=20
 
-* tail, 76 x 12.5 uA
-* It carries 0.94 mA at tt, a little under 76 units: its Vds sits below the
+* tail, 136 x 12.5 uA: 1.7 mA
+* It carries 1.67 mA at tt, a little under 136 units: its Vds sits below the
 * diode's and this L = 0.5u mirror gives up some current for it.
-XMt    tail   vn_bias vss    vss  sg13_lv_nmos  w=304u  l=0.5u   ng=76
+XMt    tail   vn_bias vss    vss  sg13_lv_nmos  w=544u  l=0.5u   ng=136
 
-* loads, 940 ohm
-XRlp   vdd    out_p   vss         rppd          w=2u    l=7u     b=0
-XRln   vdd    out_n   vss         rppd          w=2u    l=7u     b=0
+* loads, 420 ohm (385-460 over the corners)
+* R times the node capacitance sets the rising edge; 420 ohm keeps the
+* swing at the quad gates at 560 mV or more at every corner while keeping
+* the gate peak at 1.32 V and -20 C (vb_q plus the single-ended LO) near 1.54 V
+XRlp   vdd    out_p   vss         rppd          w=2u    l=3u     b=0
+XRln   vdd    out_n   vss         rppd          w=2u    l=3u     b=0
 
 * coupling, 1.0 pF, about 15 times the quad gate load
 * bottom plate on the buffer side
@@ -27,7 +39,7 @@ XCp    lo_qp  out_p               cap_cmim      w=26u   l=26u
 XCn    lo_qn  out_n               cap_cmim      w=26u   l=26u
 
 * quad gate bias, 15 kohm
-* It shunts the loads at the LO (6%); R C is 15 ns at tt and 18 ns at worst.
+* It shunts the loads at the LO (3%); R C is 15 ns at tt and 18 ns at worst.
 XRbp   lo_qp  vb_q    vss         rppd          w=0.5u  l=29u    b=0
 XRbn   lo_qn  vb_q    vss         rppd          w=0.5u  l=29u    b=0
 

@@ -32,8 +32,4 @@ XM6  ifc_n  lo_qp    src_n  vss   sg13_lv_nmos w=16u  l=0.13u ng=4
 XM7  src_p  vp_bleed vdd    vdd   sg13_lv_pmos w=32u  l=1u    ng=8
 XM8  src_n  vp_bleed vdd    vdd   sg13_lv_pmos w=32u  l=1u    ng=8
 
-* estimated wire loads, removed once drawn
-cw_srcp  src_p  vss  15f
-cw_srcn  src_n  vss  15f
-cw_tail  tail   vss  20f
 .ends mixer_core

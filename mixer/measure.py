@@ -245,6 +245,32 @@ def conversion_gain_db(t, vif, vrf, t_start, window=WINDOW):
     return 20 * math.log10(intermediate / rf)
 
 
+def gain_budget(pin, gate, ifc, out, gm, z_load, r_load=800.0):
+    """Conversion gain split into block terms, in dB; the terms add up to total.
+
+    pin, gate: peak RF at the RF pins and at the RF pair's gates; ifc, out:
+    peak IF at the IF nodes and at the follower outputs (all differential);
+    gm: one RF device's transconductance, S; z_load: |Z| of one IF node at the
+    IF, ohm. An ideal double-balanced core gives (2 / pi) gm R from gate to IF
+    node; 'switching' is what the commutation and the switch source nodes lose
+    against it, 'load' the IF node's impedance against the nominal load R.
+    """
+    named = {"pin": pin, "gate": gate, "ifc": ifc, "out": out, "gm": gm,
+             "z_load": z_load, "r_load": r_load}
+    for name, value in named.items():
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"gain budget: {name} is {value!r}, not a positive number")
+    ideal = 20 * math.log10(2 / math.pi * gm * r_load)
+    load = 20 * math.log10(z_load / r_load)
+    core = 20 * math.log10(ifc / gate)
+    return [("coupling_db", 20 * math.log10(gate / pin)),
+            ("rf_pair_db", ideal),
+            ("switching_db", core - ideal - load),
+            ("load_db", load),
+            ("follower_db", 20 * math.log10(out / ifc)),
+            ("total_db", 20 * math.log10(out / pin))]
+
+
 def lo_leakage_mv(t, vif, t_start, window=WINDOW):
     """Peak 2.5 GHz LO at the IF output in mV."""
     return abs(tone(t, vif, LO_HZ, t_start, window)) * 1e3
@@ -395,6 +421,39 @@ def _command_gain(arguments):
     return [("gain_db", gain), ("if_mv", intermediate * 1e3), ("rf_mv", rf * 1e3)]
 
 
+def _parse_tone(text):
+    """NAME=COLUMN@HZ, as given to the tones command."""
+    name, equals, rest = text.partition("=")
+    column, at, freq = rest.partition("@")
+    if not (equals and at and name and column and freq) or len(name.split()) != 1:
+        raise MeasureError(f"--tone '{text}' is not NAME=COLUMN@HZ")
+    try:
+        hertz = float(freq)
+    except ValueError:
+        raise MeasureError(f"--tone '{text}': '{freq}' is not a frequency") from None
+    return name, column, hertz
+
+
+def _command_tones(arguments):
+    tones = [_parse_tone(text) for text in arguments.tone or ()]
+    if not tones:
+        raise MeasureError("no --tone given")
+    t, columns = read_wave(arguments.wave, sorted({column for _, column, _ in tones}))
+    return [(f"{name}_mv", abs(tone(t, columns[column], freq, arguments.t_start,
+                                     arguments.window)) * 1e3)
+            for name, column, freq in tones]
+
+
+def _command_budget(arguments):
+    t, columns = read_wave(arguments.wave, ["vpin", "vgate", "vifc", "vout"])
+    values = read_values(arguments.values, ["gm_s", "z_load_ohm"])
+    amplitude = {name: abs(tone(t, columns[name], freq, arguments.t_start, arguments.window))
+                 for name, freq in (("vpin", RF_HZ), ("vgate", RF_HZ),
+                                    ("vifc", IF_HZ), ("vout", IF_HZ))}
+    return gain_budget(amplitude["vpin"], amplitude["vgate"], amplitude["vifc"],
+                       amplitude["vout"], values["gm_s"], values["z_load_ohm"])
+
+
 def _command_mismatch(arguments):
     t, columns = read_wave(arguments.wave, ["vif"])
     leak = lo_leakage_mv(t, columns["vif"], arguments.t_start, arguments.window)
@@ -404,11 +463,11 @@ def _command_mismatch(arguments):
 
 def _command_noise(arguments):
     t, columns = read_wave(arguments.wave, ["vif", "vrf", "vlo"])
-    noise = read_values(arguments.noise, ["onoise_sw", "onoise_bal"])
+    noise = read_values(arguments.noise, ["onoise_sw", "onoise_bal", "v_threshold"])
     check_states_differ(noise["onoise_sw"], noise["onoise_bal"])
     window = arguments.window
     gain = conversion_gain_db(t, columns["vif"], columns["vrf"], arguments.t_start, window)
-    fraction = balanced_fraction(t, columns["vlo"], arguments.v_threshold,
+    fraction = balanced_fraction(t, columns["vlo"], noise["v_threshold"],
                                  arguments.t_start, window)
     noise_nv = input_noise_nv(noise["onoise_sw"], noise["onoise_bal"], fraction, gain)
     figures = [("gain_db", gain), ("frac_balanced", fraction), ("vn_nv", noise_nv)]
@@ -463,12 +522,19 @@ def _parser():
     wave_command("gain", _command_gain, "conversion gain, IF and RF amplitudes")
     wave_command("mismatch", _command_mismatch, "LO leakage and IF offset")
     noise = wave_command("noise", _command_noise, "frozen-LO input noise")
-    noise.add_argument("--noise", required=True, help="file of onoise_sw, onoise_bal")
-    noise.add_argument("--v-threshold", type=float, required=True,
-                       help="|vlo| below this is balanced, V")
+    noise.add_argument("--noise", required=True,
+                       help="file of onoise_sw, onoise_bal (V/rtHz) and v_threshold, "
+                            "the |vlo| in V below which the LO counts as balanced")
     noise.add_argument("--contrib", help="ngspice 'print all' of the switched-state .noise")
     noise.add_argument("--part", action="append",
                        help="NAME=PATTERN: print NAME_nv, the devices matching PATTERN (a|b for either)")
+
+    budget = wave_command("budget", _command_budget, "conversion gain split by block")
+    budget.add_argument("--values", required=True, help="file of gm_s and z_load_ohm")
+
+    tones = wave_command("tones", _command_tones, "peak amplitudes of named tones")
+    tones.add_argument("--tone", action="append",
+                       help="NAME=COLUMN@HZ: print NAME_mv, the peak of COLUMN at HZ")
 
     spectrum = wave_command("spectrum", _command_spectrum, "strongest lines of one column")
     spectrum.add_argument("--column", default="vif", help="column to analyse")

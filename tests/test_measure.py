@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from mixer.measure import (MeasureError, balanced_fraction, compression_search,  # noqa: E402
+from mixer.measure import (MeasureError, balanced_fraction, gain_budget, compression_search,  # noqa: E402
                            check_states_differ, conversion_gain_db, input_noise_nv, lo_leakage_mv, offset_mv,
                            line_spectrum, part_noise, read_contributions, read_values, read_wave, tone,
                            worst_settle)
@@ -238,11 +238,12 @@ def test_cli_noise_part(tmp_path):
     vif = 0.04 * np.sin(2 * np.pi * 100e6 * t)
     vlo = np.full_like(t, 0.6)
     write_wave(tmp_path / "wave.txt", t, {"vif": vif, "vrf": vrf, "vlo": vlo})
-    (tmp_path / "noise.txt").write_text("onoise_sw = 2e-08\nonoise_bal = 1e-08\n")
+    (tmp_path / "noise.txt").write_text(
+        "onoise_sw = 2e-08\nonoise_bal = 1e-08\nv_threshold = 0.15\n")
     (tmp_path / "contrib.txt").write_text(CONTRIBUTIONS)
     result = subprocess.run(
         [sys.executable, "-m", "mixer.measure", "noise", "--wave", "wave.txt",
-         "--noise", "noise.txt", "--t-start", "5e-9", "--v-threshold", "0.15",
+         "--noise", "noise.txt", "--t-start", "5e-9",
          "--contrib", "contrib.txt", "--part", "rf_bias=xrf_input."],
         cwd=ROOT, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
         capture_output=True, text=True, check=False)
@@ -252,6 +253,43 @@ def test_cli_noise_part(tmp_path):
     # network is 2.5 nV in
     assert float(figures["vn_nv"]) == pytest.approx(10.0, rel=1e-3)
     assert float(figures["rf_bias_nv"]) == pytest.approx(2.5, rel=1e-3)
+
+
+def run_noise_cli(tmp_path, noise_text):
+    # LO triangle between -0.6 and +0.6 V, period 400 ps: |vlo| < v for v / 0.6
+    # of the time
+    t = np.arange(0, 30e-9, 1e-12)
+    phase = (t / 400e-12) % 1.0
+    vlo = 0.6 * (4 * np.abs(phase - 0.5) - 1)
+    vrf = 0.02 * np.sin(2 * np.pi * 2.4e9 * t)
+    vif = 0.02 * np.sin(2 * np.pi * 100e6 * t)
+    write_wave(tmp_path / "wave.txt", t, {"vif": vif, "vrf": vrf, "vlo": vlo})
+    (tmp_path / "noise.txt").write_text(noise_text)
+    return subprocess.run(
+        [sys.executable, "-m", "mixer.measure", "noise", "--wave", "wave.txt",
+         "--noise", "noise.txt", "--t-start", "5e-9"],
+        cwd=ROOT, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+        capture_output=True, text=True, check=False)
+
+
+def test_cli_noise_threshold_from_bench(tmp_path):
+    # the threshold comes from the noise file: 0.15 V is a quarter of the time,
+    # 0.30 V half of it
+    for threshold, expected in ((0.15, 0.25), (0.30, 0.5)):
+        result = run_noise_cli(
+            tmp_path, f"onoise_sw = 2e-08\nonoise_bal = 1e-08\nv_threshold = {threshold}\n")
+        assert result.returncode == 0, result.stderr
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        assert float(figures["frac_balanced"]) == pytest.approx(expected, abs=2e-3)
+
+
+def test_cli_noise_needs_threshold(tmp_path):
+    for text in ("onoise_sw = 2e-08\nonoise_bal = 1e-08\n",
+                 "onoise_sw = 2e-08\nonoise_bal = 1e-08\nv_threshold = -0.2\n",
+                 "onoise_sw = 2e-08\nonoise_bal = 1e-08\nv_threshold = x\n"):
+        result = run_noise_cli(tmp_path, text)
+        assert result.returncode != 0
+        assert "measure: error" in result.stderr
 
 
 def test_line_spectrum_matches_tone():
@@ -273,3 +311,62 @@ def test_frozen_states_must_differ():
         check_states_differ(7.0e-9, 7.1e-9)
     with pytest.raises(MeasureError, match="not frozen"):
         check_states_differ(7.1e-9, 7.0e-9)
+
+
+def run_tones(tmp_path, *tones):
+    t = np.arange(0, 30e-9, 1e-12)
+    columns = {"va": 0.030 * np.sin(2 * np.pi * 2.4e9 * t) + 0.010 * np.cos(2 * np.pi * 100e6 * t),
+               "vb": 0.002 * np.sin(2 * np.pi * 100e6 * t + 1.0)}
+    write_wave(tmp_path / "wave.txt", t, columns)
+    return subprocess.run(
+        [sys.executable, "-m", "mixer.measure", "tones", "--wave", "wave.txt",
+         "--t-start", "5e-9", *[f"--tone={text}" for text in tones]],
+        cwd=ROOT, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+        capture_output=True, text=True, check=False)
+
+
+def test_cli_tones_known_amplitudes(tmp_path):
+    result = run_tones(tmp_path, "rf=va@2.4e9", "if_a=va@100e6", "if_b=vb@100e6")
+    assert result.returncode == 0, result.stderr
+    figures = {k: float(v) for k, v in (line.split(" = ") for line in result.stdout.splitlines())}
+    assert figures["rf_mv"] == pytest.approx(30.0, rel=1e-3)
+    assert figures["if_a_mv"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["if_b_mv"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_cli_tones_bad_input_fails(tmp_path):
+    for tones in (("rf=vc@2.4e9",), ("rf=va",), ("rf=va@fast",), ("=va@2.4e9",),
+                  ("rf=va@2.43e9",), ()):
+        result = run_tones(tmp_path, *tones)
+        assert result.returncode != 0, tones
+        assert "measure: error" in result.stderr or "error" in result.stderr
+
+
+def test_gain_budget_known_terms():
+    gm = math.pi / 2 / 800.0          # (2 / pi) gm 800 ohm = 1: an ideal core of 0 dB
+    terms = dict(gain_budget(pin=0.02, gate=0.01, ifc=0.005, out=0.0025, gm=gm, z_load=400.0))
+    assert terms["coupling_db"] == pytest.approx(-6.0206, abs=1e-4)
+    assert terms["rf_pair_db"] == pytest.approx(0.0, abs=1e-9)
+    assert terms["load_db"] == pytest.approx(-6.0206, abs=1e-4)
+    # core -6.02 dB, of which the load takes -6.02: switching loses nothing
+    assert terms["switching_db"] == pytest.approx(0.0, abs=1e-9)
+    assert terms["follower_db"] == pytest.approx(-6.0206, abs=1e-4)
+    assert terms["total_db"] == pytest.approx(-18.0618, abs=1e-4)
+    assert sum(v for k, v in terms.items() if k != "total_db") == pytest.approx(terms["total_db"])
+
+
+def test_gain_budget_swapped_nodes_show():
+    gm = math.pi / 2 / 800.0
+    forward = dict(gain_budget(pin=0.02, gate=0.01, ifc=0.005, out=0.0025, gm=gm, z_load=800.0))
+    swapped = dict(gain_budget(pin=0.01, gate=0.02, ifc=0.0025, out=0.005, gm=gm, z_load=800.0))
+    assert forward["coupling_db"] == pytest.approx(-swapped["coupling_db"])
+    assert forward["follower_db"] == pytest.approx(-swapped["follower_db"])
+    assert forward["switching_db"] == pytest.approx(-6.0206, abs=1e-4)
+
+
+def test_gain_budget_bad_input():
+    for bad in ({"gm": 0.0}, {"z_load": -1.0}, {"ifc": math.nan}, {"pin": 0.0}):
+        arguments = dict(pin=0.02, gate=0.01, ifc=0.005, out=0.0025, gm=1e-3, z_load=800.0)
+        arguments.update(bad)
+        with pytest.raises(MeasureError):
+            gain_budget(**arguments)
