@@ -43,6 +43,8 @@ let vb_if      = v(xdut.xbody.vb_if)
 let ifc        = v(xdut.xbody.ifc_p)
 let if_dc      = v(if_p)
 let idd        = -1e3 * i(Vdd)
+let tail_op    = v(r1s)
+let rf_vds_op  = v(r1d) - v(r1s)
 set s_vdsat_rf   = "$&vdsat_rf"
 set s_vdsat_tail = "$&vdsat_tail"
 echo "vb_rf_v = $&vb_rf"
@@ -54,6 +56,8 @@ echo "if_dc_v = $&if_dc"
 echo "id_rf_ma = $&id_rf"
 echo "id_tail_ma = $&id_tail"
 echo "idd_op_ma = $&idd"
+echo "tail_vds_op_v = $&tail_op"
+echo "rf_vds_op_v = $&rf_vds_op"
 echo "vdsat_rf_v = $&vdsat_rf"
 echo "vdsat_tail_v = $&vdsat_tail"
 tran 1p 4n 0 2p

@@ -26,20 +26,28 @@ XMN3  vn_sink  vn_sink  vss    vss   sg13_lv_nmos w=8u   l=0.5u  ng=2
 XCsk  vn_sink  vss                   cap_cmim     w=20u  l=20u
 
 * vb_rf replica, two RF fingers at the pair's density (150 uA in 16 um)
-* the 1.6 kohm under it stands for the tail's Vds, so the real tail keeps
-* Vds = vb_rf - Vgs(RF), about 0.24 V at tt and 0.17 V at ss, 85 C
+* the 2.1 kohm under it stands for the tail's Vds, so the real tail keeps
+* Vds = vb_rf - Vgs(RF), about 0.3 V at tt; the real RF device runs at a
+* lower Vds than this diode and needs 40-60 mV more Vgs, which the tail
+* gives up. The tail's Vdsat grows by 40 mV from -20 to 85 C, so 1.4 kohm
+* of it is salicided poly (+3100 ppm/K), whose drop grows with temperature
+* and moves headroom from the RF pair (short at ss, -20 C) to the tail
+* (short at 85 C): core_op gives both at least 64 mV over Vdsat.
 * 150 uA, not 25: the line charges the 12 pF of RF coupling at power-up
 XMP3  vb_rf    vp_bleed vdd    vdd   sg13_lv_pmos w=24u  l=1u    ng=6
 XMN4  vb_rf    vb_rf    rf_t   vss   sg13_lv_nmos w=16u  l=0.13u ng=2
-XRrf  rf_t     vss      vss          rppd         w=4u   l=25u   b=0
+XRrf  rf_t     rf_s     vss          rppd         w=4u   l=11u   b=0
+XRrs  rf_s     vss      vss          rsil         w=1u   l=200u  b=0
 XCrf  vb_rf    vss                   cap_cmim     w=30u  l=30u
 
-* vb_q, about 0.1 V under vdd
+* vb_q, just under vdd
 * A replica stack (source level plus switch Vgs) runs out of supply at ss,
 * 1.08 V and -20 C, so the quad gates ride just under vdd instead: the switch
-* sources then sit as high as the supply allows at every corner.
+* sources then sit as high as the supply allows at every corner. 20 mV under
+* vdd (25 uA in 0.8 kohm): the gate peak, vb_q plus the single-ended LO, is
+* 1.62 V at 1.32 V and -20 C (stress bench), under the 1.65 V gate rating.
 XMN5  vb_q     vn_bias  vss    vss   sg13_lv_nmos w=8u   l=0.5u  ng=2
-XRq   vdd      vb_q     vss          rppd         w=1u   l=11u   b=0
+XRq   vdd      vb_q     vss          rppd         w=1u   l=2u    b=0
 XCq   vdd      vb_q                  cap_cmim     w=30u  l=30u
 
 * vb_lo replica, LO input pair at its density
