@@ -12,6 +12,7 @@ VENV    := build/venv
 # in it too.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 

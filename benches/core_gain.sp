@@ -18,8 +18,8 @@ core_gain: the core alone, from RF gates to IF nodes
 .include ip/if_buffer.sp
 
 .param arf  = 20m
-.param rlo  = 940                   $ buffer load, ohm
-.param ilo  = 0.94m                 $ buffer tail current at tt
+.param rlo  = 420                   $ buffer load, ohm
+.param ilo  = 1.67m                 $ buffer tail current at tt
 .param dvlo = {rlo*ilo}             $ low output level below vdd, V
 .param tlo  = 35p                   $ output edges, as at the buffer drains
 
@@ -37,9 +37,13 @@ Rrfp   rfp_s  rf_p   50
 Rrfn   rfn_s  rf_n   50
 Xrf    rf_p rf_n rf_gp rf_gn vb_rf 0  rf_input
 
-* LO buffer outputs, 2.5 GHz, behind the load resistance
-Vlop   lop_s  vdd    PULSE(0 {-dvlo} 0 {tlo} {tlo} {200p-tlo} 400p)
-Vlon   lon_s  vdd    PULSE({-dvlo} 0 0 {tlo} {tlo} {200p-tlo} 400p)
+* LO buffer outputs, 2.5 GHz, behind the load resistance; each wave starts
+* mid-edge at its mean, so that the operating point charges the coupling
+* caps as they sit in steady state (15 ns to settle otherwise)
+Vlop   lop_s  vdd    PWL(0 {-dvlo/2} {tlo/2} 0 {200p-tlo/2} 0 {200p+tlo/2} {-dvlo}
++                        {400p-tlo/2} {-dvlo} 400p {-dvlo/2}) r=0
+Vlon   lon_s  vdd    PWL(0 {-dvlo/2} {tlo/2} {-dvlo} {200p-tlo/2} {-dvlo} {200p+tlo/2} 0
++                        {400p-tlo/2} 0 400p {-dvlo/2}) r=0
 Rlop   lop_s  out_p  {rlo}
 Rlon   lon_s  out_n  {rlo}
 XCp    lo_qp  out_p        cap_cmim  w=26u  l=26u

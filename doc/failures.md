@@ -76,3 +76,52 @@ single operating point showed the off switch still carrying 12% of its pair at t
 Cause: the threshold was set by hand rather than from the switches.
 Fix: 0.25 V, where the off switch carries 1.7% at tt. The balanced share rose from 0.12
 to 0.19 and the estimate at tt fell from 4.11 to 4.03 nV/rtHz (noise bench).
+
+## LO gates crossing low in their swing (design review C1)
+Seen: at tt the quad gates rose 10-90% in 136 ps and fell in 82 ps, and crossed at 40% of
+their swing (37.7-42.2% over the five corners); around each crossing both switches of a
+pair were partly off and their sources dipped by 100 mV (lo_drive).
+Cause: the rising gate's switch turns on against a source held by its partner and loads
+the buffer output about 1.8 times more than the falling one, while the rise is a
+resistive pull-up (940 ohm times the node capacitance) and the fall is pulled by the
+pair's current. With a linear 100 fF load in place of the quad the buffer alone rose in
+120 ps and fell in 86 ps.
+Tries (lo_drive): tail 152 units, half R, pair 72u: crossing 31-44% (the pair's drain
+capacitance was over half of the node's); pair 36u: 37-48%; pair 24u: 41-50%, but the
+buffer tail left saturation at ff_hot with the mixer's bias; coupling caps of 0.38 and
+1.3 pF only moved the swing; the bench's fixed vb_lo of 0.85 V put the ff_hot pair in
+deep triode, which the mixer never does, so the bench now takes its lines from the bias
+block.
+Fix: 1.7 mA tail (136 units), 420 ohm loads, pair 60u. lo_drive: crossing 45.4-48.6%,
+rise 89-107 ps, fall 46-50 ps, swing 563-646 mV, sources dip 70-90 mV. The rise stays
+about twice the fall at every current tried up to 2.1 mA.
+
+## Core headroom short at ss_cold and ss_hot (design review C2)
+Seen: with the new 0.05 V rows, core_op gave the RF pair 35 mV at ss_cold and the tail
+10 mV at ss_hot (extracted core, repaired LO buffer).
+Cause: the switch sources sit at vb_q less the switch Vgs, and vb_q was 70-80 mV under
+vdd; the vb_rf replica's 1.6 kohm of rppd drops less when hot (bcs resistors at
+ss_hot) while the tail's Vdsat grows by 40 mV from -20 to 85 C.
+Tries (core_op, extracted core): vb_q 45 mV under vdd: RF pair 86 mV at ss_cold, tail
+12 mV at ss_hot; replica 2.0 kohm of rppd: tail 46 mV at ss_hot; switches 20u instead
+of 16u: 7 mV more at ss_cold only; a tail of 216 units to lower its Vdsat doubled the
+current (the units set it) and was dropped.
+Fix: vb_q 20 mV under vdd, and 1.4 of the replica's 2.1 kohm in salicided poly
+(+3100 ppm/K), so that the tail's share of the headroom grows with temperature.
+core_op: RF pair at least 71 mV (ss_cold), tail at least 64 mV (ss_hot).
+Cost: the switches run closer to triode at the LO peak: gain at tt 7.15 -> 6.21 dB and at
+ff_hot 4.80 -> 4.04 dB (budget bench). With vb_q 45 mV under vdd the gain is 6.59 dB at
+tt but the RF pair has 49 mV at ss_cold; 65 mV under, 6.92 dB and 27 mV.
+
+## Core-alone bench started with its LO caps charged unevenly
+Seen: core_gain at tt 1.5 dB under the same core in the mixer.
+Cause: its LO square started at one level, so the operating point charged the two
+coupling caps 0.35 V apart, and they take 15 ns to even out.
+Fix: each LO wave starts mid-edge at its mean, as lo_source.inc does. core_gain: +0.35 dB.
+
+## Layout of the core: three slips
+Seen and fixed while drawing layout/mixer_core.py: the bleed rows were centred as if
+each held 18 fingers instead of 10 (the layout picture showed it); the vn_bias label sat
+off its riser (LVS reported an unmatched gate net; the label now sits at the riser's
+midpoint); one Via2 where an RF source's current lands would carry 0.6 mA against the
+kit's 0.4 mA a via (two vias on a Metal2 tab now).
