@@ -156,6 +156,12 @@ if ok
   let dp    = abs(qpr - qpf)
   let dn    = abs(qnr - qnf)
   let edged = dp*(dp ge dn) + dn*(dn gt dp)
+  let rp    = qpr/qpf
+  let rn    = qnr/qnf
+  let ratio = rp*(rp ge rn) + rn*(rn gt rp)
+  let slow  = qpr*(qpr ge qnr) + qnr*(qnr gt qpr)
+  let slowf = qpf*(qpf ge qnf) + qnf*(qnf gt qpf)
+  let slow  = slow*(slow ge slowf) + slowf*(slowf gt slow)
   let qlo   = (qpmin + qnmin)/2
   let qhi   = (qpmax + qnmax)/2
   let xr    = 100*(vcr - qlo)/(qhi - qlo)
@@ -180,6 +186,8 @@ if ok
   echo "lo_qn_rise_ps = $&qnr"
   echo "lo_qn_fall_ps = $&qnf"
   echo "lo_edge_mismatch_ps = $&edged"
+  echo "lo_edge_ratio = $&ratio"
+  echo "lo_edge_max_ps = $&slow"
   echo "lo_cross_rise_pct = $&xr"
   echo "lo_cross_fall_pct = $&xf"
   echo "lo_cross_pct = $&xw"

@@ -125,3 +125,20 @@ each held 18 fingers instead of 10 (the layout picture showed it); the vn_bias l
 off its riser (LVS reported an unmatched gate net; the label now sits at the riser's
 midpoint); one Via2 where an RF source's current lands would carry 0.6 mA against the
 kit's 0.4 mA a via (two vias on a Metal2 tab now).
+
+## Quad gate edges not alike (project row lo_edges_alike, open)
+Seen: after the crossing repair the quad gates still rise in 89-107 ps and fall in 46-51
+ps, a ratio of 1.76 to 2.11 (lo_drive, five corners).
+Cause: at the start of each edge about the tail current drives either node, and the
+rising node carries about 1.7 times the load (its switch turns on against a source held
+by its partner); a fixed load carries exactly the tail current at the low level, so no
+reshaping of the load adds current at the start of the rise.
+Tries (lo_drive, five corners): a PMOS cross-coupled pair across the outputs, 3 to 12 um:
+both edges slower (the falling node's PMOS is fully on as its fall starts), the ratio
+1.23-1.82 and the crossing down to 42%; PMOS pull-ups gated from the opposite input,
+4 to 16 um: the ratio 1.07 at ff_cold but about 2 at 1.08 V, where the input common mode
+leaves them barely on, and the fall 5-14 ps slower; feed-forward caps from the opposite
+input to each output, 4 to 8 um square: the ratio 1.24-1.30 only because the fall
+doubled, and the swing fell to 499 mV. The MIM orientation could not be tried on the
+schematic: the kit's cap_cmim model has no plate parasitic.
+Kept: the plain resistor-loaded pair. The row stays on signoff/pending with its figures.
