@@ -18,7 +18,7 @@ core_gain: the core alone, from RF gates to IF nodes
 .include ip/if_buffer.sp
 
 .param arf  = 20m
-.param rlo  = 420                   $ buffer load, ohm
+.param rlo  = 390                   $ buffer load, ohm
 .param ilo  = 1.67m                 $ buffer tail current at tt
 .param dvlo = {rlo*ilo}             $ low output level below vdd, V
 .param tlo  = 35p                   $ output edges, as at the buffer drains

@@ -2,8 +2,8 @@
 * lo_buffer.sp  CML LO buffer, AC-coupled into the quad
 *-------------------------------------------------------------------------------
 * lo_qp follows lo_p: it is taken from out_p, the drain of M2, whose gate is
-* lo_bn. The swing is set by tail current times load (1.7 mA in 420 ohm, about
-* 0.7 V), trimmed by the coupling divider and the gate bias resistors.
+* lo_bn. The swing is set by tail current times load (1.7 mA in 390 ohm, about
+* 0.65 V), trimmed by the coupling divider and the gate bias resistors.
 * The quad gate that rises loads out_p/out_n more than the one that falls (its
 * switch turns on against a source held by its partner), so a resistive
 * pull-up rises slower than the pair pulls down and the two gates cross low in
@@ -26,12 +26,13 @@ XM2    out_p  lo_bn   tail   vss  sg13_lv_nmos  w=60u   l=0.13u  ng=20
 * diode's and this L = 0.5u mirror gives up some current for it.
 XMt    tail   vn_bias vss    vss  sg13_lv_nmos  w=544u  l=0.5u   ng=136
 
-* loads, 420 ohm (385-460 over the corners)
-* R times the node capacitance sets the rising edge; 420 ohm keeps the
-* swing at the quad gates at 560 mV or more at every corner while keeping
-* the gate peak at 1.32 V and -20 C (vb_q plus the single-ended LO) near 1.54 V
-XRlp   vdd    out_p   vss         rppd          w=2u    l=3u     b=0
-XRln   vdd    out_n   vss         rppd          w=2u    l=3u     b=0
+* loads, 390 ohm (355-430 over the corners)
+* R times the node capacitance sets the rising edge. 390 ohm keeps the
+* swing at the quad gates at 525 mV or more in every corner and crossing
+* (lo_drive) and the gate peak, vb_q plus the single-ended LO, at 1.64 V at
+* most (ff, 1.32 V, 85 C) under the 1.65 V gate rating; 420 ohm reached 1.66 V
+XRlp   vdd    out_p   vss         rppd          w=2u    l=2.8u   b=0
+XRln   vdd    out_n   vss         rppd          w=2u    l=2.8u   b=0
 
 * coupling, 1.0 pF, about 15 times the quad gate load
 * bottom plate on the buffer side

@@ -12,6 +12,7 @@ signoff/crossings.toml, with the extracted core:
 | lo_drive | lo_input, lo_buffer, bias (the LO path into a quad load) |
 | if_follower | if_load, if_buffer |
 | core_op | bias, rf_input, mixer_core in the whole mixer (headroom over one LO period) |
+| stress | mixer_core and lo_buffer device voltages over LO periods |
 | conversion | the whole mixer (gain at 20 mV RF) |
 
 | corner | devices | supply | temperature | resistors, capacitors |
@@ -24,6 +25,7 @@ signoff/crossings.toml, with the extracted core:
 | ff_passive_wcs | ff | 1.08 V | -20 C | wcs (highest): most load drop at the lowest supply |
 
 The rows there are the specification's gain limit and the project's block rows
-(lo_drive_swing, if_sink_headroom, core_rf_headroom, core_tail_headroom), with the
+(lo_drive_swing, lo_crossing, lo_edge_speed, lo_edges_alike, if_sink_headroom,
+core_rf_headroom, core_tail_headroom, device_stress), with the
 same limits as in signoff/mixer.toml. What follows below "Runs" is written by
 tools/crossings from what signoff printed, failures included.
