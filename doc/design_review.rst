@@ -93,3 +93,80 @@ on 2026-12-24 (schematic netlists) unless a single bench run is named.
      - RF pair W = 64 um, L = 0.13 um (WL 8.3 um2).
      - row ``lo_leakage``, 30 seeds at tt: worst 3.75 mV (seed 13), most seeds under
        1.3 mV.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit (schematic, four corners) was reviewed against the fifth corner,
+ff_hot, and its margins. Five repairs came out of it (C1 to C5). Figures come from
+``signoff run signoff/mixer.toml`` and ``signoff run signoff/core.toml`` on the tree of
+the commit that adds this table, with the core extracted from layout/mixer_core.py,
+unless a single bench run is named; crossings are in doc/crossings.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - LO crossing. At tt the quad gates rose in 138 ps and fell in 86 ps and crossed at
+       42% of their swing; both switches of a pair were partly off around each crossing
+       and the switch sources dipped (ss_cold, 80 mV RF: src_p 0.47 V mean, 0.30 V at the
+       dip), taking the RF pair below its Vdsat.
+     - high
+     - LO buffer: 1.7 mA tail (136 units), 390 ohm loads, pair 60u; lo_drive takes its
+       bias lines from the bias block. The rising edge stays about twice the falling
+       one: a resistive pull-up against the larger load of the switch that turns on;
+       three further circuits that slowed the fall to match are in doc/failures.md.
+     - lo_drive, rows ``lo_crossing`` (44 to 56%): 47.0 to 49.5% at the five corners;
+       ``lo_edge_speed`` (at most 120 ps): slowest edge 86 to 104 ps; source dip 65 to
+       84 mV; ``lo_edges_alike`` (rise over fall at most 1.3): 1.80 to 2.12, open on
+       signoff/pending.
+   * - C2
+     - Core headroom: RF pair +14 mV at ss_cold and tail +9 mV at ss_hot on the schematic,
+       nothing left for extraction and mismatch.
+     - high
+     - Rows ``core_rf_headroom`` and ``core_tail_headroom`` raised from 0 to 0.05 V. Quad
+       gate bias 20 mV under vdd (was 70 to 80 mV); 1.4 of the vb_rf replica's 2.1 kohm in
+       salicided poly (+3100 ppm/K), so that the tail's share grows with its Vdsat when
+       hot; core_op reads Vdsat from replicas whose terminals copy the extracted core's
+       labelled nodes. Cost: 0.8 dB of gain at tt (doc/gain_budget.md).
+     - core_op, extracted core: RF pair at least 69 mV (ss_cold), tail at least 64 mV
+       (ss_hot). At the crossing ff, 1.08 V, 85 C with typical resistors the RF pair has
+       23 mV (open on signoff/pending).
+   * - C3
+     - The noise weighting's balanced threshold, 0.25 V, was typed from one operating
+       point at tt.
+     - medium
+     - The noise bench bisects the frozen differential LO for a 2% off-switch share at
+       each corner, prints it (``lo_threshold_v``) and hands it to the post script in
+       noise.txt; ``mixer.measure noise`` has no threshold option and fails without it.
+     - noise bench: 0.248 V at tt, 0.218 to 0.279 V over the corners (ff_hot highest);
+       pytest ``test_cli_noise_threshold_from_bench`` and
+       ``test_cli_noise_needs_threshold``.
+   * - C4
+     - Gate stress unchecked: the quad gates ride just under vdd plus the LO.
+     - high
+     - stress bench: largest abs(Vgs), abs(Vgd), abs(Vds) and abs(Vgb) of every core and
+       LO buffer MOS over the whole run, against the kit's SG13G2 Process Specification,
+       sections 2.1 and 2.2 (VGS at most 1.65 V at 125 C; BVDSS at least 2.0 V). The
+       crossings found 1.657 V at ff, 1.32 V, 85 C with 420 ohm buffer loads; 390 ohm
+       fixed it.
+     - row ``device_stress`` (at most 1.65 V): worst 1.602 V, quad gate to bulk at
+       ff_cold; 1.634 V at the crossing ff, 1.32 V, 85 C.
+   * - C5
+     - Only .ci/run installed the Python packages; ``make conversion`` on a fresh machine
+       failed, and a Python that refuses pip (PEP 668) had no way in.
+     - medium
+     - ``make python`` (a prerequisite of every target that runs Python) calls
+       tools/python-env: the Python as it is if it imports numpy, pytest and klayout,
+       else pip, else a virtual environment at build/venv, which comes first on make's
+       PATH so the benches' post scripts use it too.
+     - pytest ``tests/test_python_env.py`` (a stand-in Python without numpy that refuses
+       pip gets the environment; one that nothing serves fails); ``make conversion`` run
+       once on a fresh clone with such a Python first on PATH: the environment was made
+       and the bench and its spectrum ran.

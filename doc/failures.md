@@ -142,3 +142,25 @@ input to each output, 4 to 8 um square: the ratio 1.24-1.30 only because the fal
 doubled, and the swing fell to 499 mV. The MIM orientation could not be tried on the
 schematic: the kit's cap_cmim model has no plate parasitic.
 Kept: the plain resistor-loaded pair. The row stays on signoff/pending with its figures.
+
+## Quad gate over its rating at ff, 1.32 V, 85 C (crossings)
+Seen: the stress bench's worst device voltage was 1.657 V, a quad gate against the
+substrate, at ff, 1.32 V, 85 C (doc/crossings.md), over the kit's 1.65 V gate rating;
+1.602 V at ff_cold, the highest of the specification's corners.
+Cause: the LO buffer swings most there (691 mV peak differential: its tail gives 1.82 mA
+and its pair leaves triode at the high supply), on top of vb_q 23 mV under vdd.
+Fix: buffer loads 420 -> 390 ohm. Crossings: 1.634 V at worst; the swing stays at 526 mV
+or more (ss, 1.08 V, 85 C, bcs resistors) against the 500 mV row; gain at tt +0.17 dB
+(fewer switches in triode at the LO peak).
+
+## Misses at the crossings, kept open
+Seen (doc/crossings.md): the RF pair's headroom 23 mV at ff, 1.08 V, 85 C with typical
+resistors; the LO crossing at 42.8% with ff devices and wcs resistors at 1.08 V, -20 C.
+Cause: the tail mirror gives 1.38 mA at ff, 85 C, and the vb_rf replica's resistor sets
+how the source node's headroom splits between tail and RF pair, so a typical resistor at
+ff hot gives the tail 141 mV and the RF pair 23 mV; the crossing falls with the larger
+load resistor, as the rise is the slower edge.
+Try: the replica's RF device run at the real device's Vds (a 12 kohm level shift between
+its gate and drain) instead of as a diode: at ff, 1.08 V, 85 C the RF pair got 16 mV, no
+better, and the specification's corners kept their margins. Both cases stay on
+signoff/pending.

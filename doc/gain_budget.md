@@ -1,0 +1,65 @@
+# Gain budget
+
+Where the conversion gain goes, block by block, with the core drawn and extracted. The
+budget bench (benches/budget.sp) runs the conversion bench's circuit and takes the RF
+and IF at every block boundary; its post script (`python3 -m mixer.measure budget`)
+splits the gain from the RF pins to the IF outputs into five terms that add up to it:
+
+| term | what it measures |
+|---|---|
+| coupling | RF pins to RF pair gates: the 6 pF coupling against the gate capacitance |
+| RF pair | the ideal core, (2/pi) gm 800 ohm, with gm of one RF device from a replica at a frozen switched LO state |
+| switching | what commutation and the switch source nodes lose against the ideal core: LO edges, the crossing, RF current into the source-node capacitance, switches in triode at the LO peak |
+| load | the IF node's impedance at 100 MHz against 800 ohm, from an AC run at the same frozen LO state: the loads' corner, the 0.39 pF filter caps, the followers' 10 kohm gate bias, and the quad's output resistance |
+| follower | IF nodes to IF outputs: 3 pF coupling, 10 kohm bias and the NMOS followers into 1 pF |
+
+## Figures
+
+From `signoff sim signoff/mixer.toml budget --corner C` at each corner, on the tree of
+the commit that adds this page (the LO buffer with 390 ohm loads, quad gates 20 mV under
+vdd). dB, 20 mV peak differential RF:
+
+| term | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| coupling | -0.21 | -0.19 | -0.18 | -0.23 | -0.24 |
+| RF pair, (2/pi) gm 800 ohm | 12.68 | 12.74 | 11.90 | 12.40 | 13.11 |
+| switching and source nodes | -2.20 | -1.75 | -2.06 | -2.57 | -2.03 |
+| load and IF pole | -2.15 | -1.07 | -2.27 | -3.55 | -2.36 |
+| follower | -1.74 | -1.68 | -1.87 | -1.92 | -1.65 |
+| total (equals conversion gain_db) | 6.38 | 8.05 | 5.52 | 4.14 | 6.83 |
+
+The totals equal the conversion bench's gain in the sign-off run of the same tree. Two
+block runs check the split: the follower alone (if_follower bench, a quad of ideal
+current sources) loses 1.77 dB at tt and 1.95 dB at ff_hot, against 1.74 and 1.92 dB
+here; the core alone (signoff/core.toml, bench core_gain: the extracted core fed by an
+ideal LO behind the buffer's 390 ohm and loaded by the real IF blocks) gives 8.14 dB
+from gates to IF nodes at tt and 5.94 dB at ff_hot, against 8.33 and 6.28 dB here
+(RF pair, switching and load together); the core bench's ideal LO edges and fixed load
+resistance account for the 0.2 to 0.3 dB.
+
+## Where the dB go
+
+- At tt the ideal core would give 12.7 dB; switching and the IF node take 4.4 dB of it,
+  the follower 1.7 dB and the coupling 0.2 dB.
+- ff_hot is the lowest corner. The tail's 108 mirror units would give 1.35 mA; at tt they
+  sit at a lower Vds than their diode and give 1.23 mA, but at ff, 85 C the diode's Vgs
+  falls to the tail's Vds and they give 1.35 mA (core_op id_tail_ma). The switches and
+  the 800 ohm loads then carry 0.475 mA a side instead of 0.4 mA, the IF nodes sit lower
+  against the quad gates (0.742 V at 1.08 V), and the load term, which holds the quad's
+  output resistance, loses 1.4 dB more than at tt; bcs resistors (720 ohm loads) account
+  for 0.9 dB of it.
+- The switches reach triode at the LO peak at every corner: they stay saturated only
+  while their gate is under the IF node plus a threshold, about vdd + 0.15 V, and the
+  gate peaks at vb_q plus 0.27 to 0.31 V with vb_q 20 mV under vdd. Lowering vb_q gives
+  gain back (about 0.35 dB for each 25 mV at tt) but takes the same 25 mV from the RF pair's headroom at
+  ss_cold, which the row core_rf_headroom needs (doc/failures.md, "Core headroom").
+- The followers' 10 kohm gate bias is 0.6 dB of the load term; 20 kohm gave 0.23 dB
+  back at tt but left a follower gate 5.4 mV from its bias when the power-up window
+  opens at ss_cold, over the settle row's 5 mV.
+
+## What this tells the model
+
+The model (next) needs: the coupling divider; gm of the RF pair from its tail current
+at the corner (not the nominal 1.2 mA); a switching loss that grows as the IF node nears
+the LO peak less a threshold; and the IF node's impedance with the quad's output
+resistance in it, besides the loads, filter caps and the follower pole.
