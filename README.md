@@ -33,29 +33,53 @@ gates brought out so that the noise bench can freeze the LO.
 
 ## 2. Results
 
-The figures below come from the CI run of `.ci/run` (`signoff run signoff/mixer.toml`) on
-2026-12-24, on the schematic netlists (the core is not drawn yet), at the four corners of
-the specification. Noise is an estimate from .noise at frozen LO states, because ngspice
-has no periodic noise analysis.
+The figures below come from `signoff run signoff/mixer.toml` and
+`signoff run signoff/core.toml`, as `make test` runs them, on 2026-12-24, at the five
+corners of the specification. The core (RF pair, quad, bleed and tail) is simulated from
+its drawn layout (layout/mixer_core.py), extracted with its wiring capacitance; the other
+blocks are schematic netlists. Noise is an estimate from .noise at frozen LO states,
+because ngspice has no periodic noise analysis.
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| supply, temperature | | 1.2 V, 27 C | 1.08 V, -20 C | 1.08 V, 85 C | 1.32 V, -20 C |
-| conversion gain, 20 mV RF (dB) | >= 3 | 7.06 | 8.37 | 5.56 | 7.26 |
-| gain after power-up from zero (dB) | >= 3 | 6.95 | 8.31 | 5.48 | 7.16 |
-| input 1 dB compression (mV peak diff.) | >= 80 | 127.5 | 109.6 | 135.4 | 122.0 |
-| input-referred noise at 100 MHz (nV/rtHz) | <= 6 | 4.03 | 3.54 | 4.75 | 3.64 |
-| total power, LO and RF running (mW) | <= 7.5 | 4.35 | | | |
-| stretch: gain (dB) | >= 6 | met | met | 5.56, missed | met |
-| stretch: noise (nV/rtHz) | <= 4 | 4.03, missed | | | |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| supply, temperature | | 1.2 V, 27 C | 1.08 V, -20 C | 1.08 V, 85 C | 1.08 V, 85 C | 1.32 V, -20 C |
+| conversion gain, 20 mV RF (dB) | >= 3 | 6.38 | 8.05 | 5.52 | 4.14 | 6.83 |
+| gain after power-up from zero (dB) | >= 3 | 6.30 | 7.96 | 5.43 | 4.07 | 6.75 |
+| input 1 dB compression (mV peak diff.) | >= 80 | 133.2 | 110.6 | 132.9 | 138.3 | 122.4 |
+| input-referred noise at 100 MHz (nV/rtHz) | <= 6 | 4.22 | 3.64 | 4.77 | 5.04 | 3.82 |
+| total power, LO and RF running (mW) | <= 7.5 | 5.34 | | | | |
+| stretch: gain (dB) | >= 6 | met | met | 5.52, missed | 4.14, missed | met |
+| stretch: noise (nV/rtHz) | <= 4 | 4.22, missed | | | | |
 
 The mismatch rows come from 30 fixed seeds at tt: the LO leakage at the IF outputs is
-3.75 mV at its worst seed (limit 5 mV), and the IF DC offset lies within -9.1 and
-+10.4 mV at mean +/- 3 sigma (limit +/- 15 mV). The model row (within 1 dB of the
+2.20 mV at its worst seed (limit 5 mV), and the IF DC offset lies within -9.5 and
++10.0 mV at mean +/- 3 sigma (limit +/- 15 mV). The model row (within 1 dB of the
 transistors) waits for the model.
 
-The verdict of that run is SIGNOFF OPEN, because the model row is not measured and stands
-on the pending list below. The whole CI run took 117 s on 8 cores.
+The project's own rows, at their worst corner in the same run:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| core_rf_headroom: RF pair Vds over Vdsat at the LO crossing | >= 0.05 V | 0.069 V | ss_cold |
+| core_tail_headroom: tail Vds over Vdsat | >= 0.05 V | 0.064 V | ss_hot |
+| lo_drive_swing: peak differential LO at the quad gates | >= 500 mV | 534 mV | ss_hot |
+| lo_crossing: quad gates' crossing level | 44 to 56 % | 47.0 % | ss_cold |
+| lo_edge_speed: slowest quad gate edge, 10-90 % | <= 120 ps | 104 ps | ss_cold |
+| lo_edges_alike: quad gate rise over fall | <= 1.3 | 2.12, missed | ss_cold |
+| device_stress: largest device voltage, core and LO buffer | <= 1.65 V | 1.602 V | ff_cold |
+| if_sink_headroom: follower sink Vds over Vdsat | >= 100 mV | 217 mV | ss_cold |
+| settle: AC-coupled nodes at the power-up window | <= 5 mV | 0.88 mV | ss_cold |
+| noise_frozen_state: off switch share in the frozen state | <= 2 % | 0.005 % | ff_hot |
+| core_gain (signoff/core.toml): the extracted core alone | >= 5.2 dB | 5.94 dB | ff_hot |
+
+The verdict of the mixer's run is SIGNOFF OPEN: the model row and lo_edges_alike are
+not met and stand on the pending list below. The core's run is SIGNOFF PASS: no DRC
+error in the kit's deck, LVS match, 1618 um2, and its planted layout fault (a quad gate
+strapped to the wrong LO line) caught by LVS. The project's own layout rules script,
+layout/rules.py (LU.b and the wide-metal spacings of the kit's layout rules), passes on
+the core. Where the gain goes, corner by corner, is in doc/gain_budget.md; the corners
+between and beside the specification's five are in doc/crossings.md; the design review
+and its repairs are in doc/design_review.rst.
 
 ## 3. Use
 
@@ -65,13 +89,22 @@ Run the main job, the conversion bench at one corner with its IF spectrum:
 make conversion CORNER=tt
 ```
 
-Run the tests, the measurement unit tests and then the whole sign-off:
+Run the tests: the unit tests, the layout rules on the drawn core and then the whole
+sign-off of the core and of the mixer:
 
 ```
 make test
 ```
 
-`make bench BENCH=noise CORNER=ss_hot` runs any one bench at one corner.
+Both commands do their own set-up: `make` draws the core (build/layout/mixer_core.gds)
+and installs the Python packages the project imports (numpy, pytest, klayout) into the
+Python it finds, or, where that Python refuses pip (PEP 668), into a virtual environment
+at build/venv, which the benches' post scripts then use as well.
+
+`make bench BENCH=noise CORNER=ss_hot` runs any one bench at one corner,
+`make layout` draws the core and its picture, doc/mixer_core_layout.png, and
+`make crossings` runs each block's shortest bench at the crossing corners and writes
+doc/crossings.md (outside CI, a few minutes).
 
 The circuit has no feedback amplifier and no self-biased block: every bias line is a
 mirror or replica of the 50 uA bench current, so there is no loop to keep stable and no
@@ -80,23 +113,23 @@ bench current at every corner.
 
 ## 4. Tools
 
-The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
-with numpy and pytest, and `signoff`, the project's sign-off tool, which runs the benches
-at every corner and holds each figure to the specification. Its last line is the verdict,
-and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-the pending list, `signoff/pending`, which `.ci/run` prints:
+The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout
+with its Python module (the core's layout and the layout rules), Python 3, and
+`signoff`, the project's sign-off tool, which runs the benches at every corner, runs the
+kit's DRC and an LVS of the drawn core, extracts it, and holds each figure to the
+specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list,
+`signoff/pending`, which `.ci/run` prints:
 
 ```
 mixer:spec:model_gain           the Verilog-A model and its per-corner block parameters are not built yet
-mixer_core_layout               the RF pair, quad and bleed are not drawn yet: gain and compression are judged on the schematic, not the extracted core
-layout_rules                    the own script for LU.b and wide-metal spacing comes with the drawn core
+mixer:spec:lo_edges_alike       quad gate rise is 1.80-2.12 times its fall (2.12 at ss_cold, lo_drive): the rise is a resistive pull-up against the turning-on switch's larger load. Tried, each recorded in doc/failures.md: more tail current with lower loads up to 2.1 mA, pair 24-72u, coupling caps 0.38-1.3 pF; a PMOS cross-coupled pair; input-gated PMOS pull-ups; cross feed-forward caps. Each cut the ratio only by slowing the fall.
 fault_bleed_width               planted fault B (bleed width x3, quad starves) comes with the model
-fault_layout_quad_gate          planted layout fault (a quad gate strapped to the wrong LO line) comes with the drawn core
 fault_logic                     no logic yet: its planted fault comes with the quadrature LO divider
 quadrature_channel              the quadrature channel is not built
 lo_divider                      the 25% duty-cycle LO divider (logic, its bench, reset test and flow) is not built
-corner_crossings                each block's shortest bench at the crossings (ss cold, ff hot at 1.08 V, passives against transistors) is not run yet
-quad_gate_stress                the quad gates peak near 1.55 V at ff_cold (vb_q 1.22 V plus 0.33 V of LO); the switches' gate stress is not checked against the kit's voltage ratings yet
+crossing_ff_lv_hot_rf_headroom  crossings (doc/crossings.md): at ff, 1.08 V, 85 C with typical resistors the RF pair has 23 mV over its Vdsat at the LO crossing (row core_rf_headroom, 0.05 V); the tail mirror gives 1.38 mA there instead of 1.2 mA and the typical replica resistor gives the tail 141 mV, so the split of the headroom between tail and RF pair follows the resistor corner
+crossing_ff_passive_wcs_lo      crossings (doc/crossings.md): ff devices with wcs resistors at 1.08 V, -20 C cross the quad gates at 42.8% (row lo_crossing, 44 to 56%): the larger load resistor slows the rise, as in mixer:spec:lo_edges_alike
 ```
 
 ## 5. Files
@@ -104,8 +137,11 @@ quad_gate_stress                the quad gates peak near 1.55 V at ff_cold (vb_q
 | path | what |
 |---|---|
 | `ip/` | one subcircuit a block, and `mixer.sp` |
+| `layout/mixer_core.py` | the core's layout, drawn with the kit's PCells (KLayout script) |
+| `layout/rules.py` | the project's own check of LU.b and the wide-metal spacings on a GDS |
 | `benches/` | ngspice decks, one a bench, and the compression search |
-| `mixer/measure.py` | FFT gain, leakage, offset, compression search, noise weighting |
-| `tests/` | pytest of the measurements, planted faults under `tests/faults/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design failures |
+| `mixer/measure.py` | FFT gain, leakage, offset, compression search, noise weighting, gain budget |
+| `tools/` | the Python set-up (`python-env`) and the crossings runner |
+| `tests/` | pytest of the measurements, the rules script and the set-up; planted faults under `tests/faults/` |
+| `signoff/` | sign-off configurations (mixer, core, crossings), the locked limits and the pending list |
+| `doc/` | design review, design failures, gain budget, crossings, the layout picture |
