@@ -164,3 +164,28 @@ Try: the replica's RF device run at the real device's Vds (a 12 kohm level shift
 its gate and drain) instead of as a diode: at ff, 1.08 V, 85 C the RF pair got 16 mV, no
 better, and the specification's corners kept their margins. Both cases stay on
 signoff/pending.
+
+## Stretch rows: gain of 6 dB at every corner, 4 nV/rtHz at tt (not reached)
+Each attempt with the conversion gain (budget or conversion bench, extracted core
+unless named) and the noise where it was run:
+1. LO crossing repair (C1), schematic core: tt 7.24 -> 7.38 dB, ss_cold 8.48 -> 8.68,
+   ff_hot 5.12 -> 5.29.
+2. Core headroom repair (C2): tt 7.15 -> 6.21 dB, ff_hot 4.80 -> 4.04; the switches run
+   further into triode at the LO peak. Kept: the rows need it.
+3. LO buffer loads 420 -> 390 ohm (for the gate rating): tt 6.21 -> 6.38 dB, ff_hot
+   4.04 -> 4.14. Kept.
+4. Follower gate bias 10 -> 20 kohm: tt 6.21 -> 6.44 dB, ff_hot 4.04 -> 4.26, but a
+   follower gate was 5.41 mV from its bias when the power-up window opened at ss_cold
+   (settle row, 5 mV). Dropped.
+5. Quad gates 45 or 65 mV under vdd instead of 20: tt 6.59 or 6.92 dB, ff_hot 4.34 or
+   4.63, with the RF pair at 49 or 27 mV of headroom at ss_cold. Dropped.
+6. The tail current held at 1.2 mA at every corner (it is 1.35 mA at ff, 85 C, where the
+   gain is lowest): a separate tail line from nine tail units at the tail's own Vds,
+   through a cascode copy of the RF device, fed from the vp_bleed mirror. The tail
+   current spread widened (1.10 to 1.50 mA): the cascode went into triode, as the tail's
+   gate sits at or below its drain, and vp_bleed's copies of the bench current are only
+   good to -9 to +21%. Gain at ff_hot 4.12 dB, no change. Dropped; an accurate tail
+   needs an accurate second current, which 1.08 V at ss, -20 C leaves no room to make
+   from the one bench current.
+Result in the sign-off run: gain 4.14 dB at ff_hot and 5.52 dB at ss_hot (the other three
+corners over 6 dB), noise 4.22 nV/rtHz at tt. doc/gain_budget.md has where the dB go.

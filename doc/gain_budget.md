@@ -41,10 +41,11 @@ resistance account for the 0.2 to 0.3 dB.
 
 - At tt the ideal core would give 12.7 dB; switching and the IF node take 4.4 dB of it,
   the follower 1.7 dB and the coupling 0.2 dB.
-- ff_hot is the lowest corner. The tail's 108 mirror units would give 1.35 mA; at tt they
-  sit at a lower Vds than their diode and give 1.23 mA, but at ff, 85 C the diode's Vgs
-  falls to the tail's Vds and they give 1.35 mA (core_op id_tail_ma). The switches and
-  the 800 ohm loads then carry 0.475 mA a side instead of 0.4 mA, the IF nodes sit lower
+- ff_hot is the lowest corner. The tail's 108 mirror units would give 1.35 mA at their
+  diode's Vds; they sit lower and give 1.14 mA at ss_cold and 1.29 mA at tt, but at ff,
+  85 C the diode's Vgs falls to the tail's Vds and they give 1.35 mA (core_op
+  id_tail_ma). The switches and the 800 ohm loads then carry 0.475 mA a side instead of
+  0.4 mA (the bleed is a fixed 0.2 mA a side), the IF nodes sit lower
   against the quad gates (0.742 V at 1.08 V), and the load term, which holds the quad's
   output resistance, loses 1.4 dB more than at tt; bcs resistors (720 ohm loads) account
   for 0.9 dB of it.
