@@ -30,9 +30,19 @@ core_rf_headroom, core_tail_headroom, device_stress), with the
 same limits as in signoff/mixer.toml. What follows below "Runs" is written by
 tools/crossings from what signoff printed, failures included.
 
+## Outcome
+
+A first run, with the LO buffer's loads at 420 ohm, found the quad gates at 1.657 V
+against the kit's 1.65 V gate rating at ff, 1.32 V, 85 C (stress bench); the loads went
+to 390 ohm and the run below has 1.634 V there. The run below misses three rows, each on
+signoff/pending with its cause: lo_edges_alike at every crossing (as at the
+specification's corners), lo_crossing at ff_passive_wcs (42.8%), and core_rf_headroom at
+ff_lv_hot (23 mV). Every other row holds at every crossing; the gain stays at 4.10 dB or
+more.
+
 ## Runs
 
-Made by tools/crossings on 2026-12-24 at commit 24df060 with uncommitted changes.
+Made by tools/crossings on 2026-12-24 at commit bf6635e.
 
 ### lo_drive
 
