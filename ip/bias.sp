@@ -45,7 +45,8 @@ XCrf  vb_rf    vss                   cap_cmim     w=30u  l=30u
 * 1.08 V and -20 C, so the quad gates ride just under vdd instead: the switch
 * sources then sit as high as the supply allows at every corner. 20 mV under
 * vdd (25 uA in 0.8 kohm): the gate peak, vb_q plus the single-ended LO, is
-* 1.62 V at 1.32 V and -20 C (stress bench), under the 1.65 V gate rating.
+* 1.60 V at 1.32 V and -20 C and 1.63 V at 1.32 V and 85 C (stress bench, and
+* doc/crossings.md), under the 1.65 V gate rating.
 XMN5  vb_q     vn_bias  vss    vss   sg13_lv_nmos w=8u   l=0.5u  ng=2
 XRq   vdd      vb_q     vss          rppd         w=1u   l=2u    b=0
 XCq   vdd      vb_q                  cap_cmim     w=30u  l=30u

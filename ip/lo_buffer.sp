@@ -8,10 +8,10 @@
 * switch turns on against a source held by its partner), so a resistive
 * pull-up rises slower than the pair pulls down and the two gates cross low in
 * their swing. A low load with a large tail shortens both edges and brings the
-* crossing to 45-49% of the swing (lo_drive, every corner), where 0.94 mA in
-* 940 ohm crossed at 38-42%.
-* At ss, 1.08 V and -20 C the low output reaches 0.41 V and the on device of
-* the pair is in triode; the tail stays in saturation and holds the current.
+* crossing to 47-50% of the swing (lo_drive, every corner), where 0.94 mA in
+* 940 ohm crossed at 38-42%. The rise still takes about twice the fall.
+* At ss, 1.08 V the on device of the pair is in triode; the tail stays 60 mV
+* or more over its Vdsat (lo_drive, ss_hot) and holds the current.
 .subckt lo_buffer lo_bp lo_bn lo_qp lo_qn vb_q vn_bias vdd vss
 
 * input pair, 14 uA/um at balance, close to the 12.5 uA/um of the vb_lo
