@@ -28,7 +28,7 @@ Er1g   r1g    0      xdut.xbody.rf_gp       0  1
 Er1s   r1s    0      xdut.xbody.xcore.tail  0  1
 Er0g   r0g    0      xdut.xbody.vn_bias     0  1
 XR1    r1d    r1g    r1s    0  sg13_lv_nmos w=64u  l=0.13u ng=8
-XR0    r1s    r0g    0      0  sg13_lv_nmos w=432u l=0.5u  ng=108
+XR0    r1s    r0g    0      0  sg13_lv_nmos w=400u l=0.5u  ng=100
 
 .control
 op

@@ -43,12 +43,13 @@ XCrf  vb_rf    vss                   cap_cmim     w=30u  l=30u
 * vb_q, just under vdd
 * A replica stack (source level plus switch Vgs) runs out of supply at ss,
 * 1.08 V and -20 C, so the quad gates ride just under vdd instead: the switch
-* sources then sit as high as the supply allows at every corner. 20 mV under
-* vdd (25 uA in 0.8 kohm): the gate peak, vb_q plus the single-ended LO, is
-* 1.60 V at 1.32 V and -20 C and 1.63 V at 1.32 V and 85 C (stress bench, and
-* doc/crossings.md), under the 1.65 V gate rating.
+* sources then sit as high as the supply allows at every corner. 35 to 40 mV
+* under vdd (25 uA in 1.5 kohm): closer takes gain (the switches reach triode at
+* the LO peak), further takes the RF pair's headroom at ss_cold (core_op). The
+* gate peak, vb_q plus the single-ended LO, stays under the 1.65 V gate rating
+* (stress bench, and doc/crossings.md).
 XMN5  vb_q     vn_bias  vss    vss   sg13_lv_nmos w=8u   l=0.5u  ng=2
-XRq   vdd      vb_q     vss          rppd         w=1u   l=2u    b=0
+XRq   vdd      vb_q     vss          rppd         w=1u   l=4u    b=0
 XCq   vdd      vb_q                  cap_cmim     w=30u  l=30u
 
 * vb_lo replica, LO input pair at its density

@@ -10,12 +10,11 @@
 * never starve.
 .subckt mixer_core rf_gp rf_gn lo_qp lo_qn ifc_p ifc_n vn_bias vp_bleed vdd vss
 
-* tail, 108 units of 12.5 uA on vn_bias: 1.35 mA at the diode's Vds; at its
-* own lower Vds it carries 1.14 mA (ss_cold) to 1.35 mA (ff, 85 C), 1.29 mA
-* at tt (core_op id_tail_ma)
-* 3.1 uA/um keeps Vdsat (0.12-0.17 V) 64 mV or more under the 0.23-0.30 V it
-* gets (core_op)
-XM0  tail   vn_bias  vss    vss   sg13_lv_nmos w=432u l=0.5u  ng=108
+* tail, 100 units of 12.5 uA on vn_bias: 1.25 mA at the diode's Vds; at its
+* own lower Vds it carries 1.2 mA at tt, 1.06 mA (ss_cold) to 1.26 mA (ff,
+* 85 C) (core_op id_tail_ma)
+* 3.1 uA/um keeps Vdsat (0.12-0.17 V) 69 mV or more under the Vds it gets
+XM0  tail   vn_bias  vss    vss   sg13_lv_nmos w=400u l=0.5u  ng=100
 
 * RF pair, 0.6 mA each
 * W = 64 um: 9.4 uA/um, gm/Id about 12, gm about 7 mS

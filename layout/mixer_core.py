@@ -8,7 +8,7 @@
 # Transistors are the kit's PCells (library SG13_dev), one PCell per row of fingers;
 # this script draws the gate bars, strip-to-track vias, Metal2 tracks, Metal3
 # risers, the guard rings and the labels. Floorplan, bottom to top:
-#   tail   six rows of 18 fingers, in mirrored pairs that share one gate bar
+#   tail   ten rows of 10 fingers, in mirrored pairs that share one gate bar
 #   RF     one row, A B B A A B B A in two-finger units, end dummies
 #   quad   two rows; each row holds two fingers of every switch, so all four
 #          switches share one centroid; end dummies
@@ -20,11 +20,11 @@ import os
 import pya
 
 # ---- device sizes: these must equal ip/mixer_core.sp -------------------------
-TAIL_W, TAIL_L, TAIL_NG = 432.0, 0.5, 108      # XM0
+TAIL_W, TAIL_L, TAIL_NG = 400.0, 0.5, 100      # XM0
 RF_W, RF_L, RF_NG = 64.0, 0.13, 8              # XM1, XM2
 QUAD_W, QUAD_L, QUAD_NG = 16.0, 0.13, 4        # XM3..XM6
 BLEED_W, BLEED_L, BLEED_NG = 32.0, 1.0, 8      # XM7, XM8
-TAIL_ROWS = 6                                  # 18 fingers a row
+TAIL_ROWS = 10                                 # 10 fingers a row
 
 # ---- drawing rules used here (um) ---------------------------------------------
 GRID = 0.005
@@ -210,7 +210,7 @@ def ring(x1, y1, x2, y2, tap):
 
 
 # ---- nets of each row ----------------------------------------------------------
-tail_nf = TAIL_NG // TAIL_ROWS                     # 18 fingers in a row
+tail_nf = TAIL_NG // TAIL_ROWS                     # 10 fingers in a row
 assert tail_nf * TAIL_ROWS == TAIL_NG and tail_nf % 2 == 0
 # tail: vss on the odd strips (and the outer ones), tail on the even
 tail_strips = ["vss"] + ["vss" if k % 2 else "tail" for k in range(1, tail_nf + 2)] + ["vss"]
