@@ -122,22 +122,24 @@ unless a single bench run is named; crossings are in doc/crossings.md.
        bias lines from the bias block. The rising edge stays about twice the falling
        one: a resistive pull-up against the larger load of the switch that turns on;
        three further circuits that slowed the fall to match are in doc/failures.md.
-     - lo_drive, rows ``lo_crossing`` (44 to 56%): 47.0 to 49.5% at the five corners;
+     - lo_drive, rows ``lo_crossing`` (44 to 56%): 46.9 to 49.4% at the five corners;
        ``lo_edge_speed`` (at most 120 ps): slowest edge 86 to 104 ps; source dip 65 to
-       84 mV; ``lo_edges_alike`` (rise over fall at most 1.3): 1.80 to 2.12, open on
+       84 mV; ``lo_edges_alike`` (rise over fall at most 1.3): 1.81 to 2.13, open on
        signoff/pending.
    * - C2
      - Core headroom: RF pair +14 mV at ss_cold and tail +9 mV at ss_hot on the schematic,
        nothing left for extraction and mismatch.
      - high
-     - Rows ``core_rf_headroom`` and ``core_tail_headroom`` raised from 0 to 0.05 V. Quad
-       gate bias 20 mV under vdd (was 70 to 80 mV); 1.4 of the vb_rf replica's 2.1 kohm in
-       salicided poly (+3100 ppm/K), so that the tail's share grows with its Vdsat when
-       hot; core_op reads Vdsat from replicas whose terminals copy the extracted core's
-       labelled nodes. Cost: 0.8 dB of gain at tt (doc/gain_budget.md).
-     - core_op, extracted core: RF pair at least 69 mV (ss_cold), tail at least 64 mV
+     - Rows ``core_rf_headroom`` and ``core_tail_headroom`` raised from 0 to 0.05 V. 1.4
+       of the vb_rf replica's 2.1 kohm in salicided poly (+3100 ppm/K), so that the
+       tail's share grows with its Vdsat when hot; the tail cut from 108 to 100 units
+       (1.2 mA at tt, as specified, where it gave 1.29 mA); quad gate bias 35 to 40 mV
+       under vdd (was 70 to 80 mV). core_op reads Vdsat from replicas whose terminals
+       copy the extracted core's labelled nodes. Cost: 0.6 dB of gain at tt
+       (doc/failures.md, doc/gain_budget.md).
+     - core_op, extracted core: RF pair at least 70 mV (ss_cold), tail at least 69 mV
        (ss_hot). At the crossing ff, 1.08 V, 85 C with typical resistors the RF pair has
-       23 mV (open on signoff/pending).
+       33 mV (open on signoff/pending).
    * - C3
      - The noise weighting's balanced threshold, 0.25 V, was typed from one operating
        point at tt.
@@ -145,7 +147,7 @@ unless a single bench run is named; crossings are in doc/crossings.md.
      - The noise bench bisects the frozen differential LO for a 2% off-switch share at
        each corner, prints it (``lo_threshold_v``) and hands it to the post script in
        noise.txt; ``mixer.measure noise`` has no threshold option and fails without it.
-     - noise bench: 0.248 V at tt, 0.218 to 0.279 V over the corners (ff_hot highest);
+     - noise bench: 0.240 V at tt, 0.211 to 0.268 V over the corners (ff_hot highest);
        pytest ``test_cli_noise_threshold_from_bench`` and
        ``test_cli_noise_needs_threshold``.
    * - C4
@@ -156,8 +158,8 @@ unless a single bench run is named; crossings are in doc/crossings.md.
        sections 2.1 and 2.2 (VGS at most 1.65 V at 125 C; BVDSS at least 2.0 V). The
        crossings found 1.657 V at ff, 1.32 V, 85 C with 420 ohm buffer loads; 390 ohm
        fixed it.
-     - row ``device_stress`` (at most 1.65 V): worst 1.602 V, quad gate to bulk at
-       ff_cold; 1.634 V at the crossing ff, 1.32 V, 85 C.
+     - row ``device_stress`` (at most 1.65 V): worst 1.584 V, quad gate to bulk at
+       ff_cold; 1.615 V at the crossing ff, 1.32 V, 85 C.
    * - C5
      - Only .ci/run installed the Python packages; ``make conversion`` on a fresh machine
        failed, and a Python that refuses pip (PEP 668) had no way in.

@@ -43,38 +43,38 @@ because ngspice has no periodic noise analysis.
 | row | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | supply, temperature | | 1.2 V, 27 C | 1.08 V, -20 C | 1.08 V, 85 C | 1.08 V, 85 C | 1.32 V, -20 C |
-| conversion gain, 20 mV RF (dB) | >= 3 | 6.38 | 8.05 | 5.52 | 4.14 | 6.83 |
-| gain after power-up from zero (dB) | >= 3 | 6.30 | 7.96 | 5.43 | 4.07 | 6.75 |
-| input 1 dB compression (mV peak diff.) | >= 80 | 133.2 | 110.6 | 132.9 | 138.3 | 122.4 |
-| input-referred noise at 100 MHz (nV/rtHz) | <= 6 | 4.22 | 3.64 | 4.77 | 5.04 | 3.82 |
-| total power, LO and RF running (mW) | <= 7.5 | 5.34 | | | | |
-| stretch: gain (dB) | >= 6 | met | met | 5.52, missed | 4.14, missed | met |
-| stretch: noise (nV/rtHz) | <= 4 | 4.22, missed | | | | |
+| conversion gain, 20 mV RF (dB) | >= 3 | 6.55 | 8.05 | 5.27 | 4.25 | 6.80 |
+| gain after power-up from zero (dB) | >= 3 | 6.45 | 7.94 | 5.18 | 4.17 | 6.70 |
+| input 1 dB compression (mV peak diff.) | >= 80 | 125.5 | 109.4 | 133.6 | 137.2 | 118.4 |
+| input-referred noise at 100 MHz (nV/rtHz) | <= 6 | 4.25 | 3.69 | 4.90 | 5.09 | 3.86 |
+| total power, LO and RF running (mW) | <= 7.5 | 5.23 | | | | |
+| stretch: gain (dB) | >= 6 | met | met | 5.27, missed | 4.25, missed | met |
+| stretch: noise (nV/rtHz) | <= 4 | 4.25, missed | | | | |
 
 The mismatch rows come from 30 fixed seeds at tt: the LO leakage at the IF outputs is
-2.20 mV at its worst seed (limit 5 mV), and the IF DC offset lies within -9.5 and
-+10.0 mV at mean +/- 3 sigma (limit +/- 15 mV). The model row (within 1 dB of the
+1.86 mV at its worst seed (limit 5 mV), and the IF DC offset lies within -7.2 and
++9.3 mV at mean +/- 3 sigma (limit +/- 15 mV). The model row (within 1 dB of the
 transistors) waits for the model.
 
 The project's own rows, at their worst corner in the same run:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| core_rf_headroom: RF pair Vds over Vdsat at the LO crossing | >= 0.05 V | 0.069 V | ss_cold |
-| core_tail_headroom: tail Vds over Vdsat | >= 0.05 V | 0.064 V | ss_hot |
+| core_rf_headroom: RF pair Vds over Vdsat at the LO crossing | >= 0.05 V | 0.070 V | ss_cold |
+| core_tail_headroom: tail Vds over Vdsat | >= 0.05 V | 0.069 V | ss_hot |
 | lo_drive_swing: peak differential LO at the quad gates | >= 500 mV | 534 mV | ss_hot |
-| lo_crossing: quad gates' crossing level | 44 to 56 % | 47.0 % | ss_cold |
+| lo_crossing: quad gates' crossing level | 44 to 56 % | 46.9 % | ss_cold |
 | lo_edge_speed: slowest quad gate edge, 10-90 % | <= 120 ps | 104 ps | ss_cold |
-| lo_edges_alike: quad gate rise over fall | <= 1.3 | 2.12, missed | ss_cold |
-| device_stress: largest device voltage, core and LO buffer | <= 1.65 V | 1.602 V | ff_cold |
+| lo_edges_alike: quad gate rise over fall | <= 1.3 | 2.13, missed | ss_cold |
+| device_stress: largest device voltage, core and LO buffer | <= 1.65 V | 1.584 V | ff_cold |
 | if_sink_headroom: follower sink Vds over Vdsat | >= 100 mV | 217 mV | ss_cold |
-| settle: AC-coupled nodes at the power-up window | <= 5 mV | 0.88 mV | ss_cold |
-| noise_frozen_state: off switch share in the frozen state | <= 2 % | 0.005 % | ff_hot |
-| core_gain (signoff/core.toml): the extracted core alone | >= 5.2 dB | 5.94 dB | ff_hot |
+| settle: AC-coupled nodes at the power-up window | <= 5 mV | 0.79 mV | ss_cold |
+| noise_frozen_state: off switch share in the frozen state | <= 2 % | 0.002 % | ff_hot |
+| core_gain (signoff/core.toml): the extracted core alone | >= 5.2 dB | 5.98 dB | ff_hot |
 
 The verdict of the mixer's run is SIGNOFF OPEN: the model row and lo_edges_alike are
 not met and stand on the pending list below. The core's run is SIGNOFF PASS: no DRC
-error in the kit's deck, LVS match, 1618 um2, and its planted layout fault (a quad gate
+error in the kit's deck, LVS match, 1660 um2, and its planted layout fault (a quad gate
 strapped to the wrong LO line) caught by LVS. The project's own layout rules script,
 layout/rules.py (LU.b and the wide-metal spacings of the kit's layout rules), passes on
 the core. Where the gain goes, corner by corner, is in doc/gain_budget.md; the corners
@@ -127,13 +127,13 @@ SIGNOFF OPEN means that everything that failed is on the pending list,
 
 ```
 mixer:spec:model_gain           the Verilog-A model and its per-corner block parameters are not built yet
-mixer:spec:lo_edges_alike       quad gate rise is 1.80-2.12 times its fall (2.12 at ss_cold, lo_drive): the rise is a resistive pull-up against the turning-on switch's larger load. Tried, each recorded in doc/failures.md: more tail current with lower loads up to 2.1 mA, pair 24-72u, coupling caps 0.38-1.3 pF; a PMOS cross-coupled pair; input-gated PMOS pull-ups; cross feed-forward caps. Each cut the ratio only by slowing the fall.
+mixer:spec:lo_edges_alike       quad gate rise is 1.81-2.13 times its fall (2.13 at ss_cold, lo_drive): the rise is a resistive pull-up against the turning-on switch's larger load. Tried, each recorded in doc/failures.md: more tail current with lower loads up to 2.1 mA, pair 24-72u, coupling caps 0.38-1.3 pF; a PMOS cross-coupled pair; input-gated PMOS pull-ups; cross feed-forward caps. Each cut the ratio only by slowing the fall.
 fault_bleed_width               planted fault B (bleed width x3, quad starves) comes with the model
 fault_logic                     no logic yet: its planted fault comes with the quadrature LO divider
 quadrature_channel              the quadrature channel is not built
 lo_divider                      the 25% duty-cycle LO divider (logic, its bench, reset test and flow) is not built
-crossing_ff_lv_hot_rf_headroom  crossings (doc/crossings.md): at ff, 1.08 V, 85 C with typical resistors the RF pair has 23 mV over its Vdsat at the LO crossing (row core_rf_headroom, 0.05 V); the tail mirror gives 1.38 mA there instead of 1.2 mA and the typical replica resistor gives the tail 141 mV, so the split of the headroom between tail and RF pair follows the resistor corner
-crossing_ff_passive_wcs_lo      crossings (doc/crossings.md): ff devices with wcs resistors at 1.08 V, -20 C cross the quad gates at 42.8% (row lo_crossing, 44 to 56%): the larger load resistor slows the rise, as in mixer:spec:lo_edges_alike
+crossing_ff_lv_hot_rf_headroom  crossings (doc/crossings.md): at ff, 1.08 V, 85 C with typical resistors the RF pair has 33 mV over its Vdsat at the LO crossing (row core_rf_headroom, 0.05 V); the tail mirror gives 1.28 mA there instead of 1.2 mA and the typical replica resistor gives the tail 147 mV, so the split of the headroom between tail and RF pair follows the resistor corner
+crossing_ff_passive_wcs_lo      crossings (doc/crossings.md): ff devices with wcs resistors at 1.08 V, -20 C cross the quad gates at 42.7% (row lo_crossing, 44 to 56%): the larger load resistor slows the rise, as in mixer:spec:lo_edges_alike
 ```
 
 ## 5. Files

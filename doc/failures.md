@@ -187,5 +187,19 @@ unless named) and the noise where it was run:
    good to -9 to +21%. Gain at ff_hot 4.12 dB, no change. Dropped; an accurate tail
    needs an accurate second current, which 1.08 V at ss, -20 C leaves no room to make
    from the one bench current.
-Result in the sign-off run: gain 4.14 dB at ff_hot and 5.52 dB at ss_hot (the other three
-corners over 6 dB), noise 4.22 nV/rtHz at tt. doc/gain_budget.md has where the dB go.
+7. Tail of 100 units instead of 108 (1.20 mA at tt, as the specification has it) and the
+   quad gates back to 35-40 mV under vdd with the headroom that freed: tt 6.38 -> 6.55 dB,
+   ff_hot 4.14 -> 4.25, ss_hot 5.52 -> 5.27, ss_cold 8.05 -> 8.05. Kept.
+Result in the sign-off run: gain 4.25 dB at ff_hot and 5.27 dB at ss_hot (the other three
+corners over 6 dB), noise 4.25 nV/rtHz at tt. doc/gain_budget.md has where the dB go.
+
+## Tail current over the specification's 1.2 mA
+Seen: core_op gave the tail 1.29 mA at tt and 1.35 mA at ff_hot with 108 units; the
+specification has 1.2 mA, and the bleed's fixed 0.2 mA a side was then 31% of a side's
+current rather than one third.
+Cause: 108 units of 12.5 uA make 1.35 mA at the diode's Vds; the first count was set
+when the tail sat lower (1.23 mA at tt), before the vb_rf replica raised its Vds.
+Fix: 100 units (ten rows of ten in layout/mixer_core.py). core_op: 1.20 mA at tt, 1.06
+(ss_cold) to 1.26 mA (ff_hot); both headroom rows gained about 15 mV, which went back
+into gain by setting the quad gates 35-40 mV under vdd: RF pair 70 mV at ss_cold, tail
+69 mV at ss_hot. At the crossing ff, 1.08 V, 85 C the RF pair rose from 23 to 33 mV.

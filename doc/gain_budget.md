@@ -16,44 +16,45 @@ splits the gain from the RF pins to the IF outputs into five terms that add up t
 ## Figures
 
 From `signoff sim signoff/mixer.toml budget --corner C` at each corner, on the tree of
-the commit that adds this page (the LO buffer with 390 ohm loads, quad gates 20 mV under
-vdd). dB, 20 mV peak differential RF:
+the commit that adds this page (the LO buffer with 390 ohm loads, a tail of 100 units,
+quad gates 35 to 40 mV under vdd). dB, 20 mV peak differential RF:
 
 | term | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
 | coupling | -0.21 | -0.19 | -0.18 | -0.23 | -0.24 |
-| RF pair, (2/pi) gm 800 ohm | 12.68 | 12.74 | 11.90 | 12.40 | 13.11 |
-| switching and source nodes | -2.20 | -1.75 | -2.06 | -2.57 | -2.03 |
-| load and IF pole | -2.15 | -1.07 | -2.27 | -3.55 | -2.36 |
+| RF pair, (2/pi) gm 800 ohm | 12.23 | 12.31 | 11.46 | 11.94 | 12.65 |
+| switching and source nodes | -2.07 | -1.68 | -2.04 | -2.54 | -1.83 |
+| load and IF pole | -1.67 | -0.70 | -2.10 | -3.02 | -2.13 |
 | follower | -1.74 | -1.68 | -1.87 | -1.92 | -1.65 |
-| total (equals conversion gain_db) | 6.38 | 8.05 | 5.52 | 4.14 | 6.83 |
+| total (equals conversion gain_db) | 6.55 | 8.05 | 5.27 | 4.25 | 6.80 |
 
 The totals equal the conversion bench's gain in the sign-off run of the same tree. Two
 block runs check the split: the follower alone (if_follower bench, a quad of ideal
 current sources) loses 1.77 dB at tt and 1.95 dB at ff_hot, against 1.74 and 1.92 dB
 here; the core alone (signoff/core.toml, bench core_gain: the extracted core fed by an
-ideal LO behind the buffer's 390 ohm and loaded by the real IF blocks) gives 8.14 dB
-from gates to IF nodes at tt and 5.94 dB at ff_hot, against 8.33 and 6.28 dB here
+ideal LO behind the buffer's 390 ohm and loaded by the real IF blocks) gives 8.30 dB
+from gates to IF nodes at tt and 5.98 dB at ff_hot, against 8.49 and 6.39 dB here
 (RF pair, switching and load together); the core bench's ideal LO edges and fixed load
-resistance account for the 0.2 to 0.3 dB.
+resistance account for the 0.2 to 0.4 dB.
 
 ## Where the dB go
 
-- At tt the ideal core would give 12.7 dB; switching and the IF node take 4.4 dB of it,
+- At tt the ideal core would give 12.2 dB; switching and the IF node take 3.7 dB of it,
   the follower 1.7 dB and the coupling 0.2 dB.
-- ff_hot is the lowest corner. The tail's 108 mirror units would give 1.35 mA at their
-  diode's Vds; they sit lower and give 1.14 mA at ss_cold and 1.29 mA at tt, but at ff,
-  85 C the diode's Vgs falls to the tail's Vds and they give 1.35 mA (core_op
-  id_tail_ma). The switches and the 800 ohm loads then carry 0.475 mA a side instead of
-  0.4 mA (the bleed is a fixed 0.2 mA a side), the IF nodes sit lower
-  against the quad gates (0.742 V at 1.08 V), and the load term, which holds the quad's
-  output resistance, loses 1.4 dB more than at tt; bcs resistors (720 ohm loads) account
-  for 0.9 dB of it.
+- ff_hot is the lowest corner. The tail's 100 mirror units would give 1.25 mA at their
+  diode's Vds; they sit lower and give 1.06 mA at ss_cold and 1.20 mA at tt, but at ff,
+  85 C the diode's Vgs falls to the tail's Vds and they give 1.26 mA (core_op
+  id_tail_ma). The switches and the 800 ohm loads then carry more than their 0.4 mA a
+  side (the bleed is a fixed 0.2 mA a side), the IF nodes sit lower against the quad
+  gates, and the load term, which holds the quad's output resistance, loses 1.4 dB more
+  than at tt; bcs resistors (720 ohm loads) account for 0.9 dB of it. ss_hot, the next
+  lowest, has the least gm (11.5 dB ideal core): slow devices, hot.
 - The switches reach triode at the LO peak at every corner: they stay saturated only
   while their gate is under the IF node plus a threshold, about vdd + 0.15 V, and the
-  gate peaks at vb_q plus 0.27 to 0.31 V with vb_q 20 mV under vdd. Lowering vb_q gives
-  gain back (about 0.35 dB for each 25 mV at tt) but takes the same 25 mV from the RF pair's headroom at
-  ss_cold, which the row core_rf_headroom needs (doc/failures.md, "Core headroom").
+  gate peaks at vb_q plus 0.27 to 0.31 V with vb_q 35 to 40 mV under vdd. Lowering vb_q
+  gives gain back (about 0.35 dB for each 25 mV at tt) but takes the same 25 mV from the
+  RF pair's headroom at ss_cold, which the row core_rf_headroom needs (doc/failures.md,
+  "Core headroom").
 - The followers' 10 kohm gate bias is 0.6 dB of the load term; 20 kohm gave 0.23 dB
   back at tt but left a follower gate 5.4 mV from its bias when the power-up window
   opens at ss_cold, over the settle row's 5 mV.
