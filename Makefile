@@ -30,7 +30,7 @@ python:
 build: layout
 
 # The drawn core: build/layout/mixer_core.gds and doc/mixer_core_layout.png
-layout: python
+layout:
 	klayout -zz -r layout/mixer_core.py
 
 # The project's own layout rules (LU.b, wide-metal spacing) on the drawn core

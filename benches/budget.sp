@@ -15,24 +15,8 @@ budget: where the conversion gain goes, block by block
 
 .param arf = 20m
 
-* supply and bench current
-Vdd    vdd    0      {vdd}
-Ibias  vdd    ibias  50u
-
-* LO source
-.include benches/lo_source.inc
-
-* IF load
-Clp    if_p   0      1p
-Cln    if_n   0      1p
-
-* RF, 2.4 GHz, arf peak differential
-Vrfp   rfp_s  0      SIN(0 {arf/2} 2.4G)
-Vrfn   rfn_s  0      SIN(0 {-arf/2} 2.4G)
-Rrfp   rfp_s  rf_p   50
-Rrfn   rfn_s  rf_n   50
-
-Xdut   vdd 0 ibias lo_p lo_n rf_p rf_n if_p if_n  mixer
+* the mixer, driven as in the conversion bench
+.include benches/mixer_drive.inc
 
 * replica of the RF device XM1
 Er1d   r1d    0      xdut.xbody.xcore.src_p 0  1

@@ -8,24 +8,8 @@ conversion: conversion gain and supply power from the operating point
 
 .param arf = 20m
 
-* supply and bench current
-Vdd    vdd    0      {vdd}
-Ibias  vdd    ibias  50u
-
-* LO source
-.include benches/lo_source.inc
-
-* IF load
-Clp    if_p   0      1p
-Cln    if_n   0      1p
-
-* RF, 2.4 GHz, arf peak differential
-Vrfp   rfp_s  0      SIN(0 {arf/2} 2.4G)
-Vrfn   rfn_s  0      SIN(0 {-arf/2} 2.4G)
-Rrfp   rfp_s  rf_p   50
-Rrfn   rfn_s  rf_n   50
-
-Xdut   vdd 0 ibias lo_p lo_n rf_p rf_n if_p if_n  mixer
+* supply, LO source, IF loads, RF source and the mixer
+.include benches/mixer_drive.inc
 
 .save v(if_p) v(if_n) v(rf_p) v(rf_n) v(vdd) i(Vdd)
 .control

@@ -16,24 +16,8 @@ stress: device voltages of the core and the LO buffer over LO periods
 
 .param arf = 20m
 
-* supply and bench current
-Vdd    vdd    0      {vdd}
-Ibias  vdd    ibias  50u
-
-* LO source
-.include benches/lo_source.inc
-
-* IF load
-Clp    if_p   0      1p
-Cln    if_n   0      1p
-
-* RF, 2.4 GHz, arf peak differential
-Vrfp   rfp_s  0      SIN(0 {arf/2} 2.4G)
-Vrfn   rfn_s  0      SIN(0 {-arf/2} 2.4G)
-Rrfp   rfp_s  rf_p   50
-Rrfn   rfn_s  rf_n   50
-
-Xdut   vdd 0 ibias lo_p lo_n rf_p rf_n if_p if_n  mixer
+* the mixer, driven as in the conversion bench
+.include benches/mixer_drive.inc
 
 .save v(vdd) v(xdut.lo_qp) v(xdut.lo_qn) v(xdut.lo_bp) v(xdut.lo_bn)
 + v(xdut.xbody.rf_gp) v(xdut.xbody.rf_gn) v(xdut.xbody.ifc_p) v(xdut.xbody.ifc_n)
@@ -128,56 +112,21 @@ let lo_buffer_xmt_vgs_v = gs(btail, vnb, zero, zero)
 let lo_buffer_xmt_vgd_v = gd(btail, vnb, zero, zero)
 let lo_buffer_xmt_vds_v = ds(btail, vnb, zero, zero)
 let lo_buffer_xmt_vgb_v = gb(btail, vnb, zero, zero)
-let stress_all = vector(48)
-let stress_all[0] = core_xm0_vgs_v
-let stress_all[1] = core_xm0_vgd_v
-let stress_all[2] = core_xm0_vds_v
-let stress_all[3] = core_xm0_vgb_v
-let stress_all[4] = core_xm1_vgs_v
-let stress_all[5] = core_xm1_vgd_v
-let stress_all[6] = core_xm1_vds_v
-let stress_all[7] = core_xm1_vgb_v
-let stress_all[8] = core_xm2_vgs_v
-let stress_all[9] = core_xm2_vgd_v
-let stress_all[10] = core_xm2_vds_v
-let stress_all[11] = core_xm2_vgb_v
-let stress_all[12] = core_xm3_vgs_v
-let stress_all[13] = core_xm3_vgd_v
-let stress_all[14] = core_xm3_vds_v
-let stress_all[15] = core_xm3_vgb_v
-let stress_all[16] = core_xm4_vgs_v
-let stress_all[17] = core_xm4_vgd_v
-let stress_all[18] = core_xm4_vds_v
-let stress_all[19] = core_xm4_vgb_v
-let stress_all[20] = core_xm5_vgs_v
-let stress_all[21] = core_xm5_vgd_v
-let stress_all[22] = core_xm5_vds_v
-let stress_all[23] = core_xm5_vgb_v
-let stress_all[24] = core_xm6_vgs_v
-let stress_all[25] = core_xm6_vgd_v
-let stress_all[26] = core_xm6_vds_v
-let stress_all[27] = core_xm6_vgb_v
-let stress_all[28] = core_xm7_vgs_v
-let stress_all[29] = core_xm7_vgd_v
-let stress_all[30] = core_xm7_vds_v
-let stress_all[31] = core_xm7_vgb_v
-let stress_all[32] = core_xm8_vgs_v
-let stress_all[33] = core_xm8_vgd_v
-let stress_all[34] = core_xm8_vds_v
-let stress_all[35] = core_xm8_vgb_v
-let stress_all[36] = lo_buffer_xm1_vgs_v
-let stress_all[37] = lo_buffer_xm1_vgd_v
-let stress_all[38] = lo_buffer_xm1_vds_v
-let stress_all[39] = lo_buffer_xm1_vgb_v
-let stress_all[40] = lo_buffer_xm2_vgs_v
-let stress_all[41] = lo_buffer_xm2_vgd_v
-let stress_all[42] = lo_buffer_xm2_vds_v
-let stress_all[43] = lo_buffer_xm2_vgb_v
-let stress_all[44] = lo_buffer_xmt_vgs_v
-let stress_all[45] = lo_buffer_xmt_vgd_v
-let stress_all[46] = lo_buffer_xmt_vds_v
-let stress_all[47] = lo_buffer_xmt_vgb_v
-let stress_max_v = vecmax(stress_all)
+* the largest of them all
+define max2(a, b) a * (a ge b) + b * (b gt a)
+let stress_max_v = 0
+let stress_max_v = max2(stress_max_v, max2(max2(core_xm0_vgs_v, core_xm0_vgd_v), max2(core_xm0_vds_v, core_xm0_vgb_v)))
+let stress_max_v = max2(stress_max_v, max2(max2(core_xm1_vgs_v, core_xm1_vgd_v), max2(core_xm1_vds_v, core_xm1_vgb_v)))
+let stress_max_v = max2(stress_max_v, max2(max2(core_xm2_vgs_v, core_xm2_vgd_v), max2(core_xm2_vds_v, core_xm2_vgb_v)))
+let stress_max_v = max2(stress_max_v, max2(max2(core_xm3_vgs_v, core_xm3_vgd_v), max2(core_xm3_vds_v, core_xm3_vgb_v)))
+let stress_max_v = max2(stress_max_v, max2(max2(core_xm4_vgs_v, core_xm4_vgd_v), max2(core_xm4_vds_v, core_xm4_vgb_v)))
+let stress_max_v = max2(stress_max_v, max2(max2(core_xm5_vgs_v, core_xm5_vgd_v), max2(core_xm5_vds_v, core_xm5_vgb_v)))
+let stress_max_v = max2(stress_max_v, max2(max2(core_xm6_vgs_v, core_xm6_vgd_v), max2(core_xm6_vds_v, core_xm6_vgb_v)))
+let stress_max_v = max2(stress_max_v, max2(max2(core_xm7_vgs_v, core_xm7_vgd_v), max2(core_xm7_vds_v, core_xm7_vgb_v)))
+let stress_max_v = max2(stress_max_v, max2(max2(core_xm8_vgs_v, core_xm8_vgd_v), max2(core_xm8_vds_v, core_xm8_vgb_v)))
+let stress_max_v = max2(stress_max_v, max2(max2(lo_buffer_xm1_vgs_v, lo_buffer_xm1_vgd_v), max2(lo_buffer_xm1_vds_v, lo_buffer_xm1_vgb_v)))
+let stress_max_v = max2(stress_max_v, max2(max2(lo_buffer_xm2_vgs_v, lo_buffer_xm2_vgd_v), max2(lo_buffer_xm2_vds_v, lo_buffer_xm2_vgb_v)))
+let stress_max_v = max2(stress_max_v, max2(max2(lo_buffer_xmt_vgs_v, lo_buffer_xmt_vgd_v), max2(lo_buffer_xmt_vds_v, lo_buffer_xmt_vgb_v)))
 print core_xm0_vgs_v core_xm0_vgd_v core_xm0_vds_v core_xm0_vgb_v
 print core_xm1_vgs_v core_xm1_vgd_v core_xm1_vds_v core_xm1_vgb_v
 print core_xm2_vgs_v core_xm2_vgd_v core_xm2_vds_v core_xm2_vgb_v

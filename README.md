@@ -147,5 +147,5 @@ crossing_ff_passive_wcs_lo      crossings (doc/crossings.md): ff devices with wc
 | `mixer/measure.py` | FFT gain, leakage, offset, compression search, noise weighting, gain budget |
 | `tools/` | the Python set-up (`python-env`) and the crossings runner |
 | `tests/` | pytest of the measurements, the rules script and the set-up; planted faults under `tests/faults/` |
-| `signoff/` | sign-off configurations (mixer, core, crossings), the locked limits and the pending list |
+| `signoff/` | sign-off configurations (mixer, core, crossings), the blocks, benches and own rows the mixer and the crossings share (`mixer.project.toml`), the locked limits and the pending list |
 | `doc/` | design review, design failures, gain budget, crossings, the layout picture |
