@@ -81,8 +81,8 @@ the core. Where the gain goes, corner by corner, is in doc/gain_budget.md; the c
 between and beside the specification's five are in doc/crossings.md; the design review
 and its repairs are in doc/design_review.rst.
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME: set-up, unit tests,
-layout, rules and both sign-offs) took 577 s on 8 cores, the figures above being those
+The whole CI run (`.ci/run` on a fresh clone with an empty HOME: set-up, unit tests,
+layout, rules and both sign-offs) took 595 s on 8 cores, the figures above being those
 of its sign-off runs.
 
 ## 3. Use
