@@ -16,8 +16,8 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all python build layout rules test pytest signoff conversion bench \
-        crossings clean
+.PHONY: all python build layout model rules test pytest signoff conversion bench \
+        crossings records plots clean
 
 all: test
 
@@ -25,9 +25,16 @@ all: test
 python:
 	@tools/python-env $(PYTHON) $(VENV) >/dev/null
 
-# Nothing is compiled yet: the circuits are SPICE netlists read as they are.
-# The Verilog-A model (OpenVAF) joins this target when it is built.
-build: layout
+# The circuits are SPICE netlists read as they are; the drawn core and the
+# Verilog-A model are built from source.
+build: layout model
+
+# The mixer's Verilog-A model, compiled by OpenVAF for ngspice (osdi)
+model: build/model/mixer.osdi
+
+build/model/mixer.osdi: model/mixer.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # The drawn core: build/layout/mixer_core.gds and doc/mixer_core_layout.png
 layout:
@@ -59,6 +66,18 @@ bench: build python
 # Each block's shortest bench at the crossings, outside CI (doc/crossings.md)
 crossings: build python
 	tools/crossings
+
+# Long records on the model at tt, ff_hot and ss_cold, outside CI:
+# doc/records.md and doc/records.json (make records CORNERS="tt" for fewer)
+CORNERS ?= tt ff_hot ss_cold
+records: build python
+	python3 -m mixer.records --corners $(CORNERS)
+
+# The datasheet's plots from doc/records.json and the last signoff run of
+# $(CONFIG) (build/signoff/mixer/spec/values.csv), with matplotlib
+plots: python
+	@tools/python-env $(PYTHON) $(VENV) matplotlib >/dev/null
+	python3 tools/plots
 
 clean:
 	rm -rf build

@@ -56,16 +56,17 @@ def _read_lines(path):
         raise MeasureError(f"{path} is not a text file") from None
 
 
-def read_wave(path, columns):
-    """Return time and the named columns of an ngspice wrdata file."""
+def read_wave(path, columns, scale="time"):
+    """Return the scale (time, or v-sweep or frequency) and the named columns
+    of an ngspice wrdata file."""
     lines = [(number, line.split()) for number, line in enumerate(_read_lines(path), 1)]
     lines = [(number, fields) for number, fields in lines if fields]
     if not lines:
         raise MeasureError(f"{path}: empty file")
 
     header = lines[0][1]
-    if header[0] != "time":
-        raise MeasureError(f"{path}: header must start with 'time', found '{header[0]}'")
+    if header[0] != scale:
+        raise MeasureError(f"{path}: header must start with '{scale}', found '{header[0]}'")
     if len(set(header)) != len(header):
         raise MeasureError(f"{path}: repeated column name in header")
     for name in columns:
@@ -91,7 +92,7 @@ def read_wave(path, columns):
     time = data[:, 0]
     if not np.all(np.diff(time) > 0):
         row = int(np.argmax(np.diff(time) <= 0))
-        raise MeasureError(f"{path}: time not strictly increasing at data row {row + 2}")
+        raise MeasureError(f"{path}: {scale} not strictly increasing at data row {row + 2}")
     return time, {name: data[:, header.index(name)] for name in columns}
 
 
@@ -234,12 +235,12 @@ def line_spectrum(t, v, t_start, window=WINDOW, f_max=10e9):
     return freqs[keep], amplitudes[keep]
 
 
-def conversion_gain_db(t, vif, vrf, t_start, window=WINDOW):
-    """Gain in dB from the 2.4 GHz RF tone to the 100 MHz IF tone."""
-    rf = abs(tone(t, vrf, RF_HZ, t_start, window))
+def conversion_gain_db(t, vif, vrf, t_start, window=WINDOW, rf_hz=RF_HZ, if_hz=IF_HZ):
+    """Gain in dB from the RF tone (2.4 GHz) to the IF tone (100 MHz)."""
+    rf = abs(tone(t, vrf, rf_hz, t_start, window))
     if rf < RF_FLOOR:
         raise MeasureError(f"RF tone is absent ({rf:.3g} V peak)")
-    intermediate = abs(tone(t, vif, IF_HZ, t_start, window))
+    intermediate = abs(tone(t, vif, if_hz, t_start, window))
     if intermediate == 0:
         raise MeasureError("IF tone is zero")
     return 20 * math.log10(intermediate / rf)
@@ -408,6 +409,41 @@ def compression_search(gain_db_at, a_ref=0.020, a_first=0.100, a_second=0.150,
             f"1 dB point estimate {estimate * 1e3:.1f} mV is outside "
             f"{a_ref * 1e3:.1f} to {2 * a_max * 1e3:.1f} mV")
     return estimate, runs
+
+
+# Records on the model
+
+def compression_point(amplitudes, gains_db):
+    """Input amplitude at which the gain is 1 dB under the gain of the
+    smallest amplitude, by linear interpolation in dB of amplitude; the
+    points may come in any order."""
+    points = sorted(zip(amplitudes, gains_db))
+    if len(points) < 3:
+        raise MeasureError("a compression curve needs at least 3 points")
+    for amplitude, gain in points:
+        if not (math.isfinite(amplitude) and amplitude > 0 and math.isfinite(gain)):
+            raise MeasureError(f"bad compression point ({amplitude!r}, {gain!r})")
+    if len({amplitude for amplitude, _ in points}) != len(points):
+        raise MeasureError("two compression points at one amplitude")
+    target = points[0][1] - 1.0
+    for (a_low, g_low), (a_high, g_high) in zip(points, points[1:]):
+        if g_low > target >= g_high:
+            x_low, x_high = math.log10(a_low), math.log10(a_high)
+            return 10 ** (x_low + (target - g_low) * (x_high - x_low) / (g_high - g_low))
+    raise MeasureError(f"the gain never falls 1 dB under {points[0][1]:.2f} dB")
+
+
+def iip3(tone_amplitude, fundamental, intermodulation):
+    """Input third-order intercept, as a peak amplitude a tone: the input
+    tone times the square root of the output fundamental over its
+    third-order product (both at the output, same units)."""
+    for name, value in (("input tone", tone_amplitude), ("fundamental", fundamental),
+                        ("third-order product", intermodulation)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"IIP3: {name} is {value!r}, not a positive number")
+    if intermodulation >= fundamental:
+        raise MeasureError("IIP3: the third-order product is not under the fundamental")
+    return tone_amplitude * math.sqrt(fundamental / intermodulation)
 
 
 # Command line

@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from mixer import measure  # noqa: E402
 from mixer.measure import (MeasureError, balanced_fraction, gain_budget, compression_search,  # noqa: E402
                            check_states_differ, conversion_gain_db, input_noise_nv, lo_leakage_mv, offset_mv,
                            line_spectrum, part_noise, read_contributions, read_values, read_wave, tone,
@@ -370,3 +371,43 @@ def test_gain_budget_bad_input():
         arguments.update(bad)
         with pytest.raises(MeasureError):
             gain_budget(**arguments)
+
+
+# Records on the model: compression point and IIP3
+
+def test_compression_point_interpolates_in_either_order():
+    amplitudes = [0.01, 0.1, 0.2]
+    gains = [6.0, 5.5, 4.5]
+    assert measure.compression_point(amplitudes, gains) == pytest.approx(0.1 * 2 ** 0.5)
+    # 1 dB under 6 dB a third of the way (in dB of amplitude) from 0.1 to 0.2
+    gains = [6.0, 5.5, 4.0]
+    expected = 10 ** (math.log10(0.1) + (math.log10(0.2) - math.log10(0.1)) / 3)
+    assert measure.compression_point(amplitudes, gains) == pytest.approx(expected)
+    assert measure.compression_point(amplitudes[::-1], gains[::-1]) == pytest.approx(expected)
+
+
+def test_compression_point_refuses_a_flat_or_garbled_curve():
+    with pytest.raises(measure.MeasureError):
+        measure.compression_point([0.01, 0.1, 0.2], [6.0, 5.9, 5.8])
+    with pytest.raises(measure.MeasureError):
+        measure.compression_point([0.01, 0.1], [6.0, 4.0])
+    with pytest.raises(measure.MeasureError):
+        measure.compression_point([0.01, 0.1, float("nan")], [6.0, 5.0, 4.0])
+
+
+def test_iip3_of_a_cubic():
+    # y = x - x^3 / 3 with two 10 mV tones: IIP3 = sqrt(4/3 * 1 / (1/3)) = 2 V
+    t = np.arange(4001) * 0.05e-9
+    a = 0.01
+    x = a * np.sin(2 * np.pi * 95e6 * t) + a * np.sin(2 * np.pi * 105e6 * t)
+    y = x - x ** 3 / 3
+    fundamental = abs(measure.tone(t, y, 95e6, 0.0, 200e-9))
+    im3 = abs(measure.tone(t, y, 85e6, 0.0, 200e-9))
+    assert measure.iip3(a, fundamental, im3) == pytest.approx(2.0, rel=0.01)
+
+
+def test_iip3_refuses_swapped_or_absent_tones():
+    with pytest.raises(measure.MeasureError):
+        measure.iip3(0.01, 1e-6, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.iip3(0.01, 1e-3, 0.0)

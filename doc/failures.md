@@ -203,3 +203,18 @@ Fix: 100 units (ten rows of ten in layout/mixer_core.py). core_op: 1.20 mA at tt
 (ss_cold) to 1.26 mA (ff_hot); both headroom rows gained about 15 mV, which went back
 into gain by setting the quad gates 35-40 mV under vdd: RF pair 70 mV at ss_cold, tail
 69 mV at ss_hot. At the crossing ff, 1.08 V, 85 C the RF pair rose from 23 to 33 mV.
+
+## Model steering too soft
+Seen: the first model read 0.49 dB under the transistors at tt and 0.42 dB at ff_hot
+(`signoff sim signoff/mixer.toml model --corner C`), with the switch pair's steering
+fitted as tanh(v / 0.22 V).
+Cause: the quad's switch pairs steer almost linearly up to about 0.28 V of differential
+gate voltage and then stop (model_blocks, steering sweep), as square-law pairs do. A tanh
+with the same 95% point is steeper at the crossing and rounder near the top; driven by
+the LO of the dynamic run, its fundamental lost 0.24 dB against a square wave, where the
+measured shape loses 0.07 dB.
+Fix: the commutation uses the same smooth limit as the RF pair, x / (1 + |x|^k)^(1/k),
+with its scale and sharpness fitted to the sweep (mixer/model_fit.py, steering_fit).
+The model then read 0.16 to 0.33 dB under the transistors at the five corners.
+A fit with a free amplitude on the tanh was tried first: with the sweep's ends not
+quite on the plateau it let the tanh widen into a straight line (scale 2.6 V). Dropped.
