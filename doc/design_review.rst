@@ -65,8 +65,12 @@ on 2026-12-24 (schematic netlists) unless a single bench run is named.
      - The model leaves out the RF coupling divider, the LO edge rate and the switch
        source pole, and reads about 1.5 dB high at ss_hot.
      - high
-     - Those terms go into the Verilog-A model, fitted from dynamic block runs.
-     - row ``model_gain``; the model is not built yet and the row is pending.
+     - Those terms are in model/mixer.va: the coupling divider from an AC run of rf_input
+       on the core, the quad gates' swing, rise and fall from the mixer with the LO
+       running, the switch-source pole from gm at 2.4 GHz against 10 MHz, and the IF
+       node's load with the LO running. The model bench fits them at each corner.
+     - row ``model_gain``: the model reads 0.23 to 0.36 dB under the transistors at the
+       five corners (model bench in ``signoff run signoff/mixer.toml``).
    * - DR6
      - The power-up window opened before the AC-coupled nodes settled.
      - medium

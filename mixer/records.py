@@ -51,15 +51,18 @@ NOMINAL = {"arf": 0.020, "frf": RF_HZ, "arf2": 0.0, "frf2": TONE_HZ[1], "alo": 0
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-def figures_of(path):
-    """The 'name = number' lines of a bench's command.log."""
+def _lines(path):
     try:
         with open(path, encoding="utf-8") as handle:
-            lines = handle.read().splitlines()
+            return handle.read().splitlines()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+
+def figures_of(path):
+    """The 'name = number' lines of a bench's command.log."""
     figures = {}
-    for line in lines:
+    for line in _lines(path):
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
@@ -68,12 +71,7 @@ def figures_of(path):
 
 def corner_header(path):
     """The supply, temperature and options lines of a signoff header."""
-    try:
-        with open(path, encoding="utf-8") as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-    kept = [line for line in lines if line.lower().startswith((".param vdd", ".temp", ".option"))]
+    kept = [line for line in _lines(path) if line.lower().startswith((".param vdd", ".temp", ".option"))]
     if not any(line.lower().startswith(".param vdd") for line in kept) or \
             not any(line.lower().startswith(".temp") for line in kept):
         raise MeasureError(f"{path}: no .param vdd or .temp line")
@@ -321,13 +319,13 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     command = "make records" if arguments.corners == list(CORNERS) else \
         "make records CORNERS=\"" + " ".join(arguments.corners) + "\""
+    tree = _tree()
     # the benches of every corner at once (two ngspice runs a corner), then the model
     folders = {corner: os.path.join(ROOT, arguments.out, corner) for corner in arguments.corners}
     jobs = {corner: start_benches(corner, folders[corner]) for corner in arguments.corners}
     benches = {corner: finish_benches(corner, jobs[corner]) for corner in arguments.corners}
     records = [record_corner(corner, folders[corner], benches[corner])
                for corner in arguments.corners]
-    tree = _tree()
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     with open(os.path.join(ROOT, arguments.doc, "records.json"), "w", encoding="utf-8") as handle:
         json.dump({"generator": "mixer/records.py (make records); generated, do not edit",

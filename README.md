@@ -48,13 +48,18 @@ because ngspice has no periodic noise analysis.
 | input 1 dB compression (mV peak diff.) | >= 80 | 125.5 | 109.4 | 133.6 | 137.2 | 118.4 |
 | input-referred noise at 100 MHz (nV/rtHz) | <= 6 | 4.25 | 3.69 | 4.90 | 5.09 | 3.86 |
 | total power, LO and RF running (mW) | <= 7.5 | 5.23 | | | | |
+| model: conversion gain, 20 mV RF (dB) | >= 3 | 6.19 | 7.69 | 4.97 | 4.02 | 6.45 |
+| model against transistors (dB) | <= 1 | 0.35 | 0.36 | 0.30 | 0.23 | 0.35 |
 | stretch: gain (dB) | >= 6 | met | met | 5.27, missed | 4.25, missed | met |
 | stretch: noise (nV/rtHz) | <= 4 | 4.25, missed | | | | |
 
 The mismatch rows come from 30 fixed seeds at tt: the LO leakage at the IF outputs is
 1.86 mV at its worst seed (limit 5 mV), and the IF DC offset lies within -7.2 and
-+9.3 mV at mean +/- 3 sigma (limit +/- 15 mV). The model row (within 1 dB of the
-transistors) waits for the model.
++9.3 mV at mean +/- 3 sigma (limit +/- 15 mV). The model rows come from the model bench
+(benches/model.py), which at each corner runs the blocks, fits the Verilog-A model's
+parameters to them (model/mixer.va, mixer/model_fit.py), and runs the model and the
+transistors alike. The IP's datasheet, with its curves and the model's records, is
+doc/datasheet.md.
 
 The project's own rows, at their worst corner in the same run:
 
@@ -70,10 +75,15 @@ The project's own rows, at their worst corner in the same run:
 | if_sink_headroom: follower sink Vds over Vdsat | >= 100 mV | 217 mV | ss_cold |
 | settle: AC-coupled nodes at the power-up window | <= 5 mV | 0.79 mV | ss_cold |
 | noise_frozen_state: off switch share in the frozen state | <= 2 % | 0.002 % | ff_hot |
+| model_own_gain: the model's own gain, 20 mV RF | >= 3 dB | 4.02 dB | ff_hot |
 | core_gain (signoff/core.toml): the extracted core alone | >= 5.2 dB | 5.98 dB | ff_hot |
 
-The verdict of the mixer's run is SIGNOFF OPEN: the model row and lo_edges_alike are
-not met and stand on the pending list below. The core's run is SIGNOFF PASS: no DRC
+The verdict of the mixer's run is SIGNOFF OPEN: lo_edges_alike is not met and stands on
+the pending list below, out of reach after three attempts whose records the row names
+(out_of_reach; doc/attempts/lo_edges_alike/, made by doc/attempts/run.sh). Its two
+planted circuit faults are caught: a follower sink's gate on the wrong line by
+if_sink_headroom, and the bleed drawn three times as wide, which starves the quad, by
+model_own_gain. The core's run is SIGNOFF PASS: no DRC
 error in the kit's deck, LVS match, 1660 um2, and its planted layout fault (a quad gate
 strapped to the wrong LO line) caught by LVS. The project's own layout rules script,
 layout/rules.py (LU.b and the wide-metal spacings of the kit's layout rules), passes on
@@ -100,15 +110,19 @@ sign-off of the core and of the mixer:
 make test
 ```
 
-Both commands do their own set-up: `make` draws the core (build/layout/mixer_core.gds)
-and installs the Python packages the project imports (numpy, pytest, klayout) into the
+Both commands do their own set-up: `make` draws the core (build/layout/mixer_core.gds),
+compiles the model (build/model/mixer.osdi) and installs the Python packages the project imports (numpy, pytest, klayout) into the
 Python it finds, or, where that Python refuses pip (PEP 668), into a virtual environment
 at build/venv, which the benches' post scripts then use as well.
 
 `make bench BENCH=noise CORNER=ss_hot` runs any one bench at one corner,
 `make layout` draws the core and its picture, doc/mixer_core_layout.png, and
 `make crossings` runs each block's shortest bench at the crossing corners and writes
-doc/crossings.md (outside CI, a few minutes).
+doc/crossings.md (outside CI, a few minutes). `make records` runs the model bench and the
+compression bench at tt, ff_hot and ss_cold and then the model's long records (gain
+against RF amplitude, IF frequency and LO drive, two-tone IIP3), writing doc/records.md
+and doc/records.json (outside CI, about 8 minutes). `make plots` draws the datasheet's
+curves from those records and the last sign-off run (it installs matplotlib).
 
 The circuit has no feedback amplifier and no self-biased block: every bias line is a
 mirror or replica of the 50 uA bench current, so there is no loop to keep stable and no
@@ -117,8 +131,9 @@ bench current at every corner.
 
 ## 4. Tools
 
-The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout
-with its Python module (the core's layout and the layout rules), Python 3, and
+The project needs ngspice 45 with OSDI, OpenVAF (the model, compiled by `make build`),
+the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module (the core's layout
+and the layout rules), Python 3, and
 `signoff`, the project's sign-off tool, which runs the benches at every corner, runs the
 kit's DRC and an LVS of the drawn core, extracts it, and holds each figure to the
 specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
@@ -126,9 +141,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list,
 `signoff/pending`, which `.ci/run` prints:
 
 ```
-mixer:spec:model_gain           the Verilog-A model and its per-corner block parameters are not built yet
-mixer:spec:lo_edges_alike       quad gate rise is 1.81-2.13 times its fall (2.13 at ss_cold, lo_drive): the rise is a resistive pull-up against the turning-on switch's larger load. Tried, each recorded in doc/failures.md: more tail current with lower loads up to 2.1 mA, pair 24-72u, coupling caps 0.38-1.3 pF; a PMOS cross-coupled pair; input-gated PMOS pull-ups; cross feed-forward caps. Each cut the ratio only by slowing the fall.
-fault_bleed_width               planted fault B (bleed width x3, quad starves) comes with the model
+mixer:spec:lo_edges_alike       quad gate rise is 1.81-2.13 times its fall (2.13 at ss_cold, lo_drive): the rise is a resistive pull-up against the turning-on switch's larger load. Out of reach after three attempts, each rerun at the five corners and recorded in doc/attempts/lo_edges_alike/ (doc/failures.md): a PMOS cross-coupled pair; input-gated PMOS pull-ups; feed-forward caps from the opposite input. None held the ratio under 1.3 at all five corners, and wherever it fell the fall had slowed. Earlier tries: more tail current with lower loads up to 2.1 mA, pair 24-72u, coupling caps 0.38-1.3 pF.
 fault_logic                     no logic yet: its planted fault comes with the quadrature LO divider
 quadrature_channel              the quadrature channel is not built
 lo_divider                      the 25% duty-cycle LO divider (logic, its bench, reset test and flow) is not built
@@ -143,9 +156,13 @@ crossing_ff_passive_wcs_lo      crossings (doc/crossings.md): ff devices with wc
 | `ip/` | one subcircuit a block, and `mixer.sp` |
 | `layout/mixer_core.py` | the core's layout, drawn with the kit's PCells (KLayout script) |
 | `layout/rules.py` | the project's own check of LU.b and the wide-metal spacings on a GDS |
-| `benches/` | ngspice decks, one a bench, and the compression search |
-| `mixer/measure.py` | FFT gain, leakage, offset, compression search, noise weighting, gain budget |
-| `tools/` | the Python set-up (`python-env`) and the crossings runner |
+| `model/mixer.va` | the Verilog-A model of the whole mixer (OpenVAF) |
+| `benches/` | ngspice decks, one a bench; the compression search and the model bench (command benches) |
+| `mixer/measure.py` | FFT gain, leakage, offset, compression search, noise weighting, gain budget, IIP3 |
+| `mixer/model_fit.py` | the model's parameters from the block runs of one corner |
+| `mixer/records.py`, `mixer/spice.py` | the model's long records; ngspice runs of the command benches |
+| `tools/` | the Python set-up (`python-env`), the crossings runner and the datasheet's plots |
 | `tests/` | pytest of the measurements, the rules script and the set-up; planted faults under `tests/faults/` |
 | `signoff/` | sign-off configurations (mixer, core, crossings), the blocks, benches and own rows the mixer and the crossings share (`mixer.project.toml`), the locked limits and the pending list |
-| `doc/` | design review, design failures, gain budget, crossings, the layout picture |
+| `doc/attempts/` | patches tried on an unmet row, their records and the script that reruns them |
+| `doc/` | datasheet and its plots, model records, design review, design failures, gain budget, crossings, the layout picture |

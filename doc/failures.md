@@ -133,15 +133,20 @@ Cause: at the start of each edge about the tail current drives either node, and 
 rising node carries about 1.7 times the load (its switch turns on against a source held
 by its partner); a fixed load carries exactly the tail current at the low level, so no
 reshaping of the load adds current at the start of the rise.
-Tries (lo_drive, five corners): a PMOS cross-coupled pair across the outputs, 3 to 12 um:
-both edges slower (the falling node's PMOS is fully on as its fall starts), the ratio
-1.23-1.82 and the crossing down to 42%; PMOS pull-ups gated from the opposite input,
-4 to 16 um: the ratio 1.07 at ff_cold but about 2 at 1.08 V, where the input common mode
-leaves them barely on, and the fall 5-14 ps slower; feed-forward caps from the opposite
-input to each output, 4 to 8 um square: the ratio 1.24-1.30 only because the fall
-doubled, and the swing fell to 499 mV. The MIM orientation could not be tried on the
+Tries, each a patch on ip/lo_buffer.sp rerun on the lo_drive bench at the five corners and
+recorded in doc/attempts/lo_edges_alike/ by doc/attempts/run.sh: a PMOS cross-coupled pair
+across the outputs, 3 to 12 um: both edges slower (the fall from 50 to 61-75 ps at 12 um,
+as the falling node's PMOS is fully on as its fall starts), the ratio still 1.82-1.83 at
+ss and the crossing down to 43.0%; PMOS pull-ups gated from the opposite input, 4 to 16 um:
+the ratio 1.16 at ff_cold but 1.91-1.99 at ss, 1.08 V, where the input common mode leaves
+them barely on, the fall up to 12 ps slower and the ff_cold crossing up to 52.5%;
+feed-forward caps from the opposite input to each output, 4 to 8 um square: the ratio
+1.26-1.31 at 8 um only because the fall nearly doubled (85-97 ps), the rise 124 ps at
+ss_cold over lo_edge_speed's 120 ps and the swing 480 mV at ss_hot under lo_drive_swing's
+500 mV. The MIM orientation could not be tried on the
 schematic: the kit's cap_cmim model has no plate parasitic.
-Kept: the plain resistor-loaded pair. The row stays on signoff/pending with its figures.
+Kept: the plain resistor-loaded pair. The row stays on signoff/pending, out of reach after
+these three attempts (the row's out_of_reach names their records), with its figures.
 
 ## Quad gate over its rating at ff, 1.32 V, 85 C (crossings)
 Seen: the stress bench's worst device voltage was 1.657 V, a quad gate against the

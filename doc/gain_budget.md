@@ -61,7 +61,8 @@ resistance account for the 0.2 to 0.4 dB.
 
 ## What this tells the model
 
-The model (next) needs: the coupling divider; gm of the RF pair from its tail current
-at the corner (not the nominal 1.2 mA); a switching loss that grows as the IF node nears
-the LO peak less a threshold; and the IF node's impedance with the quad's output
-resistance in it, besides the loads, filter caps and the follower pole.
+The model (model/mixer.va, doc/datasheet.md section 7) takes these terms from block runs
+at each corner: the coupling divider; gm of the RF pair at the corner's own tail current,
+with the share that reaches the quad; the switch-source pole; the switch pairs' steering
+and the LO edges; and the IF node's impedance with the LO running, which holds the quad's
+output resistance over the LO cycle besides the loads, filter caps and followers.
