@@ -92,7 +92,7 @@ between and beside the specification's five are in doc/crossings.md; the design 
 and its repairs are in doc/design_review.rst.
 
 The whole CI run (`.ci/run` on a fresh clone with an empty HOME: set-up, unit tests,
-layout, rules and both sign-offs) took 595 s on 8 cores, the figures above being those
+layout, the model, rules and both sign-offs) took 1018 s on 8 cores, the figures above being those
 of its sign-off runs.
 
 ## 3. Use
