@@ -1,11 +1,12 @@
 #!/bin/sh
-# run.sh PATCH SIZE...  records one design attempt on a project row.
-# For each SIZE it copies the project's tracked files to build/attempts/,
-# applies PATCH with SIZE in place of the word SIZE, compiles the model that
-# signoff/mixer.toml loads, runs the block bench
-# named on the patch's record at every corner of signoff/mixer.toml and
-# writes the figures to the record beside the patch (PATCH with .md for
-# .patch). The record is generated: it says so and names this command.
+# run.sh PATCH SIZE...  records one design attempt on the row lo_edges_alike.
+# For each SIZE it copies the project's tracked files, as they stand in the
+# working tree, to build/attempts/, applies PATCH with SIZE in place of the
+# word SIZE, compiles the model that signoff/mixer.toml loads, runs the
+# lo_drive bench at the five corners listed below (those of
+# signoff/mixer.limits.toml) and writes the figures to the record beside the
+# patch (PATCH with .md for .patch). The record is generated: it says so and
+# names this command. Any failed step stops it with no record written.
 set -eu
 patch_file=$1; shift
 bench=lo_drive
@@ -31,7 +32,8 @@ for size in "$@"; do
   rm -rf "$dir"; mkdir -p "$dir"
   git ls-files -z | xargs -0 -I{} cp --parents {} "$dir"
   sed "s/SIZE/$size/g" "$patch_file" | (cd "$dir" && patch -s -p1)
-  (cd "$dir" && make -s model >/dev/null 2>&1)
+  (cd "$dir" && make -s model > attempt_model.log 2>&1) \
+    || { echo "run.sh: make model failed, size $size: $dir/attempt_model.log" >&2; exit 1; }
   for c in $corners; do
     line=$(cd "$dir" && signoff sim signoff/mixer.toml $bench --corner "$c" --out build/run 2>&1 | grep "^$bench $c: ") \
       || { echo "run.sh: no figures from $bench at $c, size $size" >&2; exit 1; }

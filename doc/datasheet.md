@@ -127,7 +127,8 @@ PCells and measures 17.50 x 94.84 um (1660 um2). The RF pair is an ABBA common c
 quad's two pairs are interdigitated about one centre, and the bleed pair sits in one n-well
 in two mirrored ABBA rows inside an ntap ring. `signoff run signoff/core.toml` finds no DRC
 error in the kit's deck and an LVS match against ip/mixer_core.sp, and holds the extracted
-core alone to 5.2 dB of gain from its gates to the IF nodes (5.98 dB at ff_hot).
+core alone to 5.2 dB of gain from its gates to the IF nodes (5.98 dB at ff_hot, its lowest),
+in the `make signoff` run of section 4.
 layout/rules.py measures LU.b and the wide-metal spacings of the kit's layout rules on the
 same GDS and passes. The other blocks are schematic netlists with estimated wire loads.
 
@@ -163,8 +164,9 @@ them it follows its equations, not the transistors.
 ## 8. Application notes
 
 Bias current. The 50 uA into ibias sets every current of the IP through mirrors: the tail
-(1.2 mA at tt, 1.06 to 1.26 mA over the corners), the LO buffer's tail (1.67 mA), the bleed
-(0.2 mA a side) and the followers (0.5 mA a side). Its accuracy sets these currents, and the
+(1.20 mA at tt, 1.06 to 1.26 mA over the corners, core_op bench), the LO buffer's tail
+(1.67 mA at tt, 1.53 to 1.74 mA, lo_drive bench), both in the run of section 4, the bleed
+(0.2 mA a side) and the followers (0.5 mA a side), the last two as designed. Its accuracy sets these currents, and the
 gain follows the tail current. The bias block needs no start-up circuit, and the power-up
 bench starts the mixer from zero supply and current at every corner.
 
@@ -176,8 +178,10 @@ the gates cross at 46.9 to 49.4% of their swing at the five corners (row lo_cros
 the run of section 4).
 
 IF load. Each output is a 0.5 mA NMOS follower, AC-coupled from the IF node, and its gain
-and band are given for 1 pF a side. A heavier load lowers the follower's pole (about
-1.3 GHz with 1 pF) and a resistive load takes its DC level, which sits near 0.64 V at tt.
+and band are given for 1 pF a side. A heavier load lowers the follower's pole (1.37 GHz
+with 1 pF at tt) and a resistive load takes its DC level, 0.63 V at tt and 0.47 to 0.76 V
+over the corners (the model bench's fit, follower_pole_mhz and vo_dc, in the run of
+section 4).
 The outputs are DC-coupled to the pins: the next stage should couple them or take their
 common mode.
 
