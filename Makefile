@@ -16,8 +16,8 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all python build layout model rules test pytest signoff conversion bench \
-        crossings records plots clean
+.PHONY: all python build layout model rtl rules test pytest signoff conversion bench \
+        crossings records plots clean iq
 
 all: test
 
@@ -27,7 +27,7 @@ python:
 
 # The circuits are SPICE netlists read as they are; the drawn core and the
 # Verilog-A model are built from source.
-build: layout model
+build: layout model rtl
 
 # The mixer's Verilog-A model, compiled by OpenVAF for ngspice (osdi)
 model: build/model/mixer.osdi
@@ -35,6 +35,14 @@ model: build/model/mixer.osdi
 build/model/mixer.osdi: model/mixer.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
+
+# The control register compiled for Icarus, which d_cosim (simulation="ivlng")
+# runs in the analog benches (ip/ctrl.sp)
+rtl: build/rtl/ctrl.vvp
+
+build/rtl/ctrl.vvp: rtl/ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
 
 # The drawn core: build/layout/mixer_core.gds and doc/mixer_core_layout.png
 layout:
@@ -58,6 +66,16 @@ conversion: build python
 	signoff sim $(CONFIG) conversion --corner $(CORNER)
 	SIGNOFF_DIR=build/signoff/mixer.sim.conversion/spec/conversion/$(CORNER) \
 	  python3 -m mixer.measure spectrum --wave wave.txt --t-start 5e-9
+
+# Main job of the quadrature channel: mixer_iq from power-up at one corner, its
+# register written during the run, with the I and Q spectra of the window
+IQ_RUN = build/signoff/mixer.sim.powerup_iq/spec/powerup_iq/$(CORNER)
+iq: build python
+	signoff sim $(CONFIG) powerup_iq --corner $(CORNER)
+	@echo "I output, 300 to 320 ns"
+	SIGNOFF_DIR=$(IQ_RUN) python3 -m mixer.measure spectrum --wave wave.txt --t-start 300e-9 --column vi
+	@echo "Q output, 300 to 320 ns"
+	SIGNOFF_DIR=$(IQ_RUN) python3 -m mixer.measure spectrum --wave wave.txt --t-start 300e-9 --column vq
 
 # Any one bench at one corner: make bench BENCH=noise CORNER=ss_hot
 bench: build python

@@ -10,16 +10,24 @@ powerup: whole mixer from zero supply and bench current
 Vdd    vdd    0      PWL(0 0 20n {vdd})
 Ibias  vdd    ibias  PWL(0 0 20n 50u)
 
-* LO source
-.include benches/lo_source.inc
+* LO source as benches/lo_source.inc (2.5 GHz square, 400 mV peak differential
+* open circuit, 40 ps edges, 50 ohm a side), started at 440 ns, mid-edge at its
+* mean, once the bias lines are near their levels: the LO's coupling caps see
+* no step in their mean, and the 160 ns before the window are 9 time constants
+* of the quad gate bias (18 ns at worst). Started at 0, its edges would set the
+* step through the whole bias settling (review R3-1, doc/design_review.rst).
+Vlop   lop_s  0      PWL(0 0 20p  0.2 180p  0.2 220p -0.2 380p -0.2 400p 0) r=0 td=440n
+Vlon   lon_s  0      PWL(0 0 20p -0.2 180p -0.2 220p  0.2 380p  0.2 400p 0) r=0 td=440n
+Rlop   lop_s  lo_p   50
+Rlon   lon_s  lo_n   50
 
 * IF load
 Clp    if_p   0      1p
 Cln    if_n   0      1p
 
-* RF, 2.4 GHz, arf peak differential
-Vrfp   rfp_s  0      SIN(0 {arf/2} 2.4G)
-Vrfn   rfn_s  0      SIN(0 {-arf/2} 2.4G)
+* RF, 2.4 GHz, arf peak differential, started with the LO
+Vrfp   rfp_s  0      SIN(0 {arf/2} 2.4G 440n)
+Vrfn   rfn_s  0      SIN(0 {-arf/2} 2.4G 440n)
 Rrfp   rfp_s  rf_p   50
 Rrfn   rfn_s  rf_n   50
 
@@ -33,8 +41,11 @@ Xdut   vdd 0 ibias lo_p lo_n rf_p rf_n if_p if_n  mixer
 
 .control
 * the 20 ns window opens at 600 ns: at ss, 1.08 V, -20 C the replica lines
-* (vb_rf, vb_lo, vb_if) take about 500 ns to charge the coupling caps behind them
-tran 2p 620n 0 4p uic
+* (vb_rf, vb_lo, vb_if) take about 500 ns to charge the coupling caps behind them.
+* 10 ps maximum step: against the reference deck (LO and RF from 0, 4 ps step)
+* the gain moves by 0.03 dB and the settle figure by 0.11 mV at most, at tt,
+* ss_cold and ff_hot, in 40% of its time (review R3-1).
+tran 10p 620n 0 10p uic
 let vif = v(if_p) - v(if_n)
 let vrf = v(rf_p) - v(rf_n)
 set wr_singlescale

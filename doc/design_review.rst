@@ -176,3 +176,96 @@ unless a single bench run is named; crossings are in doc/crossings.md.
        pip gets the environment; one that nothing serves fails); ``make conversion`` run
        once on a fresh clone with such a Python first on PATH: the environment was made
        and the bench and its spectrum ran.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The landed single channel (drawn core, model) was run as a new user would run it, and the
+quadrature plan was read again against its figures. Five repairs came out of it (R3-1 to
+R3-5). Figures are single bench runs (``signoff sim``) named in each row, unless the
+sign-off run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3-1
+     - CPU: powerup took 740 to 807 s a corner in CI (a 620 ns transient at a 4 ps
+       maximum step with the LO running from 0), over the five minutes a run.
+     - high
+     - powerup starts its LO and RF sources at 440 ns, once the bias lines are near
+       their levels (mid-edge at their mean, so no coupling cap sees a step; 160 ns
+       before the window, nine time constants of the quad gate bias), and steps at
+       10 ps at most. The window and the bias's 500 ns of settling stay as they were.
+     - Reference runs of the old deck against the new one, the extracted core, one
+       thread each, on one machine at one load (``signoff sim signoff/mixer.toml powerup
+       --corner C``): gain 6.449 / 6.415 dB at tt, 7.937 / 7.907 at ss_cold, 4.173 /
+       4.138 at ff_hot (at most 0.035 dB apart); settle 0.181 / 0.217 mV, 0.794 /
+       0.905, 0.026 / 0.103 (at most 0.11 mV apart); run time 6 min 18 s / 2 min 40 s,
+       6 min 5 s / 2 min 31 s, 6 min 30 s / 2 min 31 s. Tried and not taken: a 10 ps
+       step with the LO from 0 (4 min 26 s to 4 min 53 s); a 20 ps step with the LO at
+       480 ns (1 min 42 s to 1 min 53 s, but the gain moved by up to 0.093 dB at ff_hot).
+       Each bench's time in the CI run is listed in the README.
+   * - R3-2
+     - Replica devices in the noise, core_op and budget benches and core_gain's
+       Thevenin LO (390 ohm, 1.67 mA) repeat ip/mixer_core.sp and ip/lo_buffer.sp by
+       hand; a resize there goes unseen.
+     - medium
+     - A test reads the sizes (model, w, l, ng) of every replica line and of the device
+       it copies, and core_gain's rlo and ilo against the load and tail current stated
+       beside the buffer's devices; core_op_iq's replicas of mixer_core_iq join it.
+       model_blocks instantiates mixer_core itself and has no replica.
+     - pytest ``tests/test_replicas.py``: the project's files agree; a copy with XM1's
+       width, XM3's fingers, the quadrature tail's length or the buffer's stated load
+       changed fails, and so does a bench that lost its replica line.
+   * - R3-3
+     - The divider's held state is not the running state: one phase held on leaves the
+       I loads at 0.4 mA and the Q loads at none, and the release steps the IF nodes by
+       0.35 V through the followers' 30 ns coupling.
+     - high
+     - The phase drivers are DC-coupled, rail to rail, and div_rst holds all four phases
+       high (lo_phase: each phase is AB + div_rst): every switch on, every IF load at its
+       running 0.2 mA, no AC-coupled switch gate at all. Short benches (lo_phase,
+       core_op_iq, stress_iq) start from that held operating point and release div_rst
+       from a bench source at about 1 ns. mixer_iq has its own headroom rows.
+     - powerup_iq (``signoff sim signoff/mixer.toml powerup_iq --corner C``): the IF
+       outputs' mean moves 4.8 mV at tt, 3.4 at ff_hot, 4.3 at ff_cold across the
+       release (row ``iq_release_step``, 10 mV); the follower gates within 3.5 mV of
+       vb_if in the window. Rows ``iq_tail_headroom`` (met, 0.057 V at ss_hot) and
+       ``iq_rf_headroom`` (open on signoff/pending: the DC-coupled gates leave the RF
+       pair -0.069 V at ss_cold, three attempts in doc/failures.md). At ss_cold and
+       ss_hot the divider's outputs do not reach logic levels, so no release figure
+       exists there (signoff/pending).
+   * - R3-4
+     - The quadrature power-up sequence as first planned (50 MHz sclk, 500 ns of bias
+       settling, the LO from the start) comes to 780 to 860 ns, 31 to 34 minutes a
+       corner.
+     - high
+     - bias_iq: en switches every mirror; while div_rst is held, transmission gates
+       across the RF gates' bias resistors and scaled copies of the vp_bleed, vb_rf,
+       vb_if and vn_sink branches speed the lines without moving them. powerup_iq: rst_n
+       at 22 ns, en written at 100 MHz (100 ns), the LO started at 160 ns, div_rst
+       cleared at 280 ns, the window at 300 to 320 ns: 320 ns in all, 160 ns with the LO
+       running. The release waits 180 ns after en for the follower gates (if_buffer has
+       no fast start). The LO input has no fast start: a switch across its bias
+       resistors rectified the running LO; the divider's vb_lo line has an 8-fold
+       copy joined while div_rst is held (doc/failures.md).
+     - bias_start_iq: the lines within 5 mV 100.4 ns after en at ss_cold, 81.6 at tt,
+       62.8 to 94.8 elsewhere (row ``iq_bias_start``, 110 ns). powerup_iq took 4 min 15 s
+       at tt, 3 min 47 s to 4 min 35 s at the other corners (single runs, five at once
+       on this machine); the README lists each bench's time from the CI run.
+   * - R3-5
+     - The divider and phases overrun their 2.56 mA: the last stage of the phase lines
+       alone takes 0.96 mA, and a CML divider's level conversion was in no line.
+     - medium
+     - Lines from C V f in the block files (divider with input stage 0.8 mA, level
+       conversion 0.3 mA, phases 1.45 mA); the current bench lo_current puts the three on
+       their own supplies, into the real switch gates.
+     - lo_current at tt: divider 0.588 mA, phases 1.418 mA (rows ``divider_current``,
+       ``phase_current``, met); level conversion 0.327 mA (row ``level_current``, open on
+       signoff/pending). Row ``iq_power``: 7.31 mW at tt (powerup_iq), under 7.5 mW.

@@ -344,6 +344,157 @@ def worst_settle(deltas):
     return node, abs(deltas[node]) * 1e3
 
 
+
+# Quadrature channel
+
+# A divider edge interval within this share of the ideal period counts as one
+# period: a missing edge doubles the interval, an extra one halves it.
+PERIOD_SLACK = 0.2
+
+
+def iq_balance(t, vi, vq, vrf, t_start, window=WINDOW):
+    """Gains of I and Q, and their balance.
+
+    The I switching wave leads Q's by a quarter LO period; with the RF under
+    the LO the IF carries the LO's phase, so Q's IF lags I's by 90 degrees.
+    The phase error is Q's phase less I's, plus those 90 degrees, wrapped to
+    (-180, 180]: a correct pair gives 0, a swapped pair 180. Returns
+    gain_i_db, gain_q_db, phase error (deg, signed), gain error (dB, Q less I).
+    """
+    gain_i = conversion_gain_db(t, vi, vrf, t_start, window)
+    gain_q = conversion_gain_db(t, vq, vrf, t_start, window)
+    phase_i = np.angle(tone(t, vi, IF_HZ, t_start, window), deg=True)
+    phase_q = np.angle(tone(t, vq, IF_HZ, t_start, window), deg=True)
+    error = (phase_q - phase_i + 90.0) % 360.0
+    if error > 180.0:
+        error -= 360.0
+    return gain_i, gain_q, float(error), gain_q - gain_i
+
+
+def _crossings(t, v, level, rising):
+    """Times where v crosses level upward (rising) or downward, interpolated."""
+    above = v > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
+
+
+def divider_start(t, vdiv, vrst, period=1.0 / LO_HZ, min_periods=20):
+    """Time from the release of the divider's reset (vrst falling through half
+    its held level) until the divider output toggles once a period, with no
+    edge missing or extra to the end of the run.
+    """
+    t, vdiv = _check_trace(t, vdiv)
+    t, vrst = _check_trace(t, vrst)
+    held = float(np.max(vrst))
+    if held <= 0:
+        raise MeasureError("the divider's reset is never high")
+    releases = _crossings(t, vrst, 0.5 * held, rising=False)
+    if len(releases) != 1:
+        raise MeasureError(f"the divider's reset falls {len(releases)} times; one release expected")
+    release = releases[0]
+    after = t > release
+    if np.count_nonzero(after) < 2:
+        raise MeasureError("no data after the release")
+    swing = vdiv[after]
+    level = 0.5 * (float(np.max(swing)) + float(np.min(swing)))
+    rises = _crossings(t, vdiv, level, rising=True)
+    falls = _crossings(t, vdiv, level, rising=False)
+    rises, falls = rises[rises > release], falls[falls > release]
+    if len(rises) < min_periods:
+        raise MeasureError(f"{len(rises)} divider rising edges after the release; "
+                           f"at least {min_periods} needed")
+    # every interval between rises one period, and one fall inside each
+    good = np.abs(np.diff(rises) - period) <= PERIOD_SLACK * period
+    between = np.array([np.count_nonzero((falls > a) & (falls < b)) == 1
+                        for a, b in zip(rises[:-1], rises[1:])])
+    ok = good & between
+    bad = np.nonzero(~ok)[0]
+    first = 0 if len(bad) == 0 else bad[-1] + 1
+    if len(rises) - first < min_periods:
+        raise MeasureError("the divider does not divide by two to the end of the run")
+    # the tail after the last rise: no further edge than one fall
+    tail_falls = np.count_nonzero(falls > rises[-1])
+    if tail_falls > 1 or t[-1] - rises[-1] > 1.5 * period:
+        raise MeasureError("the divider output stops or glitches at the end of the run")
+    return float(rises[first] - release)
+
+
+# Device voltage bound from a run's node voltages
+
+def read_raw(path):
+    """Names, kinds and data (points x variables) of an ngspice binary raw
+    file of one real plot."""
+    try:
+        with open(_resolve(path), "rb") as handle:
+            blob = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: not a binary raw file")
+    header = blob[:marker].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    names, kinds = [], []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) < 3 or not parts[0].isdigit():
+                raise MeasureError(f"{path}: unparsed variable line '{line.strip()}'")
+            names.append(parts[1].lower())
+            kinds.append(parts[2].lower())
+            continue
+        key, colon, value = line.partition(":")
+        if not colon:
+            raise MeasureError(f"{path}: unparsed header line '{line.strip()}'")
+        if key.strip() == "Variables":
+            in_variables = True
+        else:
+            fields[key.strip()] = value.strip()
+    if "complex" in fields.get("Flags", "").lower():
+        raise MeasureError(f"{path}: complex data; a transient is expected")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no variable or point count") from None
+    if count != len(names) or count < 2 or points < 2:
+        raise MeasureError(f"{path}: {len(names)} variables listed, header says {count}")
+    data = np.frombuffer(blob[marker + len(b"Binary:\n"):], dtype="<f8")
+    if data.size != count * points:
+        raise MeasureError(f"{path}: {data.size} values, header gives {count * points}")
+    data = data.reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: NaN or infinite value")
+    return names, kinds, data
+
+
+def voltage_span(names, kinds, data, prefixes):
+    """Highest and lowest node voltage over the run among the nodes whose
+    names start with one of the prefixes, vdd and ground (0 V) included.
+
+    Every terminal of a device in those blocks is one of those nodes, so no
+    device sees more than the span between them across any two terminals.
+    """
+    chosen = [index for index, (name, kind) in enumerate(zip(names, kinds))
+              if kind == "voltage" and (name in ("v(vdd)", "vdd") or any(
+                  name.removeprefix("v(").startswith(prefix.lower()) for prefix in prefixes))]
+    inside = [names[index] for index in chosen if names[index] not in ("v(vdd)", "vdd")]
+    if not inside:
+        raise MeasureError(f"no node voltage matches {', '.join(prefixes)}")
+    if not any(names[index] in ("v(vdd)", "vdd") for index in chosen):
+        raise MeasureError("no vdd node in the run")
+    block = data[:, chosen]
+    high_index = np.unravel_index(np.argmax(block), block.shape)[1]
+    low_index = np.unravel_index(np.argmin(block), block.shape)[1]
+    high = float(np.max(block))
+    low = min(float(np.min(block)), 0.0)
+    return high, low, names[chosen[high_index]], names[chosen[low_index]], len(inside)
+
 # Compression search
 
 def _secant_root(first, second):
@@ -534,6 +685,25 @@ def _command_spectrum(arguments):
     return []
 
 
+def _command_iq(arguments):
+    t, columns = read_wave(arguments.wave, ["vi", "vq", "vrf", "vdiv", "vrst"])
+    gain_i, gain_q, phase_error, gain_error = iq_balance(
+        t, columns["vi"], columns["vq"], columns["vrf"], arguments.t_start, arguments.window)
+    start = divider_start(t, columns["vdiv"], columns["vrst"])
+    return [("gain_i_db", gain_i), ("gain_q_db", gain_q), ("gain_min_db", min(gain_i, gain_q)),
+            ("iq_phase_err_deg", abs(phase_error)), ("iq_gain_err_db", abs(gain_error)),
+            ("div_start_ns", start * 1e9)]
+
+
+def _command_stress(arguments):
+    if not arguments.prefix:
+        raise MeasureError("no --prefix given")
+    names, kinds, data = read_raw(arguments.raw)
+    high, low, high_node, low_node, count = voltage_span(names, kinds, data, arguments.prefix)
+    print(f"measure: {count} nodes; highest {high_node}, lowest {low_node}", file=sys.stderr)
+    return [("node_max_v", high), ("node_min_v", low), ("stress_span_v", high - low)]
+
+
 def _command_settle(arguments):
     node, worst_mv = worst_settle(read_values(arguments.values))
     print(f"measure: worst node {node}", file=sys.stderr)
@@ -575,6 +745,14 @@ def _parser():
     spectrum = wave_command("spectrum", _command_spectrum, "strongest lines of one column")
     spectrum.add_argument("--column", default="vif", help="column to analyse")
     spectrum.add_argument("--lines", type=int, default=12, help="how many lines")
+
+    wave_command("iq", _command_iq, "I and Q gains, their balance, the divider's start")
+
+    stress = commands.add_parser("stress", help="span of node voltages: a bound on device voltages")
+    stress.add_argument("--raw", required=True, help="ngspice binary raw file of a transient")
+    stress.add_argument("--prefix", action="append",
+                        help="node name prefix of a block instance, e.g. xdiv. (repeat)")
+    stress.set_defaults(function=_command_stress)
 
     settle = commands.add_parser("settle", help="worst distance from bias")
     settle.add_argument("--values", required=True, help="file of node = volts lines")

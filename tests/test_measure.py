@@ -411,3 +411,188 @@ def test_iip3_refuses_swapped_or_absent_tones():
         measure.iip3(0.01, 1e-6, 1e-3)
     with pytest.raises(measure.MeasureError):
         measure.iip3(0.01, 1e-3, 0.0)
+
+
+# Quadrature channel: I and Q balance and the divider's start
+
+RELEASE = 3e-9
+DIV_START = 4.1e-9
+
+
+def synthetic_iq(phase_error_deg=3.0, q_scale=0.8, glitch_at=None):
+    generator = np.random.default_rng(11)
+    steps = generator.uniform(0.5e-12, 2.5e-12, 22000)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    w = 2 * np.pi * 100e6
+    vrf = 0.02 * np.sin(2 * np.pi * 2.4e9 * t)
+    vi = 0.05 * np.sin(w * t + 0.7)
+    vq = q_scale * 0.05 * np.sin(w * t + 0.7 - np.pi / 2 + np.radians(phase_error_deg))
+    vrst = np.where(t < RELEASE, 1.2, 0.0)
+    vdiv = np.where(t < DIV_START, 0.0,
+                    0.6 + 0.6 * np.tanh(20 * np.sin(2 * np.pi * 2.5e9 * (t - DIV_START))))
+    if glitch_at is not None:
+        vdiv = np.where(np.abs(t - glitch_at) < 100e-12, 0.0, vdiv)
+    return t, {"vi": vi, "vq": vq, "vrf": vrf, "vdiv": vdiv, "vrst": vrst}
+
+
+def test_iq_balance_known_errors():
+    t, c = synthetic_iq()
+    gain_i, gain_q, phase, gain_error = measure.iq_balance(t, c["vi"], c["vq"], c["vrf"], 10e-9)
+    assert gain_i == pytest.approx(20 * math.log10(2.5), abs=0.02)
+    assert gain_error == pytest.approx(20 * math.log10(0.8), abs=0.02)
+    assert phase == pytest.approx(3.0, abs=0.1)
+
+
+def test_iq_balance_swapped_pair_shows_180():
+    t, c = synthetic_iq()
+    _, _, phase, gain_error = measure.iq_balance(t, c["vq"], c["vi"], c["vrf"], 10e-9)
+    assert abs(phase) == pytest.approx(177.0, abs=0.1)
+    assert gain_error == pytest.approx(-20 * math.log10(0.8), abs=0.02)
+
+
+def test_divider_start_known_edge():
+    t, c = synthetic_iq()
+    start = measure.divider_start(t, c["vdiv"], c["vrst"])
+    assert start == pytest.approx(DIV_START - RELEASE, abs=5e-12)
+
+
+def test_divider_start_late_missing_edge_moves_start():
+    # a missing edge in mid-run: the start is taken after it
+    t, c = synthetic_iq(glitch_at=DIV_START + 10e-9 + 100e-12)
+    start = measure.divider_start(t, c["vdiv"], c["vrst"])
+    assert start > 10e-9
+
+
+def test_divider_start_refuses_a_missing_release_or_a_dead_divider():
+    t, c = synthetic_iq()
+    with pytest.raises(MeasureError, match="never high"):
+        measure.divider_start(t, c["vdiv"], np.zeros_like(t))
+    with pytest.raises(MeasureError, match="rising edges"):
+        measure.divider_start(t, np.where(t < 5e-9, 0.0, 1.2), c["vrst"])
+
+
+def test_divider_start_refuses_a_missing_edge_at_the_end():
+    t, c = synthetic_iq()
+    vdiv = np.where(t > t[-1] - 1e-9, 0.0, c["vdiv"])
+    with pytest.raises(MeasureError, match="end of the run"):
+        measure.divider_start(t, vdiv, c["vrst"])
+
+
+def write_iq(path, t, c):
+    write_wave(path, t, c)
+
+
+def test_cli_iq(tmp_path):
+    t, c = synthetic_iq()
+    write_iq(tmp_path / "wave.txt", t, c)
+    run = subprocess.run([sys.executable, "-m", "mixer.measure", "iq", "--wave",
+                          str(tmp_path / "wave.txt"), "--t-start", "10e-9"],
+                         cwd=ROOT, capture_output=True, text=True, check=False)
+    assert run.returncode == 0, run.stderr
+    figures = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(figures["gain_min_db"]) == pytest.approx(20 * math.log10(2.0), abs=0.02)
+    assert float(figures["iq_phase_err_deg"]) == pytest.approx(3.0, abs=0.1)
+    assert float(figures["iq_gain_err_db"]) == pytest.approx(1.94, abs=0.02)
+    assert float(figures["div_start_ns"]) == pytest.approx(1.1, abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["missing_tone", "short_window", "unparsed_line", "no_column"])
+def test_cli_iq_bad_input_fails(tmp_path, case):
+    t, c = synthetic_iq()
+    start = "10e-9"
+    if case == "missing_tone":
+        c["vq"] = np.zeros_like(t)
+    if case == "short_window":
+        start = "25e-9"
+    if case == "no_column":
+        del c["vdiv"]
+    write_iq(tmp_path / "wave.txt", t, c)
+    if case == "unparsed_line":
+        with open(tmp_path / "wave.txt", "a", encoding="utf-8") as handle:
+            handle.write("1e-7 0.1 x 0.2 0.3 0.4\n")
+    run = subprocess.run([sys.executable, "-m", "mixer.measure", "iq", "--wave",
+                          str(tmp_path / "wave.txt"), "--t-start", start],
+                         cwd=ROOT, capture_output=True, text=True, check=False)
+    assert run.returncode == 1
+    assert "measure: error" in run.stderr
+    assert run.stdout == ""
+
+
+# Device voltage bound from a binary raw file
+
+def write_raw(path, names, kinds, data, count=None, tail=b""):
+    lines = ["Title: stress case", "Date: Thu Dec 24 12:00:00  2026", "Plotname: Transient Analysis",
+             "Flags: real", f"No. Variables: {count or len(names)}", f"No. Points: {data.shape[0]}",
+             "Variables:"]
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(names, kinds))]
+    blob = ("\n".join(lines) + "\nBinary:\n").encode("ascii")
+    path.write_bytes(blob + np.asarray(data, dtype="<f8").tobytes() + tail)
+
+
+RAW_NAMES = ["time", "i(vdd)", "v(vdd)", "v(xdiv.a)", "v(xdiv.b)", "v(lop_s)"]
+RAW_KINDS = ["time", "current", "voltage", "voltage", "voltage", "voltage"]
+
+
+def raw_case(a_peak, b_low):
+    t = np.linspace(0, 1e-9, 11)
+    a = np.full_like(t, 0.6)
+    b = np.full_like(t, 0.3)
+    a[4] = a_peak
+    b[7] = b_low
+    return np.column_stack([t, -1e-3 * np.ones_like(t), 1.32 * np.ones_like(t), a, b,
+                            -0.2 * np.ones_like(t)])
+
+
+@pytest.mark.parametrize("a_peak, b_low, high, low", [
+    (1.45, -0.06, 1.45, -0.06),      # overshoot on a, undershoot on b
+    (1.10, -0.02, 1.32, -0.02),      # vdd the highest
+])
+def test_stress_span_known(tmp_path, a_peak, b_low, high, low):
+    write_raw(tmp_path / "s.raw", RAW_NAMES, RAW_KINDS, raw_case(a_peak, b_low))
+    names, kinds, data = measure.read_raw(tmp_path / "s.raw")
+    top, bottom, _, _, count = measure.voltage_span(names, kinds, data, ["xdiv."])
+    assert (top, bottom, count) == (pytest.approx(high), pytest.approx(low), 2)
+
+
+def test_stress_span_either_node_order(tmp_path):
+    # the same extremes on swapped nodes give the same span
+    data = raw_case(1.45, -0.06)
+    swapped = data[:, [0, 1, 2, 4, 3, 5]]
+    for case in (data, swapped):
+        write_raw(tmp_path / "s.raw", RAW_NAMES, RAW_KINDS, case)
+        names, kinds, values = measure.read_raw(tmp_path / "s.raw")
+        top, bottom, *_ = measure.voltage_span(names, kinds, values, ["xdiv."])
+        assert top - bottom == pytest.approx(1.51)
+
+
+def test_stress_ignores_nodes_outside_the_blocks(tmp_path):
+    # the bench's LO source node at -0.2 V is not a device node of the blocks
+    write_raw(tmp_path / "s.raw", RAW_NAMES, RAW_KINDS, raw_case(1.0, 0.1))
+    names, kinds, data = measure.read_raw(tmp_path / "s.raw")
+    assert measure.voltage_span(names, kinds, data, ["xdiv."])[1] == 0.0
+
+
+def test_cli_stress_and_bad_raws(tmp_path):
+    write_raw(tmp_path / "s.raw", RAW_NAMES, RAW_KINDS, raw_case(1.45, -0.06))
+    run = subprocess.run([sys.executable, "-m", "mixer.measure", "stress", "--raw",
+                          str(tmp_path / "s.raw"), "--prefix", "xdiv."],
+                         cwd=ROOT, capture_output=True, text=True, check=False)
+    assert run.returncode == 0, run.stderr
+    assert "stress_span_v = 1.51" in run.stdout
+
+    cases = {
+        "no_match": (RAW_NAMES, raw_case(1.4, 0.0), None, b"", "xnothing."),
+        "short_data": (RAW_NAMES, raw_case(1.4, 0.0), None, b"\x00" * 8, "xdiv."),
+        "bad_count": (RAW_NAMES, raw_case(1.4, 0.0), 9, b"", "xdiv."),
+    }
+    for name, (names, data, count, tail, prefix) in cases.items():
+        write_raw(tmp_path / f"{name}.raw", names, RAW_KINDS, data, count=count, tail=tail)
+        run = subprocess.run([sys.executable, "-m", "mixer.measure", "stress", "--raw",
+                              str(tmp_path / f"{name}.raw"), "--prefix", prefix],
+                             cwd=ROOT, capture_output=True, text=True, check=False)
+        assert run.returncode == 1 and "measure: error" in run.stderr, name
+    (tmp_path / "text.raw").write_text("Title: x\nValues:\n0 0\n", encoding="utf-8")
+    run = subprocess.run([sys.executable, "-m", "mixer.measure", "stress", "--raw",
+                          str(tmp_path / "text.raw"), "--prefix", "xdiv."],
+                         cwd=ROOT, capture_output=True, text=True, check=False)
+    assert run.returncode == 1 and "not a binary raw file" in run.stderr

@@ -1,0 +1,101 @@
+lo_current: supply currents of the divider, level conversion and phases
+*-------------------------------------------------------------------------------
+* lo_current.sp  mean supply current of each LO block into the real switches
+*-------------------------------------------------------------------------------
+* The chain of the phase bench (5 GHz LO, lo_input, lo_divider, lo_phase into
+* mixer_core_iq's switch gates), with the divider's two cells instantiated as
+* lo_divider wires them but each on a supply of its own:
+*   i_div_ma    lo_divider_cml: latches, their clock input pairs, vb_lo line
+*   i_level_ma  lo_level: CML to CMOS conversion
+*   i_phase_ma  lo_phase, into the real switch gates and 10 fF of wire a line
+* Held from the start, released at 1 ns; each figure is the mean over
+* 6 to 10 ns, ten whole 2.5 GHz periods.
+.include ip/bias.sp
+.include ip/lo_input.sp
+.include ip/lo_divider.sp
+.include ip/lo_phase.sp
+.include ip/mixer_core_iq.sp
+
+* supplies: divider, level conversion, phases; bias; core and IF loads
+Vdiv   vdd_div 0     {vdd}
+Vlvl   vdd_lvl 0     {vdd}
+Vph    vdd_ph  0     {vdd}
+Vddb   vddb   0      {vdd}
+Vddc   vddc   0      {vdd}
+
+* bias lines from the bias block and the 50 uA bench current; its own vb_lo
+* is left open (lo_divider makes the LO input's bias)
+Ibias  vddb   ibias  50u
+Xbias  ibias  vn_bias vn_sink vp_bleed vb_rf vb_lo_bias vb_q vb_if vddb 0  bias
+
+* LO, 5 GHz square, 400 mV peak differential open circuit, 40 ps edges,
+* 50 ohm a side; each wave starts mid-edge at its mean
+Vlop   lop_s  0      PWL(0 0 20p  0.2 80p  0.2 120p -0.2 180p -0.2 200p 0) r=0
+Vlon   lon_s  0      PWL(0 0 20p -0.2 80p -0.2 120p  0.2 180p  0.2 200p 0) r=0
+Rlop   lop_s  lo_p   50
+Rlon   lon_s  lo_n   50
+
+* held from the start, released at 1 ns
+Vrst   div_rst 0     PULSE({vdd} 0 1n 20p 20p 1 2)
+
+* blocks under test
+Xin    lo_p   lo_n   lo_bp  lo_bn  vb_lo  0                           lo_input
+* lo_divider's two cells, wired as lo_divider wires them
+Xcml   lo_bp  lo_bn  vb_lo  div_rst mp mn sp sn vn_bias vdd_div 0     lo_divider_cml
+Xlvl   mp     mn     sp     sn     div_rst i_p i_n q_p q_n vdd_lvl 0 lo_level
+Xph    i_p    i_n    q_p    q_n    div_rst ph0 ph90 ph180 ph270 vdd_ph 0 lo_phase
+* wire, ~10 fF a phase line to its two switch gates
+Cw0    ph0    0      10f
+Cw90   ph90   0      10f
+Cw180  ph180  0      10f
+Cw270  ph270  0      10f
+
+* the core, RF gates at vb_rf, IF nodes on 1.6 kohm with 0.22 pF (0.45 GHz)
+Xcore  vb_rf  vb_rf  ph0 ph90 ph180 ph270 ifc_ip ifc_in ifc_qp ifc_qn vn_bias vp_bleed vddc 0  mixer_core_iq
+Rip    vddc   ifc_ip 1.6k
+Rin    vddc   ifc_in 1.6k
+Rqp    vddc   ifc_qp 1.6k
+Rqn    vddc   ifc_qn 1.6k
+Cip    ifc_ip 0      0.22p
+Cin    ifc_in 0      0.22p
+Cqp    ifc_qp 0      0.22p
+Cqn    ifc_qn 0      0.22p
+
+.save i(Vdiv) i(Vlvl) i(Vph) v(i_p) v(i_n)
+
+.control
+tran 0.5p 10n 0 1p
+let idv = -i(Vdiv)
+let ilv = -i(Vlvl)
+let iph = -i(Vph)
+let vi  = v(i_p) - v(i_n)
+* sentinels: a failed meas leaves them in place
+let a1 = -1
+let a2 = -1
+let a3 = -1
+let ti1 = -1
+let ti2 = -1
+meas tran a1 avg idv from=6n to=10n > /dev/null
+meas tran a2 avg ilv from=6n to=10n > /dev/null
+meas tran a3 avg iph from=6n to=10n > /dev/null
+* the divider must run at half the LO in the window: ten I periods in 4 ns
+meas tran ti1 when vi=0 rise=1 from=6n > /dev/null
+meas tran ti2 when vi=0 rise=10 from=6n > /dev/null
+let per = (ti2 - ti1)/9
+let ok = (a1 gt 0) & (a2 gt 0) & (a3 gt 0) & (ti1 gt 0) & (ti2 gt ti1)
+if ok
+  let ok = (per gt 396p) & (per lt 404p)
+end
+if ok
+  let idiv = 1e3*a1
+  let ilev = 1e3*a2
+  let iphs = 1e3*a3
+  echo "i_div_ma = $&idiv"
+  echo "i_level_ma = $&ilev"
+  echo "i_phase_ma = $&iphs"
+else
+  echo "ERROR: a measurement failed or the divider did not run, no figures"
+  quit 1
+end
+.endc
+.end

@@ -1,0 +1,49 @@
+stress_iq: device voltages of the quadrature channel, held and released
+*-------------------------------------------------------------------------------
+* stress_iq.sp  device voltages of the quadrature channel over its release
+*-------------------------------------------------------------------------------
+* mixer_iq_body with en high, from its balanced hold (div_rst = 1, every phase
+* high) at the operating point; div_rst falls at 1 ns from a bench source and
+* the divider, phases and switches run for 7 ns with the 5 GHz LO and 20 mV
+* RF. The post script takes the highest and lowest voltage over the run of
+* every node inside the body, and of its LO input pins, vdd and ground: no
+* device of the channel (divider, level conversion, phases, switches, core,
+* bias, followers) sees more than that span across any two of its terminals.
+* It is judged against the lower of the kit's ratings, the SG13G2 Process
+* Specification, sections 2.1 and 2.2: VGS at most 1.65 V for the thin-oxide
+* NMOS and PMOS, BVDSS at least 2.0 V.
+.include ip/mixer_iq.sp
+
+.param arf = 20m
+
+Vdd    vdd    0      {vdd}
+Ibias  vdd    ibias  50u
+Ven    en     0      {vdd}
+Vrst   div_rst 0     PWL(0 {vdd} 1n {vdd} 1.03n 0)
+
+* LO, 5 GHz square, 400 mV peak differential open circuit, 40 ps edges,
+* 50 ohm a side, mid-edge at its mean at the start
+Vlop   lop_s  0      PWL(0 0 20p  0.2 80p  0.2 120p -0.2 180p -0.2 200p 0) r=0
+Vlon   lon_s  0      PWL(0 0 20p -0.2 80p -0.2 120p  0.2 180p  0.2 200p 0) r=0
+Rlop   lop_s  lo_p   50
+Rlon   lon_s  lo_n   50
+Xlo_input  lo_p lo_n lo_bp lo_bn vb_lo 0  lo_input
+
+* RF, 2.4 GHz, arf peak differential
+Vrfp   rfp_s  0      SIN(0 {arf/2} 2.4G)
+Vrfn   rfn_s  0      SIN(0 {-arf/2} 2.4G)
+Rrfp   rfp_s  rf_p   50
+Rrfn   rfn_s  rf_n   50
+
+Clip   if_ip  0      1p
+Clin   if_in  0      1p
+Clqp   if_qp  0      1p
+Clqn   if_qn  0      1p
+
+Xbody  vdd 0 ibias en div_rst lo_bp lo_bn vb_lo rf_p rf_n if_ip if_in if_qp if_qn  mixer_iq_body
+
+.control
+tran 2p 8n 0 2p
+write stress.raw
+.endc
+.end

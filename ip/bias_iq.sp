@@ -1,0 +1,142 @@
+*-------------------------------------------------------------------------------
+* bias_iq.sp  Bias of the quadrature channel: enable and fast start
+*-------------------------------------------------------------------------------
+* The single channel's lines (ip/bias.sp) with the same currents and levels,
+* less vb_q (the phase drivers are DC-coupled) and vb_lo (the divider makes
+* it), plus:
+* - en (vdd-level, high = on). en low: the bench current goes to vss through a
+*   shunt switch, vn_bias and vn_sink are pulled to vss, vp_bleed and vb_rf
+*   to vdd; vb_if rises to vdd through its resistor. No mirror carries
+*   current and every line sits at a rail (bias_start_iq; powerdown_iq for the whole channel).
+*   vb_rf goes to vdd, not vss: at en its diode and resistors pull it down to
+*   its level with no mirror current (about 1 mA with the fast start copy), so
+*   the 12 pF of RF coupling is set while vn_bias and vp_bleed still come up.
+*   The RF pair is then on over an off tail; the leakage is the tail's
+*   (5.7 of 13.9 uA at ff_hot; vb_rf at vss would save it and slow the start
+*   at ss_cold from 100 to 155 ns).
+* - fast start while div_rst is held: transmission gates across the coupling
+*   bias resistors of the RF gates (rf_gp/rf_gn to vb_rf), and scaled copies of the vp_bleed, vb_rf, vb_if
+*   and vn_sink branches joined to their lines. A copy has the line's current density and
+*   the line's resistance divided by its scale, so it holds the same level
+*   with a lower impedance: joined, it speeds the line without moving it, and
+*   the release leaves the level where it was (release_* in bias_start_iq).
+*   The copies draw about 1.2 mA, only while div_rst is held with en high
+*   (held-state supply 5.0 mA against 3.6 mA running at tt, core_op_iq). The follower gates (gate_p/gate_n inside if_buffer) are out of
+*   reach; vb_if is held stiff against their recovery instead.
+.subckt bias_iq ibias en div_rst rf_gp rf_gn vn_bias vn_sink vp_bleed vb_rf vb_if vdd vss
+
+* control: en_b = not en; fs = div_rst, fs_b = not div_rst (minimum inverters;
+* with en low the copies are off through vn_bias and vp_bleed, so fs needs no en)
+XMIa  en_b     en       vdd    vdd   sg13_lv_pmos w=1u   l=0.13u ng=1
+XMIb  en_b     en       vss    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMIc  fs_b     div_rst  vdd    vdd   sg13_lv_pmos w=1u   l=0.13u ng=1
+XMId  fs_b     div_rst  vss    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMIe  fs       fs_b     vdd    vdd   sg13_lv_pmos w=1u   l=0.13u ng=1
+XMIf  fs       fs_b     vss    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* reference diode, 4 units of 12.5 uA (as bias)
+XMN1  ibias    ibias    vss    vss   sg13_lv_nmos w=16u  l=0.5u  ng=4
+* en low: the bench current's path to vss, under 10 mV at 50 uA (pd_ibias_v)
+XMS1  ibias    en_b     vss    vss   sg13_lv_nmos w=4u   l=0.13u ng=1
+
+* vn_bias decoupling (as bias)
+* the cap is 16 um, not bias's 36 um: the 50 uA bench current charges the line
+* from vss after en and the tail gate is already 1.5 pF of decoupling
+XRnb  ibias    vn_bias  vss          rppd         w=1u   l=3.6u  b=0
+XCnb  vn_bias  vss                   cap_cmim     w=16u  l=16u
+XMS2  vn_bias  en_b     vss    vss   sg13_lv_nmos w=1u   l=0.13u ng=1
+
+* vp_bleed diode, unit 4/1 um at 25 uA (as bias)
+XMN2  vp_bleed vn_bias  vss    vss   sg13_lv_nmos w=8u   l=0.5u  ng=2
+XMP1  vp_bleed vp_bleed vdd    vdd   sg13_lv_pmos w=4u   l=1u    ng=1
+XCpb  vdd      vp_bleed              cap_cmim     w=20u  l=20u
+* en low: every PMOS mirror off
+XMS3  vp_bleed en       vdd    vdd   sg13_lv_pmos w=2u   l=0.13u ng=1
+
+* vn_sink diode, 2 units at 12.5 uA each (as bias)
+XMP2  vn_sink  vp_bleed vdd    vdd   sg13_lv_pmos w=4u   l=1u    ng=1
+XMN3  vn_sink  vn_sink  vss    vss   sg13_lv_nmos w=8u   l=0.5u  ng=2
+XCsk  vn_sink  vss                   cap_cmim     w=20u  l=20u
+XMS4  vn_sink  en_b     vss    vss   sg13_lv_nmos w=1u   l=0.13u ng=1
+
+* vb_rf replica, two RF fingers at the pair's density, 150 uA (as bias: the
+* 2.1 kohm under it stands for the tail's Vds, 1.4 kohm of it rsil for the
+* temperature split of headroom between RF pair and tail)
+XMP3  vb_rf    vp_bleed vdd    vdd   sg13_lv_pmos w=24u  l=1u    ng=6
+XMN4  vb_rf    vb_rf    rf_t   vss   sg13_lv_nmos w=16u  l=0.13u ng=2
+XRrf  rf_t     rf_s     vss          rppd         w=4u   l=11u   b=0
+XRrs  rf_s     rf_e     vss          rsil         w=1u   l=196u  b=0
+* en switch at the foot: no current while vb_rf sits at vdd with en low; its
+* 30 ohm (4.5 mV at 150 uA) is taken off the rsil (196 um, not bias's 200),
+* so vb_rf stays within 1 mV of the single channel's (core_op_iq, core_op)
+XMS6  rf_e     en       vss    vss   sg13_lv_nmos w=24u  l=0.13u ng=6
+XCrf  vb_rf    vss                   cap_cmim     w=30u  l=30u
+* en low: vb_rf and the RF gates to vdd (see the header)
+XMS5  vb_rf    en       vdd    vdd   sg13_lv_pmos w=2u   l=0.13u ng=1
+
+* vb_if, about 0.13 V under vdd (as bias); en low: vdd through XRif
+XMN7  vb_if    vn_bias  vss    vss   sg13_lv_nmos w=8u   l=0.5u  ng=2
+XRif  vdd      vb_if    vss          rppd         w=1u   l=15u   b=0
+XCif  vdd      vb_if                 cap_cmim     w=30u  l=30u
+
+* fast start: RF gates to vb_rf, transmission gates; at 0.85 V the PMOS half
+* does the work (0.5 kohm against 6 pF at ss, 1.08 V, -20 C), the NMOS half
+* takes over when the gates start from below
+XMT1  rf_gp    fs       vb_rf  vss   sg13_lv_nmos w=4u   l=0.13u ng=1
+XMT2  rf_gp    fs_b     vb_rf  vdd   sg13_lv_pmos w=16u  l=0.13u ng=4
+XMT3  rf_gn    fs       vb_rf  vss   sg13_lv_nmos w=4u   l=0.13u ng=1
+XMT4  rf_gn    fs_b     vb_rf  vdd   sg13_lv_pmos w=16u  l=0.13u ng=4
+* The LO input has no fast start: its 10 kohm and 1.35 pF (13.5 ns) settle
+* many times over between en and the release, where a switch across them,
+* closed while the LO runs, rectified the LO onto the coupling caps (lo_bp
+* 34 mV under vb_lo in the hold, tt). The divider speeds its own vb_lo line.
+
+* gates of the NMOS copies below: vn_bias while div_rst is held, vss after,
+* so the copies draw nothing once div_rst falls. Switching the gates, not the
+* drains, keeps a falling drain from kicking vn_bias through Cgd at release.
+XMW6  vngx     fs       vn_bias vss  sg13_lv_nmos w=2u   l=0.13u ng=1
+XMW7  vngx     fs_b     vn_bias vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
+XMW8  vngx     fs_b     vss    vss   sg13_lv_nmos w=1u   l=0.13u ng=1
+
+* fast start copy of the vp_bleed diode branch, 5 units: 150 uA in all pull
+* the line from vdd after en
+* en switch in the drain (the sink is saturated, so it costs no accuracy):
+* with en low the off sink would leak from vp_bleed at vdd (0.7 uA at ff_hot)
+XMP1b vpx      vpx      vdd    vdd   sg13_lv_pmos w=20u  l=1u    ng=5
+XMW1  vpx      en       vpy    vss   sg13_lv_nmos w=16u  l=0.13u ng=4
+XMN2b vpy      vngx     vss    vss   sg13_lv_nmos w=40u  l=0.5u  ng=10
+XMT9  vp_bleed fs       vpx    vss   sg13_lv_nmos w=2u   l=0.13u ng=1
+XMT10 vp_bleed fs_b     vpx    vdd   sg13_lv_pmos w=4u   l=0.13u ng=1
+
+* fast start copy of the vb_rf replica, 3 units: 450 uA more for the 12 pF of
+* RF coupling (the 6.4 kohm shorted above) and a third of the line's
+* impedance. Its PMOS gate takes vp_bleed while div_rst is held, vdd after.
+XMW2  vpg      fs_b     vp_bleed vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+XMW3  vpg      fs       vp_bleed vss sg13_lv_nmos w=1u   l=0.13u ng=1
+XMW4  vpg      fs       vdd    vdd   sg13_lv_pmos w=1u   l=0.13u ng=1
+XMP3b vbx      vpg      vdd    vdd   sg13_lv_pmos w=72u  l=1u    ng=18
+XMN4b vbx      vbx      rbt    vss   sg13_lv_nmos w=48u  l=0.13u ng=6
+XRrfb rbt      rbs      vss          rppd         w=12u  l=11u   b=0
+XRrsb rbs      rbe      vss          rsil         w=3u   l=196u  b=0
+XMS7  rbe      en       vss    vss   sg13_lv_nmos w=72u  l=0.13u ng=18
+XMT11 vb_rf    fs       vbx    vss   sg13_lv_nmos w=4u   l=0.13u ng=1
+XMT12 vb_rf    fs_b     vbx    vdd   sg13_lv_pmos w=8u   l=0.13u ng=2
+
+* fast start copy of the vb_if branch, 20 units: 500 uA in a twentieth of
+* XRif (about 0.25 kohm), so the follower gates recovering through their
+* 10 kohm (about 70 uA for the four after the IF loads step) move vb_if 20
+* times less. PMOS switches: vb_if sits 0.13 V under vdd.
+* en switch in the drain, as above: the off 160 um sink under vdd leaks
+* 2.7 uA at ff_hot
+XRifb vdd      vifx     vss          rppd         w=20u  l=15u   b=0
+XMW5  vifx     en_b     vify   vdd   sg13_lv_pmos w=16u  l=0.13u ng=4
+XMN7b vify     vngx     vss    vss   sg13_lv_nmos w=160u l=0.5u  ng=40
+XMT13 vb_if    fs_b     vifx   vdd   sg13_lv_pmos w=16u  l=0.13u ng=4
+
+* fast start copy of the vn_sink diode branch, 6 units: 150 uA for the 2 pF
+* of sink gates in the two if_buffers
+XMP2b vnx      vpg      vdd    vdd   sg13_lv_pmos w=24u  l=1u    ng=6
+XMN3b vnx      vnx      vss    vss   sg13_lv_nmos w=48u  l=0.5u  ng=12
+XMT14 vn_sink  fs       vnx    vss   sg13_lv_nmos w=2u   l=0.13u ng=1
+XMT15 vn_sink  fs_b     vnx    vdd   sg13_lv_pmos w=4u   l=0.13u ng=1
+.ends bias_iq

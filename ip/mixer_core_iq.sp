@@ -1,0 +1,34 @@
+*-------------------------------------------------------------------------------
+* mixer_core_iq.sp  Quadrature core: shared RF pair, bleed, eight switches
+*-------------------------------------------------------------------------------
+* mixer_core with its quad replaced by eight switches. A 25% LO cannot drive a
+* quad (both switches of a side would be off half the period and the RF pair
+* would lose its path), so each RF drain feeds four switches, one to each IF
+* node, and the four 25% phases hand the whole side current from one to the
+* next: I+ (ph0), Q+ (ph90), I- (ph180), Q- (ph270) from src_p, and the same
+* nodes shifted by half a period from src_n. Each IF node then carries 0.4 mA
+* for two quarters of the period: 0.2 mA on average, half a single-channel load.
+.subckt mixer_core_iq rf_gp rf_gn ph0 ph90 ph180 ph270 ifc_ip ifc_in ifc_qp ifc_qn vn_bias vp_bleed vdd vss
+
+* tail, RF pair and bleed: the sizes and currents of mixer_core (1.2 mA tail,
+* 0.6 mA a RF device, 0.2 mA of bleed a side), so the single channel's gm,
+* noise and headroom reasoning carries over
+XM0  tail   vn_bias  vss    vss   sg13_lv_nmos w=400u l=0.5u  ng=100
+XM1  src_p  rf_gp    tail   vss   sg13_lv_nmos w=64u  l=0.13u ng=8
+XM2  src_n  rf_gn    tail   vss   sg13_lv_nmos w=64u  l=0.13u ng=8
+XM7  src_p  vp_bleed vdd    vdd   sg13_lv_pmos w=32u  l=1u    ng=8
+XM8  src_n  vp_bleed vdd    vdd   sg13_lv_pmos w=32u  l=1u    ng=8
+
+* switches, 0.4 mA each while on, one on a side at a time
+* W = 16 um as the quad's: each on switch carries the quad switch's current at
+* the same density, so it needs the same Vgs; a wider one would load each
+* phase line (two gates a line) and its driver's C V f budget
+XS1  ifc_ip ph0      src_p  vss   sg13_lv_nmos w=16u  l=0.13u ng=4
+XS2  ifc_qp ph90     src_p  vss   sg13_lv_nmos w=16u  l=0.13u ng=4
+XS3  ifc_in ph180    src_p  vss   sg13_lv_nmos w=16u  l=0.13u ng=4
+XS4  ifc_qn ph270    src_p  vss   sg13_lv_nmos w=16u  l=0.13u ng=4
+XS5  ifc_in ph0      src_n  vss   sg13_lv_nmos w=16u  l=0.13u ng=4
+XS6  ifc_qn ph90     src_n  vss   sg13_lv_nmos w=16u  l=0.13u ng=4
+XS7  ifc_ip ph180    src_n  vss   sg13_lv_nmos w=16u  l=0.13u ng=4
+XS8  ifc_qp ph270    src_n  vss   sg13_lv_nmos w=16u  l=0.13u ng=4
+.ends mixer_core_iq

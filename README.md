@@ -95,12 +95,95 @@ The whole CI run (`.ci/run` on a fresh clone with an empty HOME: set-up, unit te
 layout, the model, rules and both sign-offs) took 1018 s on 8 cores, the figures above being those
 of its sign-off runs.
 
+## 2a. The quadrature channel, mixer_iq
+
+`mixer_iq` (ip/mixer_iq.sp) is the same mixer with I and Q outputs: a 5 GHz LO is
+divided by two into four 25% phases, and eight switches on the single channel's RF pair,
+tail and bleed hand each side's current to the I+, Q+, I- and Q- loads in turn. A 3-wire
+control register (rtl/ctrl.sv, SystemVerilog) sets its enable and holds the divider; in
+the analog benches it runs in Icarus through ngspice's d_cosim (ip/ctrl.sp).
+
+```
+ lo_p,lo_n (5 GHz) -> lo_input -> lo_divider (CML toggle, level conversion) -> i,q (2.5 GHz)
+                   -> lo_phase (ph0 = I.~Q, ph90 = I.Q, ph180 = ~I.Q, ph270 = ~I.~Q,
+                                rail-to-rail drivers; all four high while div_rst) --+
+                                                                                     v
+ rf_p,rf_n -> rf_input -> mixer_core_iq (tail, RF pair, bleed, 8 switches) -> ifc_ip,in,qp,qn
+                          if_load_iq (1.6 kohm) x2 -> if_buffer x2 -> if_ip,if_in,if_qp,if_qn
+ rst_n,sclk,sdata,sen -> ctrl (register) -> en, div_rst
+ ibias (50 uA) -> bias_iq (en; fast start while div_rst) -> vn_bias vn_sink vp_bleed vb_rf vb_if
+```
+
+Pins: `vdd vss ibias lo_p lo_n rf_p rf_n if_ip if_in if_qp if_qn rst_n sclk sdata sen`.
+The LO is a 5 GHz square wave, 400 mV peak differential open circuit, 50 ohm a side;
+logic pins are vdd-level CMOS. `mixer_iq_body` is everything behind the LO input and the
+register, with en and div_rst as pins, for the block benches.
+
+The register: an 8-bit word written MSB first, sen high framing it, sdata taken on
+sclk's rising edge (sclk up to 100 MHz), the word taken at the eighth edge; a frame cut
+short changes nothing; rst_n low (asynchronous) gives the reset values.
+
+| bit | name | reset | function |
+|---|---|---|---|
+| 0 | en | 0 | bias on; low: every mirror off, the divider and its level conversion off |
+| 1 | div_rst | 1 | holds the divider with all four phases high (every IF load at its running 0.2 mA) and closes the bias's fast start |
+| 7:2 | - | 0 | taken, drive nothing |
+
+Power-up by the host: release rst_n, write 0x03 (en), wait 180 ns (the bias lines settle
+in 100 ns at ss_cold, the follower gates in 175 ns), write 0x01 (div_rst cleared). The
+powerup_iq bench does exactly that from zero supply, with the LO started once en is
+written, and measures a 20 ns window 20 ns after the release.
+
+Results, each from a single bench run (`signoff sim signoff/mixer.toml BENCH --corner
+C`, 2026-12-24, schematic netlists) of the tree as committed:
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| function_iq: I / Q gain from power-up, 20 mV RF (dB) | >= 3 | 9.40 / 9.41 | no I output | no I output | 7.16 / 7.17 | 9.54 / 9.53 |
+| iq_phase_balance: Q against I less 90 deg (deg) | <= 2 | 0.07 | | | 0.12 | 0.10 |
+| iq_gain_balance (dB) | <= 0.3 | 0.003 | | | 0.008 | 0.008 |
+| divider_startup (ns) | <= 10 | 0.97 | | | 1.27 | 0.90 |
+| iq_settle: AC-coupled nodes in the window (mV) | <= 5 | 2.79 | | | 3.77 | 2.99 |
+| iq_release_step: IF outputs across the release (mV) | <= 10 | 4.08 | | | 4.44 | 4.11 |
+| iq_power (mW) | <= 7.5 | 7.32 | | | | |
+| iq_powerdown: supply current, en low (uA) | <= 20 | 0.40 | 0.01 | 1.04 | 15.7 | 0.27 |
+| iq_bias_start: en to the lines within 5 mV (ns) | <= 110 | 81.6 | 100.4 | 94.8 | 71.1 | 62.8 |
+| lo_phase duty, shortest / longest (%) | 22 to 29 | 28.2 / 28.3 | fails | fails | 25.7 / 25.9 | 24.3 / 24.3 |
+| lo_phase_overlap / gap at the switch threshold (ps) | <= 15 / <= 5 | 13.0 / 0 | | | 3.3 / 0 | 0 / 2.9 |
+| lo_off_share (%) | <= 2 | 1e-11 | | | 6e-8 | 2e-14 |
+| lo_quadrature: Q lag (deg) | 88 to 92 | 89.96 | | | 89.96 | 89.92 |
+| iq_device_stress: node voltage span (V) | <= 1.65 | 1.41 | 1.35 | 1.31 | 1.29 | 1.51 |
+| iq_rf_headroom: RF pair over Vdsat (V) | >= 0.05 | -0.010 | -0.069 | -0.067 | -0.060 | 0.148 |
+| iq_tail_headroom (V) | >= 0.05 | 0.152 | 0.099 | 0.057 | 0.110 | 0.170 |
+
+Benches: powerup_iq (function, balance, start, settle, step, power), powerdown_iq,
+bias_start_iq, lo_phase, stress_iq, core_op_iq. At tt the divider draws 0.590 mA with its
+input stage (line 0.8 mA), its level conversion 0.327 mA (line 0.3 mA, missed) and the
+phases 1.418 mA into the real switch gates (line 1.45 mA), all from lo_current. The
+register's bench in Icarus (`logic`) counts 0 failed checks and 0 unknown outputs after
+reset; in d_cosim (`ctrl_smoke`) the register sets its outputs right after reset and
+three writes; its planted fault (the word shifted in LSB first) is caught by the logic
+bench. powerup_iq took 3 min 31 s to 4 min 0 s a corner in those runs (five at once on
+this machine).
+
+At ss_cold and ss_hot the channel does not work yet: the divider's CML latches toggle,
+but its level conversion to CMOS does not reach logic levels at ss, 1.08 V, where
+Vtn + |Vtp| is about the supply (doc/failures.md, three attempts). Those rows stand on
+the pending list, as does the RF pair's headroom with rail-to-rail switch gates.
+
 ## 3. Use
 
 Run the main job, the conversion bench at one corner with its IF spectrum:
 
 ```
 make conversion CORNER=tt
+```
+
+and the quadrature channel's, powerup_iq at one corner with the I and Q spectra of its
+window:
+
+```
+make iq CORNER=tt
 ```
 
 Run the tests: the unit tests, the layout rules on the drawn core and then the whole
@@ -111,7 +194,7 @@ make test
 ```
 
 Both commands do their own set-up: `make` draws the core (build/layout/mixer_core.gds),
-compiles the model (build/model/mixer.osdi) and installs the Python packages the project imports (numpy, pytest, klayout) into the
+compiles the model (build/model/mixer.osdi) and the control register for d_cosim (build/rtl/ctrl.vvp), and installs the Python packages the project imports (numpy, pytest, klayout) into the
 Python it finds, or, where that Python refuses pip (PEP 668), into a virtual environment
 at build/venv, which the benches' post scripts then use as well.
 
@@ -133,7 +216,8 @@ bench current at every corner.
 
 The project needs ngspice 45 with OSDI, OpenVAF (the model, compiled by `make build`),
 the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module (the core's layout
-and the layout rules), Python 3, and
+and the layout rules), Icarus Verilog 13 (the control register's bench, and d_cosim's
+Icarus in the analog benches), Python 3, and
 `signoff`, the project's sign-off tool, which runs the benches at every corner, runs the
 kit's DRC and an LVS of the drawn core, extracts it, and holds each figure to the
 specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
@@ -153,7 +237,8 @@ crossing_ff_passive_wcs_lo      crossings (doc/crossings.md): ff devices with wc
 
 | path | what |
 |---|---|
-| `ip/` | one subcircuit a block, and `mixer.sp` |
+| `ip/` | one subcircuit a block, `mixer.sp` and `mixer_iq.sp` (the two top levels), `ctrl.sp` (the register in d_cosim) |
+| `rtl/ctrl.sv` | the quadrature channel's control register (SystemVerilog); `benches/logic_tb.sv` its self-checking bench in Icarus |
 | `layout/mixer_core.py` | the core's layout, drawn with the kit's PCells (KLayout script) |
 | `layout/rules.py` | the project's own check of LU.b and the wide-metal spacings on a GDS |
 | `model/mixer.va` | the Verilog-A model of the whole mixer (OpenVAF) |

@@ -223,3 +223,147 @@ with its scale and sharpness fitted to the sweep (mixer/model_fit.py, steering_f
 The model then read 0.16 to 0.33 dB under the transistors at the five corners.
 A fit with a free amplitude on the tanh was tried first: with the sweep's ends not
 quite on the plateau it let the tanh widen into a straight line (scale 2.6 V). Dropped.
+
+## Quadrature channel: bias start 230 ns at ss_cold
+Seen: the first bias_iq (switches across the bias resistors only, vb_rf pulled to vss
+with en low) settled about 230 ns after en at ss_cold (powerdown_iq).
+Cause: a serial chain: vn_bias, then vp_bleed falling 0.76 V on 25 uA, then vb_rf
+charging 13.4 pF on 150 uA, then the IF loads stepping.
+Fix: scaled copies of the vp_bleed, vb_rf, vb_if and vn_sink branches joined to their
+lines while div_rst is held (same levels at lower impedance), a smaller vn_bias cap, and
+vb_rf held at vdd with en low so that its replica pulls it down with no mirror current.
+powerdown_iq: 100.4 ns at ss_cold, 81.6 ns at tt.
+
+## Quadrature channel: 168 uA with en low
+Seen: once vb_rf was held at vdd with en low, the channel drew 168 uA powered down.
+Cause: the vb_rf replica's diode and resistors conducted from vdd.
+Fix: en switches at the foot of the replica and of its fast-start copy, the rsil 196 um
+long (not 200) to keep the level. powerdown_iq: 0.005 uA at ss_cold, 13.9 uA at ff_hot
+(leakage of the tail under the on RF device and of the four follower sinks).
+
+## Quadrature channel: bias lines kicked at the release of the fast start
+Seen: vb_rf moved by -14 mV and vb_if by +18 mV when div_rst fell, at tt.
+Cause: the fast-start copies were switched at their drains; the drains fell at the
+release and kicked vn_bias by about 8 mV through Cgd.
+Fix: the copies' gates are switched instead. powerdown_iq: every line within 2 mV.
+
+## Quadrature channel: RF gates behind vb_rf at ss_cold
+Seen: the RF gates lagged vb_rf by 0.13 V at ss_cold with the fast start closed.
+Cause: an 8 um PMOS in the transmission gate is weak at 0.85 V.
+Fix: 16 um. The en-gated drain switch of the vp_bleed copy went from 4 to 16 um for the
+same reason (near triode at ss_cold, vb_rf 9 mV low).
+
+## LO divider: swing collapsed, then stuck at balance
+Seen: with 1.2 kohm loads, 6 um pairs and 12 um dummies the CML toggle ran at only
++/-0.13 V; with 1 kohm and 4 um pairs all four outputs sat equal and it never toggled.
+Cause: loop gain gm R, about (gm/Id)(swing/2), near 1.2: too low.
+Fix: 1.5 kohm loads and a 6 um cross pair: +/-0.36 V at tt, +/-0.33 V at ss_cold.
+
+## LO phases: a phase swallowed
+Seen: ph270 never rose (lo_phase, first cut, tt).
+Cause: I and Q each ran at about 55% duty out of separately converted single-ended
+chains, and the phase chain took 160 to 200 ps, so an 80 ps pulse was lost.
+Fix: a faster phase chain and a three-inverter converter chain.
+
+## LO phases: the phase started late by the NAND's input order
+Seen: phases that start on a Q edge came 20 to 40 ps late: duty 21% against 30%.
+Cause: the input whose edge starts the phase sat on the lower NMOS of the NAND, which
+must first discharge the stack's middle node.
+Fix: that input on the top NMOS. Duty 24.24 to 24.28%.
+
+## Control register: no reset under d_cosim
+Seen: with rst_n held low from t = 0, en and div_rst both came out 0 in ngspice, where
+silicon would be in reset (en = 0, div_rst = 1).
+Cause: Icarus starts every d_cosim input at 0 before the register's always_ff waits for
+an edge, so the asynchronous reset never sees a falling edge.
+Fix: ip/ctrl.sp ORs a 10 ps start pulse into the register's rst_n. ctrl_smoke: reset
+levels right with rst_n low from the start.
+
+## Control register bench: a comparison read as redirection
+Seen: `let mismatches = (a > b) + ...` in the smoke deck gave "no such variable" and
+left files named `lo)` and `hi)` in the run folder.
+Cause: `>` and `<` are output redirection in ngspice's control language.
+Fix: `gt` and `lt`.
+
+## LO divider: level conversion dead at ss, 1.08 V (open; three attempts)
+Seen: at ss_cold and ss_hot the divider's CML latches toggle (+/-0.33 V at ss_cold) but
+its CMOS outputs do not: lo_phase fails at ss_cold (a switch never turns on) and reads
+78 to 82% duty at ss_hot; powerup_iq finds one divider edge after the release at both.
+tt, ff_hot and ff_cold work (lo_phase: duty 28.2, 25.7 and 24.3%; overlap 12.8, 3.0 and
+0 ps).
+Cause: at ss, 1.08 V, Vtn + |Vtp| (0.52 + 0.51 V at -20 C) is about vdd, so an inverter
+near its trip point carries almost no current and has a gain near one at 2.5 GHz; a
+small swing centred on the trip point comes out as a small swing.
+Attempts, each run at the five corners with lo_phase (`signoff sim ... lo_phase`):
+1. Class-A inverters AC-coupled from the CML outputs and biased at their own trip point
+   by a feedback resistor, a footed copy, an output inverter (the cell in ip/lo_divider.sp,
+   kept: best at tt and ff). ss_cold: no figures; ss_hot: duty 78 to 82%, off share 53%.
+   0.327 mA at tt against the 0.3 mA line.
+2. Push-pull first stages with the NMOS and PMOS gates coupled apart and the PMOS
+   current set from a vn_bias unit, a copy, then a coupled self-biased third stage with a
+   weak cross-coupled pair (and eight variants of it before: DC-coupled copies, latches,
+   larger feedback resistors). tt 26.5%, ff 26.1 to 26.7%; ss_cold high 58 to 61% of
+   the period, ss_hot swinging only 0.35 to 0.73 V; 0.637 mA at tt.
+3. A vn_bias-fed NMOS pre-amplifier a channel (100 uA) ahead of the coupled inverters:
+   DC-coupled on the CML outputs (0.51 V of swing at ss_cold), then AC-coupled with its
+   gates at vb_lo (0.55 V); and twin pairs with PMOS mirror loads driving inverters. At
+   ss_cold the coupled inverter still swung 0.35 to 0.80 V, and the mirror's rise
+   reached only 0.76 V in the half period; tt overlap grew to 18 to 24 ps. Last, the
+   AC-coupled pre-amplifier at 200 uA with 4.5 kohm loads into coupling caps and
+   first inverters twice as large: at ss_cold I+ reached full levels at 48.7% duty but
+   I- only 31% and Q 31% and 45% (the two single-ended chains of a pair part ways); at
+   ss_hot the pre-amplifier swung only 0.27 V; at tt the overlap rose to 19.8 ps and Q
+   lagged I by 94.9 degrees.
+Best: attempt 1, which is in the cell. The rows of the quadrature channel that need the
+divider's outputs at ss (function_iq, divider_startup, the lo_phase rows, powerup_iq's
+balance, settle and step rows) stand on signoff/pending with these attempts. The next
+lever not tried: a fully differential CML-to-CMOS stage whose output swing is set by a
+current into cross-coupled PMOS loads with its own common-mode feedback, or a larger
+CML swing from the latches (more current), either against the 0.3 mA line.
+
+## Quadrature core: RF-pair headroom with rail-to-rail phases (open; three attempts)
+Seen: core_op_iq (ideal 25% phases, 30 ps edges, rail to rail) gives the RF pair
+-0.069 V over its Vdsat at ss_cold, -0.067 V at ss_hot, -0.060 V at ff_hot and -0.010 V
+at tt, lowest over an LO period; +0.148 V at ff_cold. At the phase centres (one switch
+of a side fully on) -0.020, -0.015, 0.000, +0.052 and +0.214 V.
+Cause: a DC-coupled switch gate is at most vdd, so its source sits a switch Vgs under
+vdd (0.30 V at ss_cold); the RF pair and tail need 0.146 + 0.121 V of Vdsat and the row
+0.05 V more for each. The single channel's quad gates ride 0.26 V above vdd on the LO.
+At each hand-off the source dips a further 45 to 60 mV.
+Attempts (core_op_iq at the corners named):
+1. 16 um switches, as the quad's (in the cell): the figures above.
+2. 32 um switches (lower Vgs at 0.4 mA): ss_cold 30 mV at the phase centres, -14 mV at
+   the hand-off; ss_hot 41 / -5 mV; ff_hot 57 / 5 mV; tt 106 / 54 mV. The phase lines
+   double their gate load (an estimated 1.9 mA of C V f in the last stage alone, over the
+   1.45 mA line and the 7.5 mW).
+3. 24 um switches and vb_rf lowered (the replica's rsil 163 um, not 196): ss_cold 19 /
+   -29 mV, ss_hot 29 / -20 mV, ff_hot 46 / -11 mV, tt 97 / 41 mV, ff_cold 258 / 199 mV;
+   the tail kept 97 mV (ss_cold) and 54 mV (ss_hot).
+Kept: attempt 1 (the phase current and power rows hold). Row iq_rf_headroom stands on
+signoff/pending. The lever not tried: gates above vdd (AC-coupled drivers at a bias for
+the 3:1 level split), whose held state at ss_cold puts every gate at that bias and
+starves the tail, so the IF loads step at the release (review R3-3).
+
+## Quadrature channel: LO input off its bias 20 ns after the release
+Seen: powerup_iq at tt read lo_bp and lo_bn 14 mV under vb_lo in the window (settle row,
+5 mV).
+Cause, in two parts. The fast start's transmission gates across the LO input's bias
+resistors were closed while the LO ran; from the held operating point with the LO
+running they held lo_bp 34 mV under vb_lo (a short run of the body, held then released
+at 1 ns). With them taken out, powerup_iq still read 16 mV: the divider's vb_lo line,
+12.5 uA into its own 0.6 pF and, through lo_input's resistors, 2.7 pF of coupling, was
+still rising at 1.2 mV/ns 200 ns after en (0.69 V at 310 ns against 0.77 V), and lo_bp
+followed it 13.5 ns behind.
+Fix: no fast start across the LO input's resistors; in lo_divider, an 8-fold copy of
+the vb_lo branch joined to the line while div_rst is held (its PMOS gates to vdd and its
+foot open after the release). vb_lo within 1 mV of its level by 200 ns; powerup_iq's
+settle figure 2.8 mV at tt, 3.8 mV at ff_hot.
+
+## Quadrature channel: follower gates unsettled at the window
+Seen: the first powerup_iq sequence (en at 100 ns, release at 220 ns, window 240 ns)
+read the follower gates 77 mV off vb_if.
+Cause: the IF nodes step by the load drop when the tail comes on at en, and the follower
+gates recover through 10 kohm and 3 pF: up to 175 ns to 5 mV at ss_cold (bias_start_iq).
+if_buffer is the single channel's cell and has no fast start.
+Fix: the release 180 ns after en (280 ns), the window at 300 to 320 ns, the LO started
+at 160 ns: 160 ns of the 320 with the LO running.
