@@ -44,7 +44,7 @@ because ngspice has no periodic noise analysis.
 |---|---|---|---|---|---|---|
 | supply, temperature | | 1.2 V, 27 C | 1.08 V, -20 C | 1.08 V, 85 C | 1.08 V, 85 C | 1.32 V, -20 C |
 | conversion gain, 20 mV RF (dB) | >= 3 | 6.55 | 8.05 | 5.27 | 4.25 | 6.80 |
-| gain after power-up from zero (dB) | >= 3 | 6.45 | 7.94 | 5.18 | 4.17 | 6.70 |
+| gain after power-up from zero (dB) | >= 3 | 6.41 | 7.91 | 5.15 | 4.14 | 6.67 |
 | input 1 dB compression (mV peak diff.) | >= 80 | 125.5 | 109.4 | 133.6 | 137.2 | 118.4 |
 | input-referred noise at 100 MHz (nV/rtHz) | <= 6 | 4.25 | 3.69 | 4.90 | 5.09 | 3.86 |
 | total power, LO and RF running (mW) | <= 7.5 | 5.23 | | | | |
@@ -73,14 +73,16 @@ The project's own rows, at their worst corner in the same run:
 | lo_edges_alike: quad gate rise over fall | <= 1.3 | 2.13, missed | ss_cold |
 | device_stress: largest device voltage, core and LO buffer | <= 1.65 V | 1.584 V | ff_cold |
 | if_sink_headroom: follower sink Vds over Vdsat | >= 100 mV | 217 mV | ss_cold |
-| settle: AC-coupled nodes at the power-up window | <= 5 mV | 0.79 mV | ss_cold |
+| settle: AC-coupled nodes at the power-up window | <= 5 mV | 0.91 mV | ss_cold |
 | noise_frozen_state: off switch share in the frozen state | <= 2 % | 0.002 % | ff_hot |
 | model_own_gain: the model's own gain, 20 mV RF | >= 3 dB | 4.02 dB | ff_hot |
 | core_gain (signoff/core.toml): the extracted core alone | >= 5.2 dB | 5.98 dB | ff_hot |
 
 The verdict of the mixer's run is SIGNOFF OPEN: lo_edges_alike is not met and stands on
 the pending list below, out of reach after three attempts whose records the row names
-(out_of_reach; doc/attempts/lo_edges_alike/, made by doc/attempts/run.sh). Its two
+(out_of_reach; doc/attempts/lo_edges_alike/, made by doc/attempts/run.sh); so do the
+quadrature channel's open rows (section 2a) and the control register's three flow rows,
+whose flow is not built yet. Its two
 planted circuit faults are caught: a follower sink's gate on the wrong line by
 if_sink_headroom, and the bleed drawn three times as wide, which starves the quad, by
 model_own_gain. The core's run is SIGNOFF PASS: no DRC
@@ -91,9 +93,15 @@ the core. Where the gain goes, corner by corner, is in doc/gain_budget.md; the c
 between and beside the specification's five are in doc/crossings.md; the design review
 and its repairs are in doc/design_review.rst.
 
-The whole CI run (`.ci/run` on a fresh clone with an empty HOME: set-up, unit tests,
-layout, the model, rules and both sign-offs) took 1018 s on 8 cores, the figures above being those
-of its sign-off runs.
+The whole CI run (`.ci/run` on a fresh clone of commit 78dbde9 with an empty HOME:
+set-up, unit tests, layout, the model, rules and both sign-offs, the quadrature channel
+in) took 825 s on 8 cores, the figures above being those of its sign-off runs. Each
+bench's run time in that run, the longest of its corners, from the file times of its run
+folders (build/signoff/mixer/spec/BENCH/CORNER): powerup 172 s, powerup_iq 217 s,
+model 153 s, compression 150 s, bias_start_iq 61 s, noise 51 s, stress 40 s,
+conversion 38 s, mismatch 23 s a seed, lo_phase 20 s, power 19 s, lo_current 17 s,
+powerdown_iq 15 s, stress_iq 13 s, core_op 11 s, lo_drive 6 s, core_op_iq 2 s, and
+logic, ctrl_smoke and if_follower 1 s or less.
 
 ## 2a. The quadrature channel, mixer_iq
 
@@ -134,8 +142,9 @@ in 100 ns at ss_cold, the follower gates in 175 ns), write 0x01 (div_rst cleared
 powerup_iq bench does exactly that from zero supply, with the LO started once en is
 written, and measures a 20 ns window 20 ns after the release.
 
-Results, each from a single bench run (`signoff sim signoff/mixer.toml BENCH --corner
-C`, 2026-12-24, schematic netlists) of the tree as committed:
+Results from the sign-off run (`signoff run signoff/mixer.toml`) of the CI run of
+commit 78dbde9 on 2026-12-24, all blocks of mixer_iq as schematic netlists; an empty cell
+is a run that gave no figure (the divider's outputs at ss) or a row judged at tt only:
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -163,8 +172,7 @@ phases 1.418 mA into the real switch gates (line 1.45 mA), all from lo_current. 
 register's bench in Icarus (`logic`) counts 0 failed checks and 0 unknown outputs after
 reset; in d_cosim (`ctrl_smoke`) the register sets its outputs right after reset and
 three writes; its planted fault (the word shifted in LSB first) is caught by the logic
-bench. powerup_iq took 3 min 31 s to 4 min 0 s a corner in those runs (five at once on
-this machine).
+bench.
 
 At ss_cold and ss_hot the channel does not work yet: the divider's CML latches toggle,
 but its level conversion to CMOS does not reach logic levels at ss, 1.08 V, where
@@ -226,11 +234,25 @@ SIGNOFF OPEN means that everything that failed is on the pending list,
 
 ```
 mixer:spec:lo_edges_alike       quad gate rise is 1.81-2.13 times its fall (2.13 at ss_cold, lo_drive): the rise is a resistive pull-up against the turning-on switch's larger load. Out of reach after three attempts, each rerun at the five corners and recorded in doc/attempts/lo_edges_alike/ (doc/failures.md): a PMOS cross-coupled pair; input-gated PMOS pull-ups; feed-forward caps from the opposite input. None held the ratio under 1.3 at all five corners, and wherever it fell the fall had slowed. Earlier tries: more tail current with lower loads up to 2.1 mA, pair 24-72u, coupling caps 0.38-1.3 pF.
-fault_logic                     no logic yet: its planted fault comes with the quadrature LO divider
-quadrature_channel              the quadrature channel is not built
-lo_divider                      the 25% duty-cycle LO divider (logic, its bench, reset test and flow) is not built
 crossing_ff_lv_hot_rf_headroom  crossings (doc/crossings.md): at ff, 1.08 V, 85 C with typical resistors the RF pair has 33 mV over its Vdsat at the LO crossing (row core_rf_headroom, 0.05 V); the tail mirror gives 1.28 mA there instead of 1.2 mA and the typical replica resistor gives the tail 147 mV, so the split of the headroom between tail and RF pair follows the resistor corner
 crossing_ff_passive_wcs_lo      crossings (doc/crossings.md): ff devices with wcs resistors at 1.08 V, -20 C cross the quad gates at 42.7% (row lo_crossing, 44 to 56%): the larger load resistor slows the rise, as in mixer:spec:lo_edges_alike
+mixer:spec:function_iq              the divider's level conversion gives no CMOS levels at ss, 1.08 V (Vtn + |Vtp| about vdd): at ss_cold and ss_hot the divider's I output does not toggle after the release, so this row fails there; met at tt, ff_hot and ff_cold. Three attempts at five corners in doc/failures.md ('level conversion dead at ss'): class-A self-biased inverters (kept), push-pull stages with a vn_bias-set PMOS current, a vn_bias-fed pre-amplifier or mirror-loaded pairs ahead of the inverters; best: 7.16 dB at ff_hot, 9.40 at tt (powerup_iq)
+mixer:spec:divider_startup          the divider's level conversion gives no CMOS levels at ss, 1.08 V (Vtn + |Vtp| about vdd): at ss_cold and ss_hot the divider's I output does not toggle after the release, so this row fails there; met at tt, ff_hot and ff_cold. Three attempts at five corners in doc/failures.md ('level conversion dead at ss'): class-A self-biased inverters (kept), push-pull stages with a vn_bias-set PMOS current, a vn_bias-fed pre-amplifier or mirror-loaded pairs ahead of the inverters
+mixer:spec:iq_phase_balance         the divider's level conversion gives no CMOS levels at ss, 1.08 V (Vtn + |Vtp| about vdd): at ss_cold and ss_hot the divider's I output does not toggle after the release, so this row fails there; met at tt, ff_hot and ff_cold. Three attempts at five corners in doc/failures.md ('level conversion dead at ss'): class-A self-biased inverters (kept), push-pull stages with a vn_bias-set PMOS current, a vn_bias-fed pre-amplifier or mirror-loaded pairs ahead of the inverters
+mixer:spec:iq_gain_balance          the divider's level conversion gives no CMOS levels at ss, 1.08 V (Vtn + |Vtp| about vdd): at ss_cold and ss_hot the divider's I output does not toggle after the release, so this row fails there; met at tt, ff_hot and ff_cold. Three attempts at five corners in doc/failures.md ('level conversion dead at ss'): class-A self-biased inverters (kept), push-pull stages with a vn_bias-set PMOS current, a vn_bias-fed pre-amplifier or mirror-loaded pairs ahead of the inverters
+mixer:spec:iq_settle                the divider's level conversion gives no CMOS levels at ss, 1.08 V (Vtn + |Vtp| about vdd): at ss_cold and ss_hot the divider's I output does not toggle after the release, so this row fails there; met at tt, ff_hot and ff_cold. Three attempts at five corners in doc/failures.md ('level conversion dead at ss'): class-A self-biased inverters (kept), push-pull stages with a vn_bias-set PMOS current, a vn_bias-fed pre-amplifier or mirror-loaded pairs ahead of the inverters
+mixer:spec:iq_release_step          the divider's level conversion gives no CMOS levels at ss, 1.08 V (Vtn + |Vtp| about vdd): at ss_cold and ss_hot the divider's I output does not toggle after the release, so this row fails there; met at tt, ff_hot and ff_cold. Three attempts at five corners in doc/failures.md ('level conversion dead at ss'): class-A self-biased inverters (kept), push-pull stages with a vn_bias-set PMOS current, a vn_bias-fed pre-amplifier or mirror-loaded pairs ahead of the inverters
+mixer:spec:lo_phase_duty_min        the divider's level conversion gives no CMOS levels at ss, 1.08 V (Vtn + |Vtp| about vdd): at ss_cold and ss_hot the divider's I output does not toggle after the release, so this row fails there; met at tt, ff_hot and ff_cold. Three attempts at five corners in doc/failures.md ('level conversion dead at ss'): class-A self-biased inverters (kept), push-pull stages with a vn_bias-set PMOS current, a vn_bias-fed pre-amplifier or mirror-loaded pairs ahead of the inverters
+mixer:spec:lo_phase_duty_max        the divider's level conversion gives no CMOS levels at ss, 1.08 V (Vtn + |Vtp| about vdd): at ss_cold and ss_hot the divider's I output does not toggle after the release, so this row fails there; met at tt, ff_hot and ff_cold. Three attempts at five corners in doc/failures.md ('level conversion dead at ss'): class-A self-biased inverters (kept), push-pull stages with a vn_bias-set PMOS current, a vn_bias-fed pre-amplifier or mirror-loaded pairs ahead of the inverters; ss_hot 81.9%
+mixer:spec:lo_phase_overlap         the divider's level conversion gives no CMOS levels at ss, 1.08 V (Vtn + |Vtp| about vdd): at ss_cold and ss_hot the divider's I output does not toggle after the release, so this row fails there; met at tt, ff_hot and ff_cold. Three attempts at five corners in doc/failures.md ('level conversion dead at ss'): class-A self-biased inverters (kept), push-pull stages with a vn_bias-set PMOS current, a vn_bias-fed pre-amplifier or mirror-loaded pairs ahead of the inverters; ss_hot 325 ps
+mixer:spec:lo_phase_gap             the divider's level conversion gives no CMOS levels at ss, 1.08 V (Vtn + |Vtp| about vdd): at ss_cold and ss_hot the divider's I output does not toggle after the release, so this row fails there; met at tt, ff_hot and ff_cold. Three attempts at five corners in doc/failures.md ('level conversion dead at ss'): class-A self-biased inverters (kept), push-pull stages with a vn_bias-set PMOS current, a vn_bias-fed pre-amplifier or mirror-loaded pairs ahead of the inverters; ss_hot 21.7 ps
+mixer:spec:lo_off_share             the divider's level conversion gives no CMOS levels at ss, 1.08 V (Vtn + |Vtp| about vdd): at ss_cold and ss_hot the divider's I output does not toggle after the release, so this row fails there; met at tt, ff_hot and ff_cold. Three attempts at five corners in doc/failures.md ('level conversion dead at ss'): class-A self-biased inverters (kept), push-pull stages with a vn_bias-set PMOS current, a vn_bias-fed pre-amplifier or mirror-loaded pairs ahead of the inverters; ss_hot 53%
+mixer:spec:lo_quadrature            the divider's level conversion gives no CMOS levels at ss, 1.08 V (Vtn + |Vtp| about vdd): at ss_cold and ss_hot the divider's I output does not toggle after the release, so this row fails there; met at tt, ff_hot and ff_cold. Three attempts at five corners in doc/failures.md ('level conversion dead at ss'): class-A self-biased inverters (kept), push-pull stages with a vn_bias-set PMOS current, a vn_bias-fed pre-amplifier or mirror-loaded pairs ahead of the inverters
+mixer:spec:level_current            0.327 mA at tt against the 0.3 mA line (lo_current): four class-A inverters at their trip point, a copy each and an output inverter. The attempts on the level conversion (doc/failures.md) drew 0.64 mA (push-pull) and more; none both worked at ss and met 0.3 mA
+mixer:spec:iq_rf_headroom           RF pair Vds over its Vdsat with rail-to-rail phases, lowest over an LO period: -0.069 V ss_cold, -0.067 ss_hot, -0.060 ff_hot, -0.010 tt, +0.148 ff_cold (core_op_iq): a DC-coupled gate at vdd leaves the switch source a Vgs under vdd. Three attempts in doc/failures.md ('RF-pair headroom with rail-to-rail phases'): 16 um switches (kept), 32 um (best: -14 mV at ss_cold, over the phase current line), 24 um with vb_rf lowered
+mixer:spec:flow_violations          the control register's run through the kit's stock OpenROAD flow (flow/) comes with the register's flow run next; rtl/ctrl.sv and its logic bench stand
+mixer:spec:flow_setup_slack         the control register's run through the kit's stock OpenROAD flow (flow/) comes with the register's flow run next; rtl/ctrl.sv and its logic bench stand
+mixer:spec:flow_hold_slack          the control register's run through the kit's stock OpenROAD flow (flow/) comes with the register's flow run next; rtl/ctrl.sv and its logic bench stand
 ```
 
 ## 5. Files

@@ -69,12 +69,15 @@ with the core (tail, RF pair, quad and bleed) extracted from its drawn layout
 the model bench of the same run (section 7). Gains are from the RF pins to the IF outputs,
 differential. Noise is an estimate from .noise at frozen switched and balanced LO states,
 weighted by their time fractions, because ngspice has no periodic noise analysis.
+The power-up row alone comes from the CI run of commit 78dbde9 (`.ci/run`, 2026-12-24),
+whose powerup bench starts its LO and RF at 440 ns and steps at 10 ps (design review
+R3-1); the other figures of that run equal those above.
 
 | parameter | source | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
 | supply, temperature | | | 1.2 V, 27 C | 1.08 V, -20 C | 1.08 V, 85 C | 1.08 V, 85 C | 1.32 V, -20 C |
 | conversion gain, 20 mV RF (dB) | extracted core | >= 3 | 6.55 | 8.05 | 5.27 | 4.25 | 6.80 |
-| conversion gain after power-up from zero (dB) | extracted core | >= 3 | 6.45 | 7.94 | 5.18 | 4.17 | 6.70 |
+| conversion gain after power-up from zero (dB) | extracted core | >= 3 | 6.41 | 7.91 | 5.15 | 4.14 | 6.67 |
 | input 1 dB compression (mV peak diff., at the pins) | extracted core | >= 80 | 125.5 | 109.4 | 133.6 | 137.2 | 118.4 |
 | input-referred noise at 100 MHz (nV/rtHz) | extracted core, estimate | <= 6 | 4.25 | 3.69 | 4.90 | 5.09 | 3.86 |
 | conversion gain, 20 mV RF (dB) | model | >= 3 | 6.19 | 7.69 | 4.97 | 4.02 | 6.45 |
