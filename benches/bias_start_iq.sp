@@ -43,12 +43,8 @@ Vph90  ph90   hold   PULSE(0 {vdd} {trel+85p}  30p 30p 70p {tp})
 Vph180 ph180  hold   PULSE(0 {vdd} {trel+185p} 30p 30p 70p {tp})
 Vph270 ph270  hold   PULSE(0 {vdd} {trel+285p} 30p 30p 70p {tp})
 
-* LO: 5 GHz square, 400 mV peak differential open circuit, 40 ps edges,
-* 50 ohm a side; each wave starts mid-edge at its mean
-Vlop   lop_s  0      PWL(0 0 20p  0.2 80p  0.2 120p -0.2 180p -0.2 200p 0) r=0
-Vlon   lon_s  0      PWL(0 0 20p -0.2 80p -0.2 120p  0.2 180p  0.2 200p 0) r=0
-Rlop   lop_s  lo_p   50
-Rlon   lon_s  lo_n   50
+* LO: 5 GHz square, 400 mV peak differential open circuit, 50 ohm a side
+.include benches/lo_source_5g.inc
 
 * RF, 2.4 GHz, 20 mV peak differential, 50 ohm a side
 Vrfp   rfp_s  0      SIN(0 10m 2.4G)

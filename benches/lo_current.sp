@@ -28,12 +28,8 @@ Vddc   vddc   0      {vdd}
 Ibias  vddb   ibias  50u
 Xbias  ibias  vn_bias vn_sink vp_bleed vb_rf vb_lo_bias vb_q vb_if vddb 0  bias
 
-* LO, 5 GHz square, 400 mV peak differential open circuit, 40 ps edges,
-* 50 ohm a side; each wave starts mid-edge at its mean
-Vlop   lop_s  0      PWL(0 0 20p  0.2 80p  0.2 120p -0.2 180p -0.2 200p 0) r=0
-Vlon   lon_s  0      PWL(0 0 20p -0.2 80p -0.2 120p  0.2 180p  0.2 200p 0) r=0
-Rlop   lop_s  lo_p   50
-Rlon   lon_s  lo_n   50
+* LO: 5 GHz square, 400 mV peak differential open circuit, 50 ohm a side
+.include benches/lo_source_5g.inc
 
 * held from the start, released at 1 ns
 Vrst   div_rst 0     PULSE({vdd} 0 1n 20p 20p 1 2)

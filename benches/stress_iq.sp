@@ -21,12 +21,8 @@ Ibias  vdd    ibias  50u
 Ven    en     0      {vdd}
 Vrst   div_rst 0     PWL(0 {vdd} 1n {vdd} 1.03n 0)
 
-* LO, 5 GHz square, 400 mV peak differential open circuit, 40 ps edges,
-* 50 ohm a side, mid-edge at its mean at the start
-Vlop   lop_s  0      PWL(0 0 20p  0.2 80p  0.2 120p -0.2 180p -0.2 200p 0) r=0
-Vlon   lon_s  0      PWL(0 0 20p -0.2 80p -0.2 120p  0.2 180p  0.2 200p 0) r=0
-Rlop   lop_s  lo_p   50
-Rlon   lon_s  lo_n   50
+* LO: 5 GHz square, 400 mV peak differential open circuit, 50 ohm a side
+.include benches/lo_source_5g.inc
 Xlo_input  lo_p lo_n lo_bp lo_bn vb_lo 0  lo_input
 
 * RF, 2.4 GHz, arf peak differential

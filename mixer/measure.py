@@ -235,15 +235,19 @@ def line_spectrum(t, v, t_start, window=WINDOW, f_max=10e9):
     return freqs[keep], amplitudes[keep]
 
 
-def conversion_gain_db(t, vif, vrf, t_start, window=WINDOW, rf_hz=RF_HZ, if_hz=IF_HZ):
-    """Gain in dB from the RF tone (2.4 GHz) to the IF tone (100 MHz)."""
-    rf = abs(tone(t, vrf, rf_hz, t_start, window))
+def _gain_db(intermediate, rf):
+    """Gain in dB between two tone amplitudes, refusing an absent one."""
     if rf < RF_FLOOR:
         raise MeasureError(f"RF tone is absent ({rf:.3g} V peak)")
-    intermediate = abs(tone(t, vif, if_hz, t_start, window))
     if intermediate == 0:
         raise MeasureError("IF tone is zero")
     return 20 * math.log10(intermediate / rf)
+
+
+def conversion_gain_db(t, vif, vrf, t_start, window=WINDOW, rf_hz=RF_HZ, if_hz=IF_HZ):
+    """Gain in dB from the RF tone (2.4 GHz) to the IF tone (100 MHz)."""
+    rf = abs(tone(t, vrf, rf_hz, t_start, window))
+    return _gain_db(abs(tone(t, vif, if_hz, t_start, window)), rf)
 
 
 def gain_budget(pin, gate, ifc, out, gm, z_load, r_load=800.0):
@@ -344,7 +348,6 @@ def worst_settle(deltas):
     return node, abs(deltas[node]) * 1e3
 
 
-
 # Quadrature channel
 
 # A divider edge interval within this share of the ideal period counts as one
@@ -361,11 +364,12 @@ def iq_balance(t, vi, vq, vrf, t_start, window=WINDOW):
     (-180, 180]: a correct pair gives 0, a swapped pair 180. Returns
     gain_i_db, gain_q_db, phase error (deg, signed), gain error (dB, Q less I).
     """
-    gain_i = conversion_gain_db(t, vi, vrf, t_start, window)
-    gain_q = conversion_gain_db(t, vq, vrf, t_start, window)
-    phase_i = np.angle(tone(t, vi, IF_HZ, t_start, window), deg=True)
-    phase_q = np.angle(tone(t, vq, IF_HZ, t_start, window), deg=True)
-    error = (phase_q - phase_i + 90.0) % 360.0
+    rf = abs(tone(t, vrf, RF_HZ, t_start, window))
+    tone_i = tone(t, vi, IF_HZ, t_start, window)
+    tone_q = tone(t, vq, IF_HZ, t_start, window)
+    gain_i = _gain_db(abs(tone_i), rf)
+    gain_q = _gain_db(abs(tone_q), rf)
+    error = (np.angle(tone_q, deg=True) - np.angle(tone_i, deg=True) + 90.0) % 360.0
     if error > 180.0:
         error -= 360.0
     return gain_i, gain_q, float(error), gain_q - gain_i
@@ -494,6 +498,7 @@ def voltage_span(names, kinds, data, prefixes):
     high = float(np.max(block))
     low = min(float(np.min(block)), 0.0)
     return high, low, names[chosen[high_index]], names[chosen[low_index]], len(inside)
+
 
 # Compression search
 
