@@ -17,7 +17,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 .PHONY: all python build layout model rtl rules test pytest signoff conversion bench \
-        crossings records plots clean iq
+        crossings records plots clean iq flow
 
 all: test
 
@@ -76,6 +76,12 @@ iq: build python
 	SIGNOFF_DIR=$(IQ_RUN) python3 -m mixer.measure spectrum --wave wave.txt --t-start 300e-9 --column vi
 	@echo "Q output, 300 to 320 ns"
 	SIGNOFF_DIR=$(IQ_RUN) python3 -m mixer.measure spectrum --wave wave.txt --t-start 300e-9 --column vq
+
+# The control register through the kit's stock OpenROAD flow, alone:
+# benches/flow.sh in build/flow, then doc/register_layout.png from its GDS
+flow: python
+	sh benches/flow.sh
+	python3 tools/plot_register.py
 
 # Any one bench at one corner: make bench BENCH=noise CORNER=ss_hot
 bench: build python

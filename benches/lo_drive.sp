@@ -20,7 +20,7 @@ Vdd    vdd      0        {vdd}
 .include benches/lo_source.inc
 
 * bias lines from the bias block and the 50 uA bench current, as in the
-* mixer: vb_lo follows the LO pair's Vgs and vb_q the supply at every corner;
+* mixer: vb_lo follows the LO pair's Vgs and vb_q sits 38 to 82 mV under the supply;
 * the block has a supply of its own, so that i(Vdd) is the buffer's alone
 Vddb   vddb     0        {vdd}
 Ibias  vddb     ibias    50u

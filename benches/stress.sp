@@ -5,7 +5,7 @@ stress: device voltages of the core and the LO buffer over LO periods
 * Largest |Vgs|, |Vgd|, |Vds| and |Vgb| of every MOS of mixer_core and
 * lo_buffer, over the whole run: the operating point, the settling of the LO
 * coupling caps (up to 18 ns) and the LO periods after it. The quad gates ride
-* on vb_q, just under vdd, and swing above it by the single-ended LO, so the
+* on vb_q, 38 to 82 mV under vdd, and swing above it by the single-ended LO, so the
 * switches' gates see the most at 1.32 V (ff_cold). The ratings are those of
 * the kit's SG13G2 Process Specification, sections 2.1 and 2.2: VGS at most
 * 1.65 V (at 125 C) for the thin-oxide NMOS and PMOS, and a drain breakdown

@@ -40,17 +40,37 @@ XRrf  rf_t     rf_s     vss          rppd         w=4u   l=11u   b=0
 XRrs  rf_s     vss      vss          rsil         w=1u   l=200u  b=0
 XCrf  vb_rf    vss                   cap_cmim     w=30u  l=30u
 
-* vb_q, just under vdd
+* vb_q, just under vdd, and no higher than the switch source level that the
+* RF pair needs plus a switch Vgs
 * A replica stack (source level plus switch Vgs) runs out of supply at ss,
-* 1.08 V and -20 C, so the quad gates ride just under vdd instead: the switch
-* sources then sit as high as the supply allows at every corner. 35 to 40 mV
-* under vdd (25 uA in 1.5 kohm): closer takes gain (the switches reach triode at
-* the LO peak), further takes the RF pair's headroom at ss_cold (core_op). The
-* gate peak, vb_q plus the single-ended LO, stays under the 1.65 V gate rating
-* (stress bench, and doc/crossings.md).
-XMN5  vb_q     vn_bias  vss    vss   sg13_lv_nmos w=8u   l=0.5u  ng=2
-XRq   vdd      vb_q     vss          rppd         w=1u   l=4u    b=0
+* 1.08 V and -20 C, so the quad gates ride just under vdd: 37.5 mV under it at
+* the least (2.5 uA in 15 kohm), which keeps the RF pair 70 mV over its Vdsat
+* at ss_cold (core_op). Elsewhere a diode-connected switch replica holds the
+* line down towards qk_l plus its Vgs, where qk_l copies the switch source
+* level that keeps the RF pair out of triode: the tail's level (a follower on
+* vb_rf at about the pair's density) plus 0.33 V for the pair's Vdsat and its
+* margin. The tail's level does not follow the supply, so the line goes
+* lowest at the high supply: 56 mV under vdd at tt, 82 mV at ff_cold, 61 mV
+* at ff_hot, 52 mV at ss_hot and 38 mV at ss_cold (core_op vb_q_v), and the
+* on switch sits further from triode at the LO peak.
+* The gate peak, vb_q plus the single-ended LO, stays under the 1.65 V gate
+* rating (stress bench, and doc/crossings.md).
+* 15 kohm on 1.35 pF: 20 ns, beside the LO gates' own 15 ns, both short
+* against the power-up window (powerup settle row). The branch draws about
+* 27.5 uA from vdd, as the 25 uA of a fixed drop did.
+XRq   vdd      vb_q     vss          rppd         w=0.5u l=29u   b=0
+XMN5  vb_q     vn_bias  vss    vss   sg13_lv_nmos w=0.8u l=0.5u  ng=1
 XCq   vdd      vb_q                  cap_cmim     w=30u  l=30u
+* switch replica at the quad's length; it carries 0 to 3 uA (ff_cold), the
+* line's current less the 2.5 uA sink
+XMqs  vb_q     vb_q     qk_l   vss   sg13_lv_nmos w=2u   l=0.13u ng=1
+* margin: 12.5 uA (half a vp_bleed unit) in 26 kohm, about 0.33 V
+XMqp  qk_l     vp_bleed vdd    vdd   sg13_lv_pmos w=2u   l=1u    ng=1
+XRqx  qk_l     qk_t     vss          rppd         w=1u   l=100u  b=0
+* tail copy: RF device at the pair's length on vb_rf, two vn_bias units
+* (25 uA) under it, of which the margin branch brings 12.5 uA
+XMqf  vdd      vb_rf    qk_t   vss   sg13_lv_nmos w=1.33u l=0.13u ng=1
+XMqt  qk_t     vn_bias  vss    vss   sg13_lv_nmos w=8u   l=0.5u  ng=2
 
 * vb_lo replica, LO input pair at its density
 XMP5  vb_lo    vp_bleed vdd    vdd   sg13_lv_pmos w=4u   l=1u    ng=1

@@ -20,8 +20,11 @@
 * Every XSPICE delay is set (their default is 1 ns): input bridge 1 ps,
 * register 10 ps (on the .model line), output bridge edges 10 ps: 16 ps from
 * an sclk edge to the bridge's output at half swing. The two inverters a side
-* add about 100 ps into 30 fF at tt (ctrl_smoke: 118 ps from the eighth sclk
-* edge to en at vdd/2), far inside sclk's 10 ns period.
+* add about 100 ps into ctrl_smoke's 30 fF at tt (118 ps from the eighth sclk
+* edge to en at vdd/2). In mixer_iq en drives about 118 um of gate in bias_iq
+* and div_rst about 22 um (0.2 and 0.08 pF with wire, the loads flow/ctrl.sdc
+* gives the routed register): by C V / I some hundreds of ps, far inside
+* sclk's 10 ns period.
 * The inputs switch at half the supply, from an ideal follower of vdd/2 that
 * draws no current; the output bridge gives 0 or 1 and a behavioural source
 * scales that to 0 or vdd, so the drivers see full levels at every corner.
@@ -54,7 +57,7 @@ Bdr    dr_s    vss     v = v(div_rst_u) * v(vdd, vss)
 * drive is fast (bias enables and the divider's hold)
 XN1e   en_b    en_s    vss     vss     sg13_lv_nmos  w=0.5u  l=0.13u   $ first stage, 40 ps into the second
 XP1e   en_b    en_s    vdd     vdd     sg13_lv_pmos  w=1u    l=0.13u   $ PMOS twice as wide for even edges
-XN2e   en      en_b    vss     vss     sg13_lv_nmos  w=2u    l=0.13u   $ output stage, 60 ps into 30 fF
+XN2e   en      en_b    vss     vss     sg13_lv_nmos  w=2u    l=0.13u   $ output stage, 60 ps into 30 fF (ctrl_smoke's load)
 XP2e   en      en_b    vdd     vdd     sg13_lv_pmos  w=4u    l=0.13u
 XN1d   dr_b    dr_s    vss     vss     sg13_lv_nmos  w=0.5u  l=0.13u
 XP1d   dr_b    dr_s    vdd     vdd     sg13_lv_pmos  w=1u    l=0.13u

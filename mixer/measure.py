@@ -375,6 +375,36 @@ def iq_balance(t, vi, vq, vrf, t_start, window=WINDOW):
     return gain_i, gain_q, float(error), gain_q - gain_i
 
 
+def image_rejection_db(gain_err_db, phase_err_deg):
+    """Image rejection ratio in dB of a quadrature pair whose Q path differs
+    from I's by gain_err_db in gain and phase_err_deg from quadrature.
+
+    With g the amplitude ratio of the two paths and phi the phase error,
+
+        IRR = (1 + 2 g cos(phi) + g^2) / (1 - 2 g cos(phi) + g^2),
+
+    the wanted signal's power over the image's after the two paths are
+    combined (B. Razavi, RF Microelectronics, 2nd ed., section 4.2.4,
+    "Image-Reject Receivers": the Hartley architecture with gain and phase
+    mismatch); for small errors it tends to 4 / ((g - 1)^2 + phi^2). It is
+    even in the gain error's and the phase error's signs. A swapped pair
+    (phi near 180 degrees) gives a large negative figure: it keeps the image
+    and rejects the wanted signal.
+    """
+    for name, value in (("gain error", gain_err_db), ("phase error", phase_err_deg)):
+        if not math.isfinite(value):
+            raise MeasureError(f"image rejection: {name} {value!r} is not finite")
+    g = 10 ** (gain_err_db / 20)
+    phi = math.radians(phase_err_deg)
+    wanted = 1 + 2 * g * math.cos(phi) + g * g
+    image = 1 - 2 * g * math.cos(phi) + g * g
+    if not (wanted > 0 and image > 0):
+        raise MeasureError(
+            f"image rejection unbounded at {gain_err_db:.3g} dB and {phase_err_deg:.3g} deg: "
+            "I and Q match exactly or one path is missing")
+    return 10 * math.log10(wanted / image)
+
+
 def _crossings(t, v, level, rising):
     """Times where v crosses level upward (rising) or downward, interpolated."""
     above = v > level
@@ -700,6 +730,31 @@ def _command_iq(arguments):
             ("div_start_ns", start * 1e9)]
 
 
+# An IF tone under 1/100 of the RF tone (a conversion gain under -40 dB, some
+# 50 dB under the channel's) means that output did not mix: no tone to compare.
+IQ_TONE_FLOOR = 0.01
+
+
+def _command_mismatch_iq(arguments):
+    t, columns = read_wave(arguments.wave, ["vi", "vq", "vrf"])
+    start, window = arguments.t_start, arguments.window
+    rf = abs(tone(t, columns["vrf"], RF_HZ, start, window))
+    for name in ("vi", "vq"):
+        intermediate = abs(tone(t, columns[name], IF_HZ, start, window))
+        if not intermediate >= IQ_TONE_FLOOR * rf:
+            raise MeasureError(
+                f"no IF tone at {name}: {intermediate * 1e3:.3g} mV against "
+                f"{rf * 1e3:.3g} mV of RF")
+    _, _, phase_error, gain_error = iq_balance(
+        t, columns["vi"], columns["vq"], columns["vrf"], start, window)
+    return [("iq_gain_err_db", gain_error), ("iq_phase_err_deg", phase_error),
+            ("irr_db", image_rejection_db(gain_error, phase_error)),
+            ("lo_leak_i_mv", lo_leakage_mv(t, columns["vi"], start, window)),
+            ("lo_leak_q_mv", lo_leakage_mv(t, columns["vq"], start, window)),
+            ("if_offset_i_mv", offset_mv(t, columns["vi"], start, window)),
+            ("if_offset_q_mv", offset_mv(t, columns["vq"], start, window))]
+
+
 def _command_stress(arguments):
     if not arguments.prefix:
         raise MeasureError("no --prefix given")
@@ -752,6 +807,9 @@ def _parser():
     spectrum.add_argument("--lines", type=int, default=12, help="how many lines")
 
     wave_command("iq", _command_iq, "I and Q gains, their balance, the divider's start")
+    wave_command("mismatch_iq", _command_mismatch_iq,
+                 "one mismatch sample of the quadrature channel: I/Q gain and phase "
+                 "errors (signed), image rejection, LO leakage and offsets of I and Q")
 
     stress = commands.add_parser("stress", help="span of node voltages: a bound on device voltages")
     stress.add_argument("--raw", required=True, help="ngspice binary raw file of a transient")

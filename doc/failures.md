@@ -169,6 +169,11 @@ Try: the replica's RF device run at the real device's Vds (a 12 kohm level shift
 its gate and drain) instead of as a diode: at ff, 1.08 V, 85 C the RF pair got 16 mV, no
 better, and the specification's corners kept their margins. Both cases stay on
 signoff/pending.
+With vb_q held no higher than a copy of the RF pair's needed source level plus a switch
+Vgs (stretch attempt 10), the RF pair at ff, 1.08 V, 85 C, typical resistors has 24 mV
+(33 before): the copy qk_l rises 37 mV with typical resistors over bcs (the tail's level
+21 mV of it), but the line follows it by only 4.5 mV, as the switch replica's current
+and Vgs fall.
 
 ## Stretch rows: gain of 6 dB at every corner, 4 nV/rtHz at tt (not reached)
 Each attempt with the conversion gain (budget or conversion bench, extracted core
@@ -195,8 +200,32 @@ unless named) and the noise where it was run:
 7. Tail of 100 units instead of 108 (1.20 mA at tt, as the specification has it) and the
    quad gates back to 35-40 mV under vdd with the headroom that freed: tt 6.38 -> 6.55 dB,
    ff_hot 4.14 -> 4.25, ss_hot 5.52 -> 5.27, ss_cold 8.05 -> 8.05. Kept.
-Result in the sign-off run: gain 4.25 dB at ff_hot and 5.27 dB at ss_hot (the other three
-corners over 6 dB), noise 4.25 nV/rtHz at tt. doc/gain_budget.md has where the dB go.
+8. vb_q from a copy of the load path: 1/25 of a load (20 kohm) from vdd into a
+   diode-connected switch replica over a diode, its current mirrored onto vb_q's
+   1.5 kohm on top of the fixed 37.5 mV (doc/attempts/stretch/attempt1.md). Cause of the
+   miss: the two-Vgs knee conducts at every corner and adds a nearly fixed 10-23 mV
+   (ss_cold to ff_hot), not a drop that follows what the RF pair allows: tt 6.76 dB,
+   ss_hot 5.31, ff_hot 4.53, noise 4.20 nV/rtHz; RF pair 61.8 mV at ss_cold, 19 mV at the
+   crossing ff_lv_hot. Dropped for attempt 10.
+9. vb_q (15 kohm feed) held no higher than a copy of the IF node (25 uA in 16.5 kohm from
+   vdd) plus a switch replica's Vgs (attempt2.md): the line goes lower at ff_hot only,
+   67 mV under vdd: ff_hot 4.65 dB, tt 6.71, ss_hot 5.29, noise 4.20. Cause of the miss:
+   the RF pair's headroom at ff_hot (57 mV) caps the drop. The copy follows vdd and the
+   resistor corner, not the tail, so the crossings ff_lv_hot and ff_passive_wcs fell to
+   6.6 and 46.4 mV (the latter under the 50 mV row). Dropped.
+10. vb_q (15 kohm feed) held no higher than a copy of the switch source level the RF pair
+   needs (the tail's level from a follower on vb_rf, plus 12.5 uA in 26 kohm) plus a
+   switch replica's Vgs (attempt3.md): tt 6.73 dB, ss_cold 8.05, ss_hot 5.32, ff_hot
+   4.57, ff_cold 7.08, noise 4.20; RF pair at least 60.8 mV (ss_hot). Kept.
+Bound (doc/attempts/stretch/bound.md, vb_q from an ideal source 40-280 mV under vdd):
+ff_hot reaches 5.28 dB at most, with the RF pair in triode, and about 4.7 dB at the
+core_rf_headroom row. ss_hot stays at 5.29-5.35 dB whatever vb_q is, since it is short
+of gm. Noise at tt does not go under 4.09 nV/rtHz. The three 1.08 V corners allow nearly
+the same drop (53, 53 and 63 mV with a 10 mV guard), so a vb_q that follows the switch
+threshold has little to give; the stretch rows are out of reach by vb_q.
+Result (runs of attempt 10 above; the sign-off figures are in the README): gain 4.57 dB
+at ff_hot and 5.32 dB at ss_hot (the other three corners over 6 dB), noise 4.20 nV/rtHz
+at tt. doc/gain_budget.md has where the dB go.
 
 ## Tail current over the specification's 1.2 mA
 Seen: core_op gave the tail 1.29 mA at tt and 1.35 mA at ff_hot with 108 units; the
@@ -320,6 +349,16 @@ balance, settle and step rows) stand on signoff/pending with these attempts. The
 lever not tried: a fully differential CML-to-CMOS stage whose output swing is set by a
 current into cross-coupled PMOS loads with its own common-mode feedback, or a larger
 CML swing from the latches (more current), either against the 0.3 mA line.
+Since then (scratch runs of lo_phase at ss_cold, ss_hot and tt, not a full attempt at
+five corners): the AC-coupled pre-amplifier (150 uA, 5.3 kohm) into a DCVSL latch a
+channel, whose two outputs are complementary by construction. With NMOS inputs the
+pre-amplifier's low level (0.45 to 0.53 V at tt) left both pull-downs on and the latch
+fought itself (tt duty 42 to 86%); with PMOS inputs (off at vdd at every corner) and a
+0.3 um NMOS cross pair the latch never flipped at ss_cold or tt. Cause found on the way:
+the pre-amplifier's coupled gates start the release 0.16 V apart (the hold leaves the
+CML static at full swing) and close only to 30 mV 7 ns later, so the pair runs off
+balance for the whole short bench. A coupled stage after the hold needs its gates
+shorted together while div_rst is high.
 
 ## Quadrature core: RF-pair headroom with rail-to-rail phases (open; three attempts)
 Seen: core_op_iq (ideal 25% phases, 30 ps edges, rail to rail) gives the RF pair
@@ -367,3 +406,25 @@ gates recover through 10 kohm and 3 pF: up to 175 ns to 5 mV at ss_cold (bias_st
 if_buffer is the single channel's cell and has no fast start.
 Fix: the release 180 ns after en (280 ns), the window at 300 to 320 ns, the LO started
 at 160 ns: 160 ns of the 320 with the LO running.
+
+## Register core too narrow for the power grid
+Seen: the stock flow stopped at its power grid with PDN-0185 (insufficient width,
+49.44 um, for the TopMetal1 straps) on a 50 x 50 um core.
+Cause: the ihp-sg13g2 grid puts 2.2 um TopMetal1 and TopMetal2 straps at a 13.6 um
+offset and needs a core over 53.6 um wide, while the register has only about 510 um2
+of cells.
+Fix: a 60 x 60 um core in a 100 x 100 um die, leaving 20 um for the ring
+(flow/config.mk); `signoff sim signoff/mixer.toml flow --corner tt`: 0 violations.
+
+## Quadrature channel: image rejection under mismatch (open)
+Seen: over 30 mismatch seeds at tt the I/Q gain and phase errors allow 19.6 dB of image
+rejection at the worst seed (seed 26: gain -1.82 dB, phase +1.44 deg; sigma 0.69 dB and
+1.23 deg), against 25 dB; 4 seeds under 25 dB (mismatch_iq).
+Cause: the level conversion. Runs with mismatch in one block only give it 0.80 dB of the
+gain error's RMS (lo_phase 0.17, the divider's latches 0.15, the core 0.06). Its four
+chains are separate single-ended paths of 1-2 um devices at 0.13 um, about 156 ps long.
+Their delay and duty mismatch moves the edges that bound each 25% phase, and the I
+on-time against Q's sets the gain error, about 0.03 dB a ps. Seed 1: phases 104 to 128 ps
+wide against 121.5 ps nominal, +0.94 dB.
+Fix: open. Larger level-conversion devices (about 6x area; +0.7 mA at the same L) or an
+I/Q gain trim (with the gain trimmed to 0.1 dB the phase error leaves at least 31.6 dB).

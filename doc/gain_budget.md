@@ -51,10 +51,14 @@ resistance account for the 0.2 to 0.4 dB.
   lowest, has the least gm (11.5 dB ideal core): slow devices, hot.
 - The switches reach triode at the LO peak at every corner: they stay saturated only
   while their gate is under the IF node plus a threshold, about vdd + 0.15 V, and the
-  gate peaks at vb_q plus 0.27 to 0.31 V with vb_q 35 to 40 mV under vdd. Lowering vb_q
-  gives gain back (about 0.35 dB for each 25 mV at tt) but takes the same 25 mV from the
-  RF pair's headroom at ss_cold, which the row core_rf_headroom needs (doc/failures.md,
-  "Core headroom").
+  gate peaks at vb_q plus 0.27 to 0.31 V. A fixed vb_q lower under vdd gives gain back
+  (about 0.35 dB for each 25 mV at tt) but takes the same 25 mV from the RF pair's
+  headroom at ss_cold, which the row core_rf_headroom needs (doc/failures.md, "Core
+  headroom"). So vb_q is held no higher than a copy of the switch source level the RF
+  pair needs plus a switch Vgs (ip/bias.sp): 38 mV under vdd at ss_cold, 52 to 82 mV at
+  the other corners (core_op vb_q_v). Swept from an ideal source, vb_q gives ff_hot at
+  most about 4.7 dB within the headroom row, and ss_hot does not move with it
+  (doc/attempts/stretch/bound.md).
 - The followers' 10 kohm gate bias is 0.6 dB of the load term; 20 kohm gave 0.23 dB
   back at tt but left a follower gate 5.4 mV from its bias when the power-up window
   opens at ss_cold, over the settle row's 5 mV.
