@@ -38,7 +38,7 @@ Vrst   div_rst 0     PULSE({vdd} 0 1n 20p 20p 1 2)
 Xin    lo_p   lo_n   lo_bp  lo_bn  vb_lo  0                           lo_input
 * lo_divider's two cells, wired as lo_divider wires them
 Xcml   lo_bp  lo_bn  vb_lo  div_rst mp mn sp sn vn_bias vdd_div 0     lo_divider_cml
-Xlvl   mp     mn     sp     sn     div_rst i_p i_n q_p q_n vdd_lvl 0 lo_level
+Xlvl   mp     mn     sp     sn     div_rst i_p i_n q_p q_n vn_bias vdd_lvl 0 lo_level
 Xph    i_p    i_n    q_p    q_n    div_rst ph0 ph90 ph180 ph270 vdd_ph 0 lo_phase
 * wire, ~10 fF a phase line to its two switch gates
 Cw0    ph0    0      10f

@@ -14,23 +14,28 @@
 * channel; a bench that must split the two supply currents instantiates the
 * two cells on their own supplies, wired as lo_divider wires them.
 *
-* Lines at tt (1.2 V): the latches take their tails, 2 x 0.3 mA, and the
-* vb_lo line 3 x 12.5 uA: 0.64 mA of the 0.8 mA line (0.59 mA measured,
-* lo_current). Level conversion is four class-A inverters at their trip
-* point (~18 uA each), a copy of each, and an output inverter into ~10 fF
-* (C V f at 2.5 GHz: 30 uA): 0.33 mA measured against its 0.3 mA line.
-*
-* Open: lo_level does not work at ss, 1.08 V (ss_cold, ss_hot). There
-* Vtn + |Vtp| (0.52 + 0.51 V at -20 C) is about vdd, so an inverter held at
-* its trip point carries almost no current and has a gain near one at
-* 2.5 GHz; y follows x at ~0.4 V and the outputs never reach the logic
-* levels. Three other converters were tried at the five corners and none
-* worked at ss (doc/failures.md, "level conversion dead at ss"); this one is
-* the best of them at tt and ff.
+* Lines at tt (1.2 V): the latches take their tails, 2 x 0.25 mA, and the
+* vb_lo line 3 x 12.5 uA: 0.54 mA of the 0.8 mA line (lo_current). Level conversion: two pre-amplifiers of 125 uA, four inverters
+* biased at their trip points (class A, ~60 uA each at tt), their copies and
+* two small output stages into ~10 fF (C V f at 2.5 GHz: 30 uA a chain):
+* 0.77 mA against its 0.3 mA line, which stays open (signoff/
+* pending, level_current): the 0.3 mA converter of class-A inverters alone
+* gave no logic levels at ss, 1.08 V (doc/failures.md, "level conversion
+* dead at ss"), and smaller inverters or pre-amplifiers here lost ss, 85 C.
 
 .subckt lo_divider lo_bp lo_bn vb_lo div_rst i_p i_n q_p q_n vn_bias vdd vss
-Xcml  lo_bp lo_bn vb_lo div_rst mp mn sp sn vn_bias vdd vss  lo_divider_cml
-Xlvl  mp mn sp sn div_rst i_p i_n q_p q_n vdd vss            lo_level
+* vn_bias through a local filter, 20 kohm and 0.9 pF (19 ns): the core's tail
+* units share vn_bias, and at ss, -20 C (vn_bias under the threshold, so a
+* mV is a few % of every current here) the tail's drain kicks on it closed a
+* loop through the level conversion and the phases: the pre-amplifiers' level
+* drifted, the phases narrowed, the switch sources fell and kicked vn_bias
+* further, until the phases stopped for 2 ns (lo_phase at ss_cold, 5 to 9 ns
+* after the release). The filter leaves the divider's currents where they
+* are and the loop's gain under one.
+XRvn  vn_bias vnf   vss  rppd  w=0.5u  l=37.5u  b=0
+XCvn  vnf   vss          cap_cmim  w=25u  l=25u
+Xcml  lo_bp lo_bn vb_lo div_rst mp mn sp sn vnf vdd vss  lo_divider_cml
+Xlvl  mp mn sp sn div_rst i_p i_n q_p q_n vnf vdd vss    lo_level
 .ends lo_divider
 
 *-------------------------------------------------------------------------------
@@ -48,20 +53,21 @@ Xlvl  mp mn sp sn div_rst i_p i_n q_p q_n vdd vss            lo_level
 * size (gate at vss) load the other three outputs alike.
 .subckt lo_divider_cml lo_bp lo_bn vb_lo div_rst mp mn sp sn vn_bias vdd vss
 
-* loads, 1.2 kohm: 0.3 mA gives 0.36 V single-ended swing, enough to steer
-* the next latch's data pair fully (~0.15 V) and to drive lo_level; with
-* about 45 fF a node, R C is 55 ps against the 100 ps half input period
-XRmp  vdd  mp   vss  rppd  w=1u  l=5.4u  b=0
-XRmn  vdd  mn   vss  rppd  w=1u  l=5.4u  b=0
-XRsp  vdd  sp   vss  rppd  w=1u  l=5.4u  b=0
-XRsn  vdd  sn   vss  rppd  w=1u  l=5.4u  b=0
+* loads, 1.44 kohm: 0.25 mA gives 0.36 V single-ended swing, enough to steer
+* the next latch's data pair fully (~0.15 V) and lo_level's pre-amplifiers;
+* with about 40 fF a node, R C is 60 ps against the 100 ps half input period
+* (0.3 mA in 1.2 kohm ran the same at ss, 85 C for 0.1 mA more)
+XRmp  vdd  mp   vss  rppd  w=1u  l=6.5u  b=0
+XRmn  vdd  mn   vss  rppd  w=1u  l=6.5u  b=0
+XRsp  vdd  sp   vss  rppd  w=1u  l=6.5u  b=0
+XRsn  vdd  sn   vss  rppd  w=1u  l=6.5u  b=0
 
-* tails, 24 units of 12.5 uA (4u/0.5u on vn_bias): 0.3 mA a latch
-XMtm  tm   vn_bias vss vss  sg13_lv_nmos  w=96u  l=0.5u   ng=24
-XMts  ts   vn_bias vss vss  sg13_lv_nmos  w=96u  l=0.5u   ng=24
+* tails, 20 units of 12.5 uA (4u/0.5u on vn_bias): 0.25 mA a latch
+XMtm  tm   vn_bias vss vss  sg13_lv_nmos  w=80u  l=0.5u   ng=20
+XMts  ts   vn_bias vss vss  sg13_lv_nmos  w=80u  l=0.5u   ng=20
 
-* clock pairs, 12.5 uA/um at the crossing (as the vb_lo replica below), so
-* the LO's +/-0.19 V steers the tail fully (25 uA/um on); lo_bp and lo_bn
+* clock pairs, ~10 uA/um at the crossing (the vb_lo replica below runs
+* 12.5), so the LO's +/-0.19 V steers the tail fully; lo_bp and lo_bn
 * each see two of them, ~50 fF against lo_input's 1.35 pF
 XMcm1 am   lo_bp  tm   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=6
 XMcm2 bm   lo_bn  tm   vss  sg13_lv_nmos  w=12u  l=0.13u  ng=6
@@ -125,48 +131,107 @@ XMb6  vb_lo pdn   vss  vss  sg13_lv_nmos  w=1u   l=0.13u  ng=1
 .ends lo_divider_cml
 
 *-------------------------------------------------------------------------------
-* lo_level: CML (0.36 V under vdd) to vdd-level CMOS, four alike
+* lo_level: CML (0.36 V under vdd) to vdd-level CMOS
 *-------------------------------------------------------------------------------
-* Each output: a MIM coupling cap into an inverter biased at its own trip point
-* by a feedback resistor (the mean input sits at the trip point, so the duty
-* stays near 50% at every corner), then an inverter to full levels. A DC
-* path from 0.36 V under vdd to the trip point would need a level shift that
-* moves with the corner. Footers on ~div_rst turn the biased inverters off
-* in hold and in power-down (div_rst is high whenever en is low), where all
-* four outputs sit low; after the release the coupling settles in ~1 ns.
-* i_p follows mp, i_n mn, q_p sp, q_n sn.
-.subckt lo_level ci_p ci_n cq_p cq_n div_rst i_p i_n q_p q_n vdd vss
+* A pre-amplifier a channel (I, Q), then four chains alike: a MIM coupling
+* cap into an inverter biased at its own trip point by a feedback resistor,
+* a footered copy of it, and two output inverters.
+* Why the pre-amplifier: at ss, 1.08 V, Vtn + |Vtp| (0.52 + 0.51 V at -20 C)
+* is about vdd, so an inverter at its trip point carries almost no current
+* and has a gain near one at 2.5 GHz; fed the CML's 0.36 V through a coupling
+* divider it followed at ~0.4 V and never reached the logic levels (doc/
+* failures.md, "level conversion dead at ss"). Switched by ~0.9 V of swing
+* it turns hard at every corner.
+* Why DC-coupled: coupled gates start the release 0.16 V apart (the hold
+* leaves the CML static at full swing) and the pair ran off balance for
+* nanoseconds; on the CML outputs as they are, the pair starts balanced.
+* The coupled inverters keep the duty near 50% at every corner, since each
+* one's mean input sits at its own trip point.
+* Hold (div_rst high, en high): each pre-amplifier's outputs sit at their
+* running mean and the chains run, biased at their trip points, so the
+* outputs sit mid-rail (lo_phase holds every phase high then anyway) and the
+* coupling caps hold their running charge: the release moves no coupled
+* node. Power-down (vn_bias = 0): the pre-amplifiers are off, footers turn
+* the chains off, and all four outputs sit high.
+* Chain polarity: four inversions, so i_p follows the pre-amplifier output
+* that rises with mp (yi_p), and so on. Four and not three: i_p's rise and
+* i_n's fall come from opposite edges of the two chains, and with three
+* stages one PMOS-against-NMOS delay was left over, whose ratio moves with
+* the corner (i_p rising 6 ps after i_n fell at ss, 85 C and 11 ps before it
+* at ff, -20 C); with four, each edge passes two of each.
+.subckt lo_level ci_p ci_n cq_p cq_n div_rst i_p i_n q_p q_n vn_bias vdd vss
 XNr   rstb div_rst vss vss  sg13_lv_nmos  w=0.5u l=0.13u  ng=1
 XPr   rstb div_rst vdd vdd  sg13_lv_pmos  w=1u   l=0.13u  ng=1
-* each chain inverts, so i_p is taken from ci_n, and so on
-Xci   ci_n rstb yi_p i_p  vdd vss  lo_level1
-Xcn   ci_p rstb yi_n i_n  vdd vss  lo_level1
-Xcq   cq_n rstb yq_p q_p  vdd vss  lo_level1
-Xcqn  cq_p rstb yq_n q_n  vdd vss  lo_level1
+* on: high while vn_bias runs. A vn_bias unit holds pdn low against a
+* 0.5u/10u PMOS (~2 uA), as in lo_divider_cml; with en low it rises
+XMb5  pdn  vn_bias vss vss  sg13_lv_nmos  w=4u   l=0.5u   ng=1
+XMb7  pdn  vss    vdd  vdd  sg13_lv_pmos  w=0.5u l=10u    ng=1
+XPo   on   pdn    vdd  vdd  sg13_lv_pmos  w=1u   l=0.13u  ng=1
+XNo   on   pdn    vss  vss  sg13_lv_nmos  w=0.5u l=0.13u  ng=1
+Xai   ci_p ci_n yi_n yi_p div_rst rstb vn_bias vdd vss  lo_preamp
+Xaq   cq_p cq_n yq_n yq_p div_rst rstb vn_bias vdd vss  lo_preamp
+Xci   yi_p on i_p  vdd vss  lo_level1
+Xcn   yi_n on i_n  vdd vss  lo_level1
+Xcq   yq_p on q_p  vdd vss  lo_level1
+Xcqn  yq_n on q_n  vdd vss  lo_level1
 .ends lo_level
 
-.subckt lo_level1 cin en y out vdd vss
-* coupling, 4 x 4 um (~25 fF), about twice the inverter's input with Miller;
-* bottom plate on the CML side
-XCc   x    cin              cap_cmim      w=4u   l=4u
-* feedback, 20 kohm rhigh: R / (1 + A) with ~40 fF gives ~0.2 ns, short
-* against the release, long against the 0.4 ns period's content
+.subckt lo_preamp inp inn outn outp hold holdb vn_bias vdd vss
+* tail, 10 units of 12.5 uA (4u/0.5u on vn_bias, as the latches'): 125 uA,
+* through a switch that opens in hold. 150 uA gave the same edges for 25 uA
+* more; at 100 uA (10 kohm loads) the outputs at ss, 85 C stayed high 54% of
+* the period each, i_n fell 10 ps after i_p rose, and lo_phase's hand-offs
+* there opened a 28 ps gap (lo_phase at ss_hot)
+XMsw  t    holdb  ts   vss  sg13_lv_nmos  w=8u   l=0.13u  ng=2
+XMt   ts   vn_bias vss vss  sg13_lv_nmos  w=40u  l=0.5u   ng=10
+* pair, 5 um: 12.5 uA/um a side at balance, as the vb_lo replica; the CML's
+* 0.36 V steers it fully. Its tail sits a Vgs under the CML's mean, ~0.3 V
+* at ss, 1.08 V, -20 C, over the tail's Vdsat and the switch's few mV
+XM1   outn inp    t    vss  sg13_lv_nmos  w=5u   l=0.13u  ng=4
+XM2   outp inn    t    vss  sg13_lv_nmos  w=5u   l=0.13u  ng=4
+* loads, 8.2 kohm (31 squares of rppd): the full 125 uA would drop 1 V, so
+* the on side falls until the pair leaves saturation, ~0.9 V of swing; with
+* ~12 fF a node (coupling cap, pair drains) R C is ~0.1 ns
+XRp   vdd  outp   vss       rppd          w=0.5u l=15.5u  b=0
+XRn   vdd  outn   vss       rppd          w=0.5u l=15.5u  b=0
+* hold: half the tail into each load, so both outputs sit at their running
+* mean (the hold keeps the CML static at full swing, which would hold one
+* output at vdd and the other 0.9 V under it). The coupled chains then hold
+* the charge they run with, and start within ~2.5 ns of the release at ss,
+* where from a held swing their coupling took 4 to 5 ns to recentre
+XMha  outp hold   ha   vss  sg13_lv_nmos  w=1u   l=0.13u  ng=1
+XMsa  ha   vn_bias vss vss  sg13_lv_nmos  w=20u  l=0.5u   ng=5
+XMhb  outn hold   hb   vss  sg13_lv_nmos  w=1u   l=0.13u  ng=1
+XMsb  hb   vn_bias vss vss  sg13_lv_nmos  w=20u  l=0.5u   ng=5
+.ends lo_preamp
+
+.subckt lo_level1 cin en out vdd vss
+* coupling, 6 x 6 um MIM (~55 fF), several times the inverter's input with
+* Miller, so ~85% of the swing reaches it; bottom plate on the pre-amplifier
+XCc   x    cin              cap_cmim      w=6u   l=6u
+* feedback, 20 kohm rhigh: R / (1 + A) with the input's ~60 fF gives ~0.3 ns,
+* short against the release, long against the 0.4 ns period's content
 XRf   y    x    vss         rhigh         w=0.5u l=7u     b=0
-* biased inverter: 1u/2u, ~18 uA at its trip point at tt; the footer on en
-* (~div_rst) turns it off in hold and power-down
-XP1   y    x    vdd  vdd    sg13_lv_pmos  w=2u   l=0.13u  ng=1
-XN1   y    x    f    vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1
-XNf   f    en   vss  vss    sg13_lv_nmos  w=2u   l=0.13u  ng=1
-* two more inverters restore full levels and sharp edges (y swings only
-* ~0.3-1.0 V with ~60 ps edges): a copy of the biased inverter first, footer
-* and all, so that its trip point is the one y is centred on (an unfooted
-* half-size inverter trips lower and read y as high for 80% of the period at
-* ss_cold; a half-size footered one was too weak at 1.08 V, ff_hot), then
-* the output, which drives two NAND inputs of lo_phase (~10 fF with wire).
-* Three inversions: out is the complement of cin.
+* biased inverter, 1.5u/3u: at ss it is switched by the swing, not biased
+* into gain (1u/2u left ss, 85 C without edges); the footer on en (high
+* while vn_bias runs) turns it off in power-down. Footers twice the NMOS's
+* width: at the NMOS's own width the series pair's share of the fall moved
+* with the corner and set 17 ps of the complementary skew's spread
+XP1   y    x    vdd  vdd    sg13_lv_pmos  w=3u   l=0.13u  ng=1
+XN1   y    x    f    vss    sg13_lv_nmos  w=1.5u l=0.13u  ng=1
+XNf   f    en   vss  vss    sg13_lv_nmos  w=6u   l=0.13u  ng=2
+* a footered copy, so that its trip point is the one y is centred on (an
+* unfooted inverter on y read it off-centre: 61% and 73% duty at ss)
 XP2   z    y    vdd  vdd    sg13_lv_pmos  w=2u   l=0.13u  ng=1
 XN2   z    y    f2   vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1
-XNf2  f2   en   vss  vss    sg13_lv_nmos  w=2u   l=0.13u  ng=1
-XP3   out  z    vdd  vdd    sg13_lv_pmos  w=1.2u l=0.13u  ng=1
-XN3   out  z    vss  vss    sg13_lv_nmos  w=0.6u l=0.13u  ng=1
+XNf2  f2   en   vss  vss    sg13_lv_nmos  w=4u   l=0.13u  ng=2
+* two output inverters tapered by two, into two NAND inputs of lo_phase
+* (~10 fF with wire); PMOS 2.5 and 2.75 times the NMOS, which centres the
+* complementary skew (i_n's fall against i_p's rise): -5 to +7 ps over the
+* five corners into 10 fF; lo_phase's hand-offs take it as gap where it is
+* positive, as overlap where negative
+XP3   o3   z    vdd  vdd    sg13_lv_pmos  w=1.25u l=0.13u ng=1
+XN3   o3   z    vss  vss    sg13_lv_nmos  w=0.5u  l=0.13u ng=1
+XP4   out  o3   vdd  vdd    sg13_lv_pmos  w=2.75u l=0.13u ng=1
+XN4   out  o3   vss  vss    sg13_lv_nmos  w=1u    l=0.13u ng=1
 .ends lo_level1

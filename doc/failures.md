@@ -314,7 +314,7 @@ left files named `lo)` and `hi)` in the run folder.
 Cause: `>` and `<` are output redirection in ngspice's control language.
 Fix: `gt` and `lt`.
 
-## LO divider: level conversion dead at ss, 1.08 V (open; three attempts)
+## LO divider: level conversion dead at ss, 1.08 V (mended by the fourth attempt)
 Seen: at ss_cold and ss_hot the divider's CML latches toggle (+/-0.33 V at ss_cold) but
 its CMOS outputs do not: lo_phase fails at ss_cold (a switch never turns on) and reads
 78 to 82% duty at ss_hot; powerup_iq finds one divider edge after the release at both.
@@ -343,22 +343,69 @@ Attempts, each run at the five corners with lo_phase (`signoff sim ... lo_phase`
    I- only 31% and Q 31% and 45% (the two single-ended chains of a pair part ways); at
    ss_hot the pre-amplifier swung only 0.27 V; at tt the overlap rose to 19.8 ps and Q
    lagged I by 94.9 degrees.
-Best: attempt 1, which is in the cell. The rows of the quadrature channel that need the
-divider's outputs at ss (function_iq, divider_startup, the lo_phase rows, powerup_iq's
-balance, settle and step rows) stand on signoff/pending with these attempts. The next
-lever not tried: a fully differential CML-to-CMOS stage whose output swing is set by a
-current into cross-coupled PMOS loads with its own common-mode feedback, or a larger
-CML swing from the latches (more current), either against the 0.3 mA line.
-Since then (scratch runs of lo_phase at ss_cold, ss_hot and tt, not a full attempt at
-five corners): the AC-coupled pre-amplifier (150 uA, 5.3 kohm) into a DCVSL latch a
-channel, whose two outputs are complementary by construction. With NMOS inputs the
-pre-amplifier's low level (0.45 to 0.53 V at tt) left both pull-downs on and the latch
-fought itself (tt duty 42 to 86%); with PMOS inputs (off at vdd at every corner) and a
-0.3 um NMOS cross pair the latch never flipped at ss_cold or tt. Cause found on the way:
-the pre-amplifier's coupled gates start the release 0.16 V apart (the hold leaves the
-CML static at full swing) and close only to 30 mV 7 ns later, so the pair runs off
-balance for the whole short bench. A coupled stage after the hold needs its gates
-shorted together while div_rst is high.
+4. A DC-coupled pre-amplifier a channel ahead of four-stage coupled chains (the cell in
+   ip/lo_divider.sp). Scratch runs first tried the pre-amplifier AC-coupled into a DCVSL
+   latch a channel (outputs complementary by construction): with NMOS inputs its low
+   level (0.45 to 0.53 V at tt) left both pull-downs on and the latch fought itself; with
+   PMOS inputs and a 0.3 um NMOS cross pair it never flipped. On the way: AC-coupled
+   pre-amplifier gates start the release 0.16 V apart (the hold leaves the CML static at
+   full swing) and close only to 30 mV 7 ns later, so the pair runs off balance for the
+   whole short bench; DC-coupled on the CML outputs it starts balanced. Then, with a
+   DC-coupled 200 uA pre-amplifier into the three-stage chains of attempt 3, every output
+   reached full levels at ss_cold and ss_hot (duty 43 to 49%), at 1.50 mA for divider and
+   conversion at tt against 0.93 before. Trimmed: 100 or 112 uA pre-amplifiers and 1 um
+   biased inverters lost ss_hot (0.77 to 0.95 V highs, 41% duty); an unfooted output
+   inverter on the biased stage read it off-centre (61 and 73% duty at ss); a weak
+   cross-coupled pair between complementary chains latched at ss_hot. Three stages leave
+   one PMOS-against-NMOS delay in the complementary skew (i_n's fall against i_p's rise),
+   which moved from -6 ps at ss_hot to +11 ps at ff_cold; four stages with footers twice
+   the NMOS's width hold it at -5 to +7 ps. Last, the chains fed from a held swing took 4
+   to 5 ns after the release to recentre at ss_cold: in hold the pre-amplifier's tail now
+   opens and half its current flows into each load, so its outputs sit at their running
+   mean and the chains, running in hold, keep their running charge (steady within 3.5 ns
+   at ss_cold, 1.9 ns at tt, in a bench of the divider alone into 10 fF loads).
+   Cost: level conversion 0.77 mA at tt before the latches went from 0.3 to 0.25 mA
+   (level_current stays open against its 0.3 mA line).
+Found with it: at ss, 1.08 V lo_phase itself swallowed the 100 ps pulse even from ideal
+rail-to-rail inputs with 30 ps edges (phases peaking at 0.38 V at ss_cold, 0.48 V at
+ss_hot), so the channel needed both blocks mended ('LO phases: the pulse swallowed at ss').
+Kept: attempt 4, in the cell.
+
+## LO phases: the pulse swallowed at ss, 1.08 V
+Seen: from ideal I and Q (rail to rail, 30 ps edges) the phase cell's phases
+peaked at 0.38 V at ss_cold and 0.48 V at ss_hot; no switch turned on and the
+phase bench gave no figures. At tt the same cell gave 27.8% duty, 11 ps overlap.
+Cause: at ss, 1.08 V a fanout-of-4 inverter takes 85 ps (55 ps at tt). The
+NAND-NAND-inverter-inverter chain, sized to the 1.45 mA line, had first stages
+whose edges took 70 ps and more (the first NAND's stack fell in 70 ps, the
+second NAND rose slower), so the 100 ps pulse shrank at each stage.
+Tried on the way (ideal inputs): inverter-AOI21-inverter with the inputs
+buffered, 1.6 mA at tt and the pulse still lost at ss (8% duty); NAND-
+inverter-inverter-NAND with the hold in the last stage, 1.5 to 1.6 mA, the
+pulse lost at ss or 70 to 100 ps of overlap; buffered inputs into NAND-NAND
+with the hold in the last stage met the rows (five runs) at 1.38 mA, but
+the phases peaked at 0.98 V at ss_cold and the hand-off spread over 14 ps of
+the rows' 20.
+Fix: three gates. An input NAND(x, rstb) a line, shared by the two phases
+that use it, forces both NAND inputs high in hold, which takes the hold out of
+the phase path and off the line; then NAND(A, B) and an inverter into the
+line. Every stage starts a phase on its strong edge and ends it on the weaker
+one, and the input NAND's foot is wide, since a narrow one slows the ending
+edge more at 1.08 V than at 1.32 V (4.5 um: 14.5 ps of spread, 6 um: 12.6).
+Ideal inputs of 30 and 50 ps at the five corners: duty 24.4 to 27.6%,
+overlap at most 10.4 ps (ss_cold), gap at most 2.3 ps (ff_cold), phases at
+1.03 V at ss_cold; lo_phase with the divider: tt 4.7 ps, ff_hot
+12.0 ps, ff_cold 1.1 ps; 1.39 mA (lo_current, tt), 0.03 mA under the old cell.
+Then with the fourth level conversion at ss (lo_phase bench): the phases narrowed over
+nanoseconds and stopped for 2 ns at ss_cold. The core's tail units share vn_bias with
+the divider; at ss, -20 C vn_bias sits under the threshold, so a mV is a few % of every
+divider current, and the tail's drain kicks closed a loop through the level conversion
+and the phases (pre-amplifier level drifting, phases narrowing, switch sources falling
+and kicking vn_bias further). Run on its own copy of the bias, the divider held steady.
+Fix: vn_bias into lo_divider through a local filter, 20 kohm and 0.9 pF; lo_phase at
+ss_cold: overlap 8.7 ps. At ss_hot the hand-offs take the level conversion's
+complementary skew as gap: with 100 uA pre-amplifiers (i_n falling 10 ps after i_p rose)
+the gap grew to 28 ps and the phases collapsed the same way; 125 uA keeps it in the row.
 
 ## Quadrature core: RF-pair headroom with rail-to-rail phases (open; three attempts)
 Seen: core_op_iq (ideal 25% phases, 30 ps edges, rail to rail) gives the RF pair
