@@ -147,7 +147,7 @@ set wr_vecnames
 wrdata follower.txt fr h_re h_im
 
 * the RF transfer at the frozen LO state, up to compression
-dc Vrd -0.4 0.4 0.01
+dc Vrd -0.4 0.4 0.005
 let vg = v(rd)
 let di = i(Vs1p) - i(Vs1n)
 wrdata transfer.txt vg di

@@ -59,19 +59,17 @@ XMN3  vn_sink  vn_sink  vss    vss   sg13_lv_nmos w=8u   l=0.5u  ng=2
 XCsk  vn_sink  vss                   cap_cmim     w=20u  l=20u
 XMS4  vn_sink  en_b     vss    vss   sg13_lv_nmos w=1u   l=0.13u ng=1
 
-* vb_rf replica, one RF finger at the pair's density, 75 uA: half of bias's
-* (two fingers, 150 uA, there to charge the 12 pF of RF coupling at
-* power-up, which the fast start copy below does here). Resistors twice
-* bias's: the 4.2 kohm under it stands for the tail's Vds, 2.8 kohm of it
-* rsil for the temperature split of headroom between RF pair and tail
-XMP3  vb_rf    vp_bleed vdd    vdd   sg13_lv_pmos w=12u  l=1u    ng=3
-XMN4  vb_rf    vb_rf    rf_t   vss   sg13_lv_nmos w=8u   l=0.13u ng=1
-XRrf  rf_t     rf_s     vss          rppd         w=2u   l=11u   b=0
-XRrs  rf_s     rf_e     vss          rsil         w=1u   l=392u  b=0
+* vb_rf replica, two RF fingers at the pair's density, 150 uA (as bias: the
+* 2.1 kohm under it stands for the tail's Vds, 1.4 kohm of it rsil for the
+* temperature split of headroom between RF pair and tail)
+XMP3  vb_rf    vp_bleed vdd    vdd   sg13_lv_pmos w=24u  l=1u    ng=6
+XMN4  vb_rf    vb_rf    rf_t   vss   sg13_lv_nmos w=16u  l=0.13u ng=2
+XRrf  rf_t     rf_s     vss          rppd         w=4u   l=11u   b=0
+XRrs  rf_s     rf_e     vss          rsil         w=1u   l=196u  b=0
 * en switch at the foot: no current while vb_rf sits at vdd with en low; its
-* 60 ohm (4.5 mV at 75 uA) is taken off the rsil (392 um, not twice bias's
-* 200), so vb_rf stays within 1 mV of the single channel's (core_op_iq, core_op)
-XMS6  rf_e     en       vss    vss   sg13_lv_nmos w=12u  l=0.13u ng=3
+* 30 ohm (4.5 mV at 150 uA) is taken off the rsil (196 um, not bias's 200),
+* so vb_rf stays within 1 mV of the single channel's (core_op_iq, core_op)
+XMS6  rf_e     en       vss    vss   sg13_lv_nmos w=24u  l=0.13u ng=6
 XCrf  vb_rf    vss                   cap_cmim     w=30u  l=30u
 * en low: vb_rf and the RF gates to vdd (see the header)
 XMS5  vb_rf    en       vdd    vdd   sg13_lv_pmos w=2u   l=0.13u ng=1
@@ -112,7 +110,7 @@ XMN2b vpy      vngx     vss    vss   sg13_lv_nmos w=40u  l=0.5u  ng=10
 XMT9  vp_bleed fs       vpx    vss   sg13_lv_nmos w=2u   l=0.13u ng=1
 XMT10 vp_bleed fs_b     vpx    vdd   sg13_lv_pmos w=4u   l=0.13u ng=1
 
-* fast start copy of the vb_rf replica, 6 units: 450 uA more for the 12 pF of
+* fast start copy of the vb_rf replica, 3 units: 450 uA more for the 12 pF of
 * RF coupling (the 6.4 kohm shorted above) and a third of the line's
 * impedance. Its PMOS gate takes vp_bleed while div_rst is held, vdd after.
 XMW2  vpg      fs_b     vp_bleed vdd sg13_lv_pmos w=2u   l=0.13u ng=1
