@@ -475,3 +475,38 @@ on-time against Q's sets the gain error, about 0.03 dB a ps. Seed 1: phases 104 
 wide against 121.5 ps nominal, +0.94 dB.
 Fix: open. Larger level-conversion devices (about 6x area; +0.7 mA at the same L) or an
 I/Q gain trim (with the gain trimmed to 0.1 dB the phase error leaves at least 31.6 dB).
+Since (mismatch_iq, 30 seeds at tt, each in the run named): the pre-amplified level
+conversion (attempt 4 of "level conversion dead at ss"), whose chains see ~0.9 V of
+swing and turn faster, with the old lo_phase: 25.8 dB at the worst seed, gain error sigma
+0.45 dB, phase 0.82 deg (met; a build run before the three-gate lo_phase); with the
+three-gate lo_phase: 21.0 dB at the worst seed, one seed of 30 under 25 dB (the sign-off
+run of commit cd625a6). Open: an I/Q gain trim from the register's spare bits.
+
+## Quadrature channel: power over 7.5 mW (open)
+Seen: powerup_iq at tt gives 7.64 mW against the specification's 7.5 mW, once the level
+conversion works at ss (0.78 mA against the 0.33 mA of the converter that did not).
+Cause: the pre-amplifiers (2 x 125 uA) and four class-A chains that switch at ss, 1.08 V.
+Attempts, each with the divider alone into 10 fF at five corners and then lo_phase:
+1. Divider latches at 0.25 mA in 1.44 kohm (kept, -0.09 mA), then 0.225 and 0.2 mA: at
+   ss_hot the outputs' duty rose to 54 to 55% with irregular edges.
+2. Pre-amplifiers at 112 and 100 uA: 100 uA left i_n falling 10 ps after i_p rose at
+   ss_hot, a 28 ps gap in lo_phase there; 150 uA gave 5.3 ps (over the 5 ps row).
+3. bias_iq's lines: vb_if from one unit in twice the resistor (kept, -12.5 uA); vb_rf
+   from one finger at 75 uA with its fast-start copy scaled to match: iq_bias_start went
+   to 110.5 ns at ss_cold (row 110 ns), so vb_rf is back at 150 uA. Biased inverters of 1
+   and 1.25 um lost ss_hot.
+Best: 7.547 mW with vb_rf at 75 uA (sign-off run of commit cd625a6), not kept. Levers
+left: narrower switches (less phase current, but less RF-pair headroom, already short), a
+Q-off mode beyond the specification.
+
+## Quadrature channel: device-voltage bound over 1.65 V at ff_cold (open)
+Seen: stress_iq's bound, the highest node less the lowest over the whole body, is
+1.693 V at ff_cold (1.51 V with the four-gate lo_phase).
+Cause: at the release a three-gate phase NAND drops both its gates at once (in hold the
+input NANDs hold all four lines high), and its stack node, left floating, is kicked to
+-0.28 V through the gates' capacitance. The bound takes that node against the highest
+node (an input line at 1.41 V). The device above it sees Vds 1.60 V, Vgs 0.29 V and Vgd
+1.31 V at that instant (same run, stress.raw), all within the kit's ratings, but the
+bound does not tell devices apart.
+Fix: open. A per-device figure in stress_iq (each MOS's terminal voltages from the run's
+netlist), or a hold that releases a NAND's two gates at different times.
