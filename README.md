@@ -34,7 +34,8 @@ gates brought out so that the noise bench can freeze the LO.
 ## 2. Results
 
 The figures below come from `signoff run signoff/mixer.toml` and
-`signoff run signoff/core.toml`, as `make test` runs them, on 2026-12-24, at the five
+`signoff run signoff/core.toml` as `make test` runs them, in the CI run of commit
+e47b906 on 2026-12-24 (`.ci/run` on a fresh clone with an empty HOME), at the five
 corners of the specification. The core (RF pair, quad, bleed and tail) is simulated from
 its drawn layout (layout/mixer_core.py), extracted with its wiring capacitance; the other
 blocks are schematic netlists. Noise is an estimate from .noise at frozen LO states,
@@ -43,19 +44,19 @@ because ngspice has no periodic noise analysis.
 | row | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | supply, temperature | | 1.2 V, 27 C | 1.08 V, -20 C | 1.08 V, 85 C | 1.08 V, 85 C | 1.32 V, -20 C |
-| conversion gain, 20 mV RF (dB) | >= 3 | 6.55 | 8.05 | 5.27 | 4.25 | 6.80 |
-| gain after power-up from zero (dB) | >= 3 | 6.41 | 7.91 | 5.15 | 4.14 | 6.67 |
-| input 1 dB compression (mV peak diff.) | >= 80 | 125.5 | 109.4 | 133.6 | 137.2 | 118.4 |
-| input-referred noise at 100 MHz (nV/rtHz) | <= 6 | 4.25 | 3.69 | 4.90 | 5.09 | 3.86 |
-| total power, LO and RF running (mW) | <= 7.5 | 5.23 | | | | |
-| model: conversion gain, 20 mV RF (dB) | >= 3 | 6.19 | 7.69 | 4.97 | 4.02 | 6.45 |
-| model against transistors (dB) | <= 1 | 0.35 | 0.36 | 0.30 | 0.23 | 0.35 |
-| stretch: gain (dB) | >= 6 | met | met | 5.27, missed | 4.25, missed | met |
-| stretch: noise (nV/rtHz) | <= 4 | 4.25, missed | | | | |
+| conversion gain, 20 mV RF (dB) | >= 3 | 6.73 | 8.05 | 5.32 | 4.57 | 7.08 |
+| gain after power-up from zero (dB) | >= 3 | 6.57 | 7.90 | 5.19 | 4.44 | 6.92 |
+| input 1 dB compression (mV peak diff.) | >= 80 | 124.6 | 109.4 | 134.3 | 135.5 | 120.9 |
+| input-referred noise at 100 MHz (nV/rtHz) | <= 6 | 4.20 | 3.68 | 4.88 | 4.99 | 3.79 |
+| total power, LO and RF running (mW) | <= 7.5 | 5.22 | | | | |
+| model: conversion gain, 20 mV RF (dB) | >= 3 | 6.39 | 7.71 | 5.03 | 4.35 | 6.72 |
+| model against transistors (dB) | <= 1 | 0.34 | 0.34 | 0.29 | 0.22 | 0.37 |
+| stretch: gain (dB) | >= 6 | met | met | 5.32, missed | 4.57, missed | met |
+| stretch: noise (nV/rtHz) | <= 4 | 4.20, missed | | | | |
 
 The mismatch rows come from 30 fixed seeds at tt: the LO leakage at the IF outputs is
-1.86 mV at its worst seed (limit 5 mV), and the IF DC offset lies within -7.2 and
-+9.3 mV at mean +/- 3 sigma (limit +/- 15 mV). The model rows come from the model bench
+1.80 mV at its worst seed (limit 5 mV), and the IF DC offset lies within -7.5 and
++8.3 mV at mean +/- 3 sigma (limit +/- 15 mV). The model rows come from the model bench
 (benches/model.py), which at each corner runs the blocks, fits the Verilog-A model's
 parameters to them (model/mixer.va, mixer/model_fit.py), and runs the model and the
 transistors alike. The IP's datasheet, with its curves and the model's records, is
@@ -65,25 +66,24 @@ The project's own rows, at their worst corner in the same run:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| core_rf_headroom: RF pair Vds over Vdsat at the LO crossing | >= 0.05 V | 0.070 V | ss_cold |
-| core_tail_headroom: tail Vds over Vdsat | >= 0.05 V | 0.069 V | ss_hot |
+| core_rf_headroom: RF pair Vds over Vdsat at the LO crossing | >= 0.05 V | 0.061 V | ss_hot |
+| core_tail_headroom: tail Vds over Vdsat | >= 0.05 V | 0.068 V | ss_hot |
 | lo_drive_swing: peak differential LO at the quad gates | >= 500 mV | 534 mV | ss_hot |
 | lo_crossing: quad gates' crossing level | 44 to 56 % | 46.9 % | ss_cold |
 | lo_edge_speed: slowest quad gate edge, 10-90 % | <= 120 ps | 104 ps | ss_cold |
 | lo_edges_alike: quad gate rise over fall | <= 1.3 | 2.13, missed | ss_cold |
-| device_stress: largest device voltage, core and LO buffer | <= 1.65 V | 1.584 V | ff_cold |
+| device_stress: largest device voltage, core and LO buffer | <= 1.65 V | 1.538 V | ff_cold |
 | if_sink_headroom: follower sink Vds over Vdsat | >= 100 mV | 217 mV | ss_cold |
-| settle: AC-coupled nodes at the power-up window | <= 5 mV | 0.91 mV | ss_cold |
+| settle: AC-coupled nodes at the power-up window | <= 5 mV | 1.00 mV | ss_cold |
 | noise_frozen_state: off switch share in the frozen state | <= 2 % | 0.002 % | ff_hot |
-| model_own_gain: the model's own gain, 20 mV RF | >= 3 dB | 4.02 dB | ff_hot |
+| model_own_gain: the model's own gain, 20 mV RF | >= 3 dB | 4.35 dB | ff_hot |
 | core_gain (signoff/core.toml): the extracted core alone | >= 5.2 dB | 5.98 dB | ff_hot |
 
 The verdict of the mixer's run is SIGNOFF OPEN: lo_edges_alike is not met and stands on
 the pending list below, out of reach after three attempts whose records the row names
 (out_of_reach; doc/attempts/lo_edges_alike/, made by doc/attempts/run.sh); so do the
-quadrature channel's open rows (section 2a) and the control register's three flow rows,
-whose flow is not built yet. Its two
-planted circuit faults are caught: a follower sink's gate on the wrong line by
+quadrature channel's open rows (section 2a), each with its attempts. Its two
+planted circuit faults and the control register's (section 2a) are caught: a follower sink's gate on the wrong line by
 if_sink_headroom, and the bleed drawn three times as wide, which starves the quad, by
 model_own_gain. The core's run is SIGNOFF PASS: no DRC
 error in the kit's deck, LVS match, 1660 um2, and its planted layout fault (a quad gate
@@ -93,15 +93,23 @@ the core. Where the gain goes, corner by corner, is in doc/gain_budget.md; the c
 between and beside the specification's five are in doc/crossings.md; the design review
 and its repairs are in doc/design_review.rst.
 
-The whole CI run (`.ci/run` on a fresh clone of commit 78dbde9 with an empty HOME:
-set-up, unit tests, layout, the model, rules and both sign-offs, the quadrature channel
-in) took 825 s on 8 cores, the figures above being those of its sign-off runs. Each
-bench's run time in that run, the longest of its corners, from the file times of its run
-folders (build/signoff/mixer/spec/BENCH/CORNER): powerup 172 s, powerup_iq 217 s,
-model 153 s, compression 150 s, bias_start_iq 61 s, noise 51 s, stress 40 s,
-conversion 38 s, mismatch 23 s a seed, lo_phase 20 s, power 19 s, lo_current 17 s,
-powerdown_iq 15 s, stress_iq 13 s, core_op 11 s, lo_drive 6 s, core_op_iq 2 s, and
-logic, ctrl_smoke and if_follower 1 s or less.
+The whole CI run (`.ci/run` on a fresh clone of commit e47b906 with an empty HOME:
+set-up, unit tests, layout, the model, rules and both sign-offs, the quadrature channel,
+its mismatch run and the register's flow in) took 954 s on 8 cores, the figures above
+being those of its sign-off runs. Each bench's run time in that run, the longest of its
+corners, from the file times of its run folders (build/signoff/mixer/spec/BENCH/CORNER):
+powerup_iq 257 s, model 162 s, powerup 161 s, compression 136 s, bias_start_iq 63 s,
+flow 54 s, noise 50 s, stress 43 s, conversion 35 s, mismatch_iq 32 s a seed, lo_phase
+23 s, lo_current 22 s, mismatch 18 s a seed, power 18 s, powerdown_iq 15 s, stress_iq
+14 s, core_op 10 s, lo_drive 7 s, core_op_iq 2 s, and logic, ctrl_smoke and if_follower
+1 s or less.
+
+The stretch rows: vb_q, the quad gates' bias, now sits no higher than a copy of the
+switch source level that the RF pair needs plus a switch Vgs (ip/bias.sp), 38 mV under
+vdd at ss_cold and 52 to 82 mV elsewhere; it gave 0.3 dB at ff_hot and 0.2 dB at tt. Three
+such trackers were run at the five corners (doc/attempts/stretch/, doc/failures.md); an
+ideal source swept over vb_q shows that no vb_q reaches 6 dB at ff_hot within the
+core_rf_headroom row, and that ss_hot is short of gm, not of switch headroom.
 
 ## 2a. The quadrature channel, mixer_iq
 
@@ -112,9 +120,10 @@ control register (rtl/ctrl.sv, SystemVerilog) sets its enable and holds the divi
 the analog benches it runs in Icarus through ngspice's d_cosim (ip/ctrl.sp).
 
 ```
- lo_p,lo_n (5 GHz) -> lo_input -> lo_divider (CML toggle, level conversion) -> i,q (2.5 GHz)
-                   -> lo_phase (ph0 = I.~Q, ph90 = I.Q, ph180 = ~I.Q, ph270 = ~I.~Q,
-                                rail-to-rail drivers; all four high while div_rst) --+
+ lo_p,lo_n (5 GHz) -> lo_input -> lo_divider (CML toggle; pre-amplifiers and coupled
+                                 chains to CMOS levels) -> i_p,i_n,q_p,q_n (2.5 GHz)
+                   -> lo_phase (ph0 = I.~Q, ph90 = I.Q, ph180 = ~I.Q, ph270 = ~I.~Q in
+                                three gates; all four high while div_rst) ----------+
                                                                                      v
  rf_p,rf_n -> rf_input -> mixer_core_iq (tail, RF pair, bleed, 8 switches) -> ifc_ip,in,qp,qn
                           if_load_iq (1.6 kohm) x2 -> if_buffer x2 -> if_ip,if_in,if_qp,if_qn
@@ -143,41 +152,66 @@ powerup_iq bench does exactly that from zero supply, with the LO started once en
 written, and measures a 20 ns window 20 ns after the release.
 
 Results from the sign-off run (`signoff run signoff/mixer.toml`) of the CI run of
-commit 78dbde9 on 2026-12-24, all blocks of mixer_iq as schematic netlists; an empty cell
-is a run that gave no figure (the divider's outputs at ss) or a row judged at tt only:
+commit e47b906 on 2026-12-24, all blocks of mixer_iq as schematic netlists; an empty cell
+is a row judged at tt only:
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| function_iq: I / Q gain from power-up, 20 mV RF (dB) | >= 3 | 9.40 / 9.41 | no I output | no I output | 7.16 / 7.17 | 9.54 / 9.53 |
-| iq_phase_balance: Q against I less 90 deg (deg) | <= 2 | 0.07 | | | 0.12 | 0.10 |
-| iq_gain_balance (dB) | <= 0.3 | 0.003 | | | 0.008 | 0.008 |
-| divider_startup (ns) | <= 10 | 0.97 | | | 1.27 | 0.90 |
-| iq_settle: AC-coupled nodes in the window (mV) | <= 5 | 2.79 | | | 3.77 | 2.99 |
-| iq_release_step: IF outputs across the release (mV) | <= 10 | 4.08 | | | 4.44 | 4.11 |
-| iq_power (mW) | <= 7.5 | 7.32 | | | | |
-| iq_powerdown: supply current, en low (uA) | <= 20 | 0.40 | 0.01 | 1.04 | 15.7 | 0.27 |
-| iq_bias_start: en to the lines within 5 mV (ns) | <= 110 | 81.6 | 100.4 | 94.8 | 71.1 | 62.8 |
-| lo_phase duty, shortest / longest (%) | 22 to 29 | 28.2 / 28.3 | fails | fails | 25.7 / 25.9 | 24.3 / 24.3 |
-| lo_phase_overlap / gap at the switch threshold (ps) | <= 15 / <= 5 | 13.0 / 0 | | | 3.3 / 0 | 0 / 2.9 |
-| lo_off_share (%) | <= 2 | 1e-11 | | | 6e-8 | 2e-14 |
-| lo_quadrature: Q lag (deg) | 88 to 92 | 89.96 | | | 89.96 | 89.92 |
-| iq_device_stress: node voltage span (V) | <= 1.65 | 1.41 | 1.35 | 1.31 | 1.29 | 1.51 |
+| function_iq: I / Q gain from power-up, 20 mV RF (dB) | >= 3 | 9.29 / 9.31 | 0.99 / 1.15, missed | -63.7 / -48.8, missed | 7.32 / 7.34 | 9.52 / 9.51 |
+| iq_phase_balance: Q against I less 90 deg (deg) | <= 2 | 0.11 | 0.85 | 30.7, missed | 0.04 | 0.08 |
+| iq_gain_balance (dB) | <= 0.3 | 0.021 | 0.162 | 14.9, missed | 0.021 | 0.018 |
+| divider_startup (ns) | <= 10 | 0.56 | 2.70 | 1.86 | 0.55 | 0.53 |
+| iq_settle: AC-coupled nodes in the window (mV) | <= 5 | 1.20 | 5.34, missed | 48.6, missed | 1.98 | 1.61 |
+| iq_release_step: IF outputs across the release (mV) | <= 10 | 6.94 | 15.9, missed | 168, missed | 5.87 | 5.53 |
+| iq_power (mW) | <= 7.5 | 7.64, missed | | | | |
+| iq_powerdown: supply current, en low (uA) | <= 20 | 0.43 | 0.0007 | 1.12 | 16.9 | 0.23 |
+| iq_bias_start: en to the lines within 5 mV (ns) | <= 110 | 81.5 | 100.4 | 94.7 | 71.0 | 62.7 |
+| lo_phase duty, shortest / longest (%) | 22 to 29 | 26.1 / 26.1 | 26.9 / 27.2 | 24.0 / 24.0 | 28.0 / 28.0 | 25.3 / 25.4 |
+| lo_phase_overlap / gap at the switch threshold (ps) | <= 15 / <= 5 | 4.4 / 0 | 8.7 / 0 | 0 / 4.1 | 12.0 / 0 | 1.6 / 0 |
+| lo_off_share (%) | <= 2 | 2e-11 | 7e-11 | 9e-6 | 3e-8 | 6e-15 |
+| lo_quadrature: Q lag (deg) | 88 to 92 | 89.95 | 90.01 | 89.96 | 89.95 | 89.90 |
+| iq_device_stress: node voltage span (V) | <= 1.65 | 1.63 | 1.61 | 1.48 | 1.39 | 1.69, missed |
 | iq_rf_headroom: RF pair over Vdsat (V) | >= 0.05 | -0.010 | -0.069 | -0.067 | -0.060 | 0.148 |
 | iq_tail_headroom (V) | >= 0.05 | 0.152 | 0.099 | 0.057 | 0.110 | 0.170 |
 
-Benches: powerup_iq (function, balance, start, settle, step, power), powerdown_iq,
-bias_start_iq, lo_phase, stress_iq, core_op_iq. At tt the divider draws 0.590 mA with its
-input stage (line 0.8 mA), its level conversion 0.327 mA (line 0.3 mA, missed) and the
-phases 1.418 mA into the real switch gates (line 1.45 mA), all from lo_current. The
-register's bench in Icarus (`logic`) counts 0 failed checks and 0 unknown outputs after
-reset; in d_cosim (`ctrl_smoke`) the register sets its outputs right after reset and
-three writes; its planted fault (the word shifted in LSB first) is caught by the logic
-bench.
+Mismatch, 30 fixed seeds at tt from the held state (mismatch_iq, same run): LO leakage at
+the I output 3.25 mV and at Q 2.86 mV at the worst seed (limit 5 mV); the offsets of I
+within -8.8 and +10.6 mV and of Q within -7.7 and +10.0 mV at mean +/- 3 sigma (limit
++/- 15 mV); image rejection from the I/Q gain and phase errors 21.1 dB at the worst seed
+(limit 25 dB, missed at one seed of 30; the next lowest 28.1 dB).
 
-At ss_cold and ss_hot the channel does not work yet: the divider's CML latches toggle,
-but its level conversion to CMOS does not reach logic levels at ss, 1.08 V, where
-Vtn + |Vtp| is about the supply (doc/failures.md, three attempts). Those rows stand on
-the pending list, as does the RF pair's headroom with rail-to-rail switch gates.
+Benches: powerup_iq (function, balance, start, settle, step, power), powerdown_iq,
+bias_start_iq, lo_phase, stress_iq, core_op_iq, mismatch_iq. At tt the divider draws
+0.498 mA with its input stage (line 0.8 mA), its level conversion 0.784 mA (line 0.3 mA,
+missed) and the phases 1.387 mA into the real switch gates (line 1.45 mA), all from
+lo_current. The register's bench in Icarus (`logic`) counts 0 failed checks and 0
+unknown outputs after reset; in d_cosim (`ctrl_smoke`) the register sets its outputs
+right after reset and three writes; its planted fault (the word shifted in LSB first) is
+caught by the logic bench.
+
+The control register goes through the kit's stock OpenROAD flow by one script
+(flow/run.sh, settings in flow/config.mk and flow/ctrl.sdc): yosys with read_slang,
+floorplan, placement, clock tree and routing with the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty. benches/flow.sh times the routed netlist one corner at a time in
+OpenSTA with a 5% early and late derate, and runs the register's bench on the final
+netlist with the kit's cell models (zero delay). In the same run: 0 routing DRC
+violations, 0 antenna violations, 0 unrouted nets; setup slack 1.59 ns (slow corner),
+hold slack 0.132 ns (fast corner); 30 cells (7 flip-flops) in a 3375 um2 core; the
+gate-level bench 0 failures and 0 unknown outputs; the flow took 53 s.
+
+![Routed control register](doc/register_layout.png)
+
+doc/register_layout.png: the routed register in its 100 x 100 um die with its power ring,
+drawn by tools/plot_register.py from the flow's final GDS.
+
+What does not work yet: at ss, 1.08 V the channel's gain is lost. The divider's level
+conversion now reaches logic levels at every corner (a DC-coupled pre-amplifier ahead of
+four-stage coupled chains), and the phase bench meets every row at the five corners; but
+at ss_cold the RF pair runs in triode under rail-to-rail switch gates (iq_rf_headroom),
+which leaves 1 dB, and at ss_hot the phases' 4 ps hand-off gap grows, with the whole
+channel's bias and RF, until the phases stop. The power at tt is 0.14 mW over the
+specification's 7.5 mW, and the device-voltage bound 0.04 V over 1.65 V at ff_cold. Each
+stands on the pending list with its attempts (doc/failures.md).
 
 ## 3. Use
 
@@ -192,6 +226,13 @@ window:
 
 ```
 make iq CORNER=tt
+```
+
+and the control register through the kit's stock OpenROAD flow, with its picture
+(about a minute):
+
+```
+make flow
 ```
 
 Run the tests: the unit tests, the layout rules on the drawn core and then the whole
@@ -225,7 +266,8 @@ bench current at every corner.
 The project needs ngspice 45 with OSDI, OpenVAF (the model, compiled by `make build`),
 the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module (the core's layout
 and the layout rules), Icarus Verilog 13 (the control register's bench, and d_cosim's
-Icarus in the analog benches), Python 3, and
+Icarus in the analog benches), Yosys, OpenROAD and OpenSTA with the kit's stock
+OpenROAD flow in `$FLOW_HOME` (platform ihp-sg13g2; the register's flow), Python 3, and
 `signoff`, the project's sign-off tool, which runs the benches at every corner, runs the
 kit's DRC and an LVS of the drawn core, extracts it, and holds each figure to the
 specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
@@ -234,25 +276,18 @@ SIGNOFF OPEN means that everything that failed is on the pending list,
 
 ```
 mixer:spec:lo_edges_alike       quad gate rise is 1.81-2.13 times its fall (2.13 at ss_cold, lo_drive): the rise is a resistive pull-up against the turning-on switch's larger load. Out of reach after three attempts, each rerun at the five corners and recorded in doc/attempts/lo_edges_alike/ (doc/failures.md): a PMOS cross-coupled pair; input-gated PMOS pull-ups; feed-forward caps from the opposite input. None held the ratio under 1.3 at all five corners, and wherever it fell the fall had slowed. Earlier tries: more tail current with lower loads up to 2.1 mA, pair 24-72u, coupling caps 0.38-1.3 pF.
-crossing_ff_lv_hot_rf_headroom  crossings (doc/crossings.md): at ff, 1.08 V, 85 C with typical resistors the RF pair has 33 mV over its Vdsat at the LO crossing (row core_rf_headroom, 0.05 V); the tail mirror gives 1.28 mA there instead of 1.2 mA and the typical replica resistor gives the tail 147 mV, so the split of the headroom between tail and RF pair follows the resistor corner
-crossing_ff_passive_wcs_lo      crossings (doc/crossings.md): ff devices with wcs resistors at 1.08 V, -20 C cross the quad gates at 42.7% (row lo_crossing, 44 to 56%): the larger load resistor slows the rise, as in mixer:spec:lo_edges_alike
-mixer:spec:function_iq              the divider's level conversion gives no CMOS levels at ss, 1.08 V (Vtn + |Vtp| about vdd): at ss_cold and ss_hot the divider's I output does not toggle after the release, so this row fails there; met at tt, ff_hot and ff_cold. Three attempts at five corners in doc/failures.md ('level conversion dead at ss'): class-A self-biased inverters (kept), push-pull stages with a vn_bias-set PMOS current, a vn_bias-fed pre-amplifier or mirror-loaded pairs ahead of the inverters; best: 7.16 dB at ff_hot, 9.40 at tt (powerup_iq)
-mixer:spec:divider_startup          the divider's level conversion gives no CMOS levels at ss, 1.08 V (Vtn + |Vtp| about vdd): at ss_cold and ss_hot the divider's I output does not toggle after the release, so this row fails there; met at tt, ff_hot and ff_cold. Three attempts at five corners in doc/failures.md ('level conversion dead at ss'): class-A self-biased inverters (kept), push-pull stages with a vn_bias-set PMOS current, a vn_bias-fed pre-amplifier or mirror-loaded pairs ahead of the inverters
-mixer:spec:iq_phase_balance         the divider's level conversion gives no CMOS levels at ss, 1.08 V (Vtn + |Vtp| about vdd): at ss_cold and ss_hot the divider's I output does not toggle after the release, so this row fails there; met at tt, ff_hot and ff_cold. Three attempts at five corners in doc/failures.md ('level conversion dead at ss'): class-A self-biased inverters (kept), push-pull stages with a vn_bias-set PMOS current, a vn_bias-fed pre-amplifier or mirror-loaded pairs ahead of the inverters
-mixer:spec:iq_gain_balance          the divider's level conversion gives no CMOS levels at ss, 1.08 V (Vtn + |Vtp| about vdd): at ss_cold and ss_hot the divider's I output does not toggle after the release, so this row fails there; met at tt, ff_hot and ff_cold. Three attempts at five corners in doc/failures.md ('level conversion dead at ss'): class-A self-biased inverters (kept), push-pull stages with a vn_bias-set PMOS current, a vn_bias-fed pre-amplifier or mirror-loaded pairs ahead of the inverters
-mixer:spec:iq_settle                the divider's level conversion gives no CMOS levels at ss, 1.08 V (Vtn + |Vtp| about vdd): at ss_cold and ss_hot the divider's I output does not toggle after the release, so this row fails there; met at tt, ff_hot and ff_cold. Three attempts at five corners in doc/failures.md ('level conversion dead at ss'): class-A self-biased inverters (kept), push-pull stages with a vn_bias-set PMOS current, a vn_bias-fed pre-amplifier or mirror-loaded pairs ahead of the inverters
-mixer:spec:iq_release_step          the divider's level conversion gives no CMOS levels at ss, 1.08 V (Vtn + |Vtp| about vdd): at ss_cold and ss_hot the divider's I output does not toggle after the release, so this row fails there; met at tt, ff_hot and ff_cold. Three attempts at five corners in doc/failures.md ('level conversion dead at ss'): class-A self-biased inverters (kept), push-pull stages with a vn_bias-set PMOS current, a vn_bias-fed pre-amplifier or mirror-loaded pairs ahead of the inverters
-mixer:spec:lo_phase_duty_min        the divider's level conversion gives no CMOS levels at ss, 1.08 V (Vtn + |Vtp| about vdd): at ss_cold and ss_hot the divider's I output does not toggle after the release, so this row fails there; met at tt, ff_hot and ff_cold. Three attempts at five corners in doc/failures.md ('level conversion dead at ss'): class-A self-biased inverters (kept), push-pull stages with a vn_bias-set PMOS current, a vn_bias-fed pre-amplifier or mirror-loaded pairs ahead of the inverters
-mixer:spec:lo_phase_duty_max        the divider's level conversion gives no CMOS levels at ss, 1.08 V (Vtn + |Vtp| about vdd): at ss_cold and ss_hot the divider's I output does not toggle after the release, so this row fails there; met at tt, ff_hot and ff_cold. Three attempts at five corners in doc/failures.md ('level conversion dead at ss'): class-A self-biased inverters (kept), push-pull stages with a vn_bias-set PMOS current, a vn_bias-fed pre-amplifier or mirror-loaded pairs ahead of the inverters; ss_hot 81.9%
-mixer:spec:lo_phase_overlap         the divider's level conversion gives no CMOS levels at ss, 1.08 V (Vtn + |Vtp| about vdd): at ss_cold and ss_hot the divider's I output does not toggle after the release, so this row fails there; met at tt, ff_hot and ff_cold. Three attempts at five corners in doc/failures.md ('level conversion dead at ss'): class-A self-biased inverters (kept), push-pull stages with a vn_bias-set PMOS current, a vn_bias-fed pre-amplifier or mirror-loaded pairs ahead of the inverters; ss_hot 325 ps
-mixer:spec:lo_phase_gap             the divider's level conversion gives no CMOS levels at ss, 1.08 V (Vtn + |Vtp| about vdd): at ss_cold and ss_hot the divider's I output does not toggle after the release, so this row fails there; met at tt, ff_hot and ff_cold. Three attempts at five corners in doc/failures.md ('level conversion dead at ss'): class-A self-biased inverters (kept), push-pull stages with a vn_bias-set PMOS current, a vn_bias-fed pre-amplifier or mirror-loaded pairs ahead of the inverters; ss_hot 21.7 ps
-mixer:spec:lo_off_share             the divider's level conversion gives no CMOS levels at ss, 1.08 V (Vtn + |Vtp| about vdd): at ss_cold and ss_hot the divider's I output does not toggle after the release, so this row fails there; met at tt, ff_hot and ff_cold. Three attempts at five corners in doc/failures.md ('level conversion dead at ss'): class-A self-biased inverters (kept), push-pull stages with a vn_bias-set PMOS current, a vn_bias-fed pre-amplifier or mirror-loaded pairs ahead of the inverters; ss_hot 53%
-mixer:spec:lo_quadrature            the divider's level conversion gives no CMOS levels at ss, 1.08 V (Vtn + |Vtp| about vdd): at ss_cold and ss_hot the divider's I output does not toggle after the release, so this row fails there; met at tt, ff_hot and ff_cold. Three attempts at five corners in doc/failures.md ('level conversion dead at ss'): class-A self-biased inverters (kept), push-pull stages with a vn_bias-set PMOS current, a vn_bias-fed pre-amplifier or mirror-loaded pairs ahead of the inverters
-mixer:spec:level_current            0.327 mA at tt against the 0.3 mA line (lo_current): four class-A inverters at their trip point, a copy each and an output inverter. The attempts on the level conversion (doc/failures.md) drew 0.64 mA (push-pull) and more; none both worked at ss and met 0.3 mA
+crossing_ff_lv_hot_rf_headroom  crossings (doc/crossings.md): at ff, 1.08 V, 85 C with typical resistors the RF pair has 24 mV over its Vdsat at the LO crossing (row core_rf_headroom, 0.05 V); the tail mirror gives 1.28 mA there instead of 1.2 mA and the typical replica resistor gives the tail 146 mV, so the split of the headroom between tail and RF pair follows the resistor corner; vb_q sits 56 mV under vdd there (its copy of the RF pair's needed source level)
+crossing_ff_passive_wcs_lo      crossings (doc/crossings.md): ff devices with wcs resistors at 1.08 V, -20 C cross the quad gates at 42.6% (row lo_crossing, 44 to 56%): the larger load resistor slows the rise, as in mixer:spec:lo_edges_alike
+mixer:spec:function_iq              the channel works at tt, ff_hot and ff_cold but not at ss, 1.08 V (powerup_iq): at ss_cold the gain is 0.99 dB, as the RF pair runs in triode under rail-to-rail switch gates (row iq_rf_headroom, -0.069 V there); at ss_hot lo_phase's hand-offs keep a 4 ps gap (lo_phase bench, gap row met) which, with the whole channel's bias and RF, grows until the phases stop (gain -63 dB). Attempts (doc/failures.md): four level conversions ('level conversion dead at ss', the fourth gives logic levels at every corner), lo_phase in three gates ('the pulse swallowed at ss'), vn_bias filtered into the divider, pre-amplifiers of 100, 125 and 150 uA (100 and 150 widen the ss_hot gap); best: 9.29 dB at tt, 7.32 at ff_hot, 9.50 at ff_cold
+mixer:spec:iq_phase_balance         the channel works at tt, ff_hot and ff_cold but not at ss, 1.08 V (powerup_iq): at ss_cold the gain is 0.99 dB, as the RF pair runs in triode under rail-to-rail switch gates (row iq_rf_headroom, -0.069 V there); at ss_hot lo_phase's hand-offs keep a 4 ps gap (lo_phase bench, gap row met) which, with the whole channel's bias and RF, grows until the phases stop (gain -63 dB). Attempts (doc/failures.md): four level conversions ('level conversion dead at ss', the fourth gives logic levels at every corner), lo_phase in three gates ('the pulse swallowed at ss'), vn_bias filtered into the divider, pre-amplifiers of 100, 125 and 150 uA (100 and 150 widen the ss_hot gap); ss_hot 30.7 deg, the other four corners 0.04 to 0.85 deg
+mixer:spec:iq_gain_balance          the channel works at tt, ff_hot and ff_cold but not at ss, 1.08 V (powerup_iq): at ss_cold the gain is 0.99 dB, as the RF pair runs in triode under rail-to-rail switch gates (row iq_rf_headroom, -0.069 V there); at ss_hot lo_phase's hand-offs keep a 4 ps gap (lo_phase bench, gap row met) which, with the whole channel's bias and RF, grows until the phases stop (gain -63 dB). Attempts (doc/failures.md): four level conversions ('level conversion dead at ss', the fourth gives logic levels at every corner), lo_phase in three gates ('the pulse swallowed at ss'), vn_bias filtered into the divider, pre-amplifiers of 100, 125 and 150 uA (100 and 150 widen the ss_hot gap); ss_hot 14.9 dB, the other four corners 0.02 to 0.16 dB
+mixer:spec:iq_settle                the channel works at tt, ff_hot and ff_cold but not at ss, 1.08 V (powerup_iq): at ss_cold the gain is 0.99 dB, as the RF pair runs in triode under rail-to-rail switch gates (row iq_rf_headroom, -0.069 V there); at ss_hot lo_phase's hand-offs keep a 4 ps gap (lo_phase bench, gap row met) which, with the whole channel's bias and RF, grows until the phases stop (gain -63 dB). Attempts (doc/failures.md): four level conversions ('level conversion dead at ss', the fourth gives logic levels at every corner), lo_phase in three gates ('the pulse swallowed at ss'), vn_bias filtered into the divider, pre-amplifiers of 100, 125 and 150 uA (100 and 150 widen the ss_hot gap); ss_cold 5.34 mV, ss_hot 48.6 mV, the other three corners 1.2 to 2.0 mV
+mixer:spec:iq_release_step          the channel works at tt, ff_hot and ff_cold but not at ss, 1.08 V (powerup_iq): at ss_cold the gain is 0.99 dB, as the RF pair runs in triode under rail-to-rail switch gates (row iq_rf_headroom, -0.069 V there); at ss_hot lo_phase's hand-offs keep a 4 ps gap (lo_phase bench, gap row met) which, with the whole channel's bias and RF, grows until the phases stop (gain -63 dB). Attempts (doc/failures.md): four level conversions ('level conversion dead at ss', the fourth gives logic levels at every corner), lo_phase in three gates ('the pulse swallowed at ss'), vn_bias filtered into the divider, pre-amplifiers of 100, 125 and 150 uA (100 and 150 widen the ss_hot gap); ss_cold 15.9 mV, ss_hot 168 mV, the other three corners 5.5 to 6.9 mV
+mixer:spec:level_current            0.78 mA at tt against the 0.3 mA line (lo_current): two 125 uA pre-amplifiers and four chains of an inverter biased at its trip point, its footered copy and two output stages. Converters within the line gave no logic levels at ss, 1.08 V; trims tried at five corners (doc/failures.md, 'level conversion dead at ss', attempt 4): 100 uA pre-amplifiers, 1 and 1.25 um biased inverters, three-stage chains - each lost ss_hot
+mixer:spec:iq_power                 7.64 mW at tt against the specification's 7.5 mW (powerup_iq): the level conversion that works at ss draws 0.46 mA more than the one that did not. Three attempts in doc/failures.md ('power over 7.5 mW'): divider latches at 0.2 and 0.225 mA (lost ss_hot; 0.25 mA kept), pre-amplifiers at 100 and 112 uA (ss_hot hand-off gap), bias_iq's vb_rf line at half current (bias start 110.5 ns at ss_cold, over its row; reverted) and vb_if at half current (kept); best 7.547 mW with vb_rf halved
+mixer:spec:iq_device_stress         the stress_iq bound (highest node less lowest, whole body) is 1.693 V at ff_cold against 1.65 V: at the release a lo_phase NAND's stack node (x180.na) is kicked to -0.28 V while both its gates fall from the hold; in the same run the device above it sees Vds 1.60 V and Vgs 0.29 V, Vgd 1.31 V, under the ratings (Vgs 1.65 V, BVDSS 2.0 V), but the bound does not tell devices apart. Open: a per-device figure, or a hold that does not drop both gates of a NAND at once
+mixer:spec:iq_image_rejection       image rejection from the I/Q gain and phase errors, 30 seeds at tt: 21.1 dB at the worst seed (mismatch_iq). Three recorded configurations (doc/failures.md, 'image rejection under mismatch'): the class-A converter 19.6 dB (gain error sigma 0.69 dB, 90% of it from the converter's separate chains), the pre-amplified converter with the old lo_phase 25.8 dB (met, sigma 0.45 dB), with the three-gate lo_phase 21.1 dB. Open: an I/Q gain trim from the register's spare bits
 mixer:spec:iq_rf_headroom           RF pair Vds over its Vdsat with rail-to-rail phases, lowest over an LO period: -0.069 V ss_cold, -0.067 ss_hot, -0.060 ff_hot, -0.010 tt, +0.148 ff_cold (core_op_iq): a DC-coupled gate at vdd leaves the switch source a Vgs under vdd. Three attempts in doc/failures.md ('RF-pair headroom with rail-to-rail phases'): 16 um switches (kept), 32 um (best: -14 mV at ss_cold, over the phase current line), 24 um with vb_rf lowered
-mixer:spec:flow_violations          the control register's run through the kit's stock OpenROAD flow (flow/) comes with the register's flow run next; rtl/ctrl.sv and its logic bench stand
-mixer:spec:flow_setup_slack         the control register's run through the kit's stock OpenROAD flow (flow/) comes with the register's flow run next; rtl/ctrl.sv and its logic bench stand
-mixer:spec:flow_hold_slack          the control register's run through the kit's stock OpenROAD flow (flow/) comes with the register's flow run next; rtl/ctrl.sv and its logic bench stand
 ```
 
 ## 5. Files
@@ -260,6 +295,7 @@ mixer:spec:flow_hold_slack          the control register's run through the kit's
 | path | what |
 |---|---|
 | `ip/` | one subcircuit a block, `mixer.sp` and `mixer_iq.sp` (the two top levels), `ctrl.sp` (the register in d_cosim) |
+| `flow/` | the control register's stock OpenROAD flow: run.sh, config.mk, ctrl.sdc, its hooks, sta.tcl and figures.py |
 | `rtl/ctrl.sv` | the quadrature channel's control register (SystemVerilog); `benches/logic_tb.sv` its self-checking bench in Icarus |
 | `layout/mixer_core.py` | the core's layout, drawn with the kit's PCells (KLayout script) |
 | `layout/rules.py` | the project's own check of LU.b and the wide-metal spacings on a GDS |
@@ -268,7 +304,7 @@ mixer:spec:flow_hold_slack          the control register's run through the kit's
 | `mixer/measure.py` | FFT gain, leakage, offset, compression search, noise weighting, gain budget, IIP3 |
 | `mixer/model_fit.py` | the model's parameters from the block runs of one corner |
 | `mixer/records.py`, `mixer/spice.py` | the model's long records; ngspice runs of the command benches |
-| `tools/` | the Python set-up (`python-env`), the crossings runner and the datasheet's plots |
+| `tools/` | the Python set-up (`python-env`), the crossings runner, the datasheet's plots and the routed register's picture (`plot_register.py`) |
 | `tests/` | pytest of the measurements, the rules script and the set-up; planted faults under `tests/faults/` |
 | `signoff/` | sign-off configurations (mixer, core, crossings), the blocks, benches and own rows the mixer and the crossings share (`mixer.project.toml`), the locked limits and the pending list |
 | `doc/attempts/` | patches tried on an unmet row, their records and the script that reruns them |

@@ -34,8 +34,8 @@ tools/crossings from what signoff printed, failures included.
 
 A first run, with the LO buffer's loads at 420 ohm, found the quad gates at 1.657 V
 against the kit's 1.65 V gate rating at ff, 1.32 V, 85 C (stress bench); the loads went
-to 390 ohm and the run below has 1.615 V there. The run below misses three rows, each on
+to 390 ohm and the run below has 1.584 V there. The run below misses three rows, each on
 signoff/pending with its cause: lo_edges_alike at every crossing (as at the
-specification's corners), lo_crossing at ff_passive_wcs (42.7%), and core_rf_headroom at
-ff_lv_hot (33 mV). Every other row holds at every crossing; the gain stays at 4.25 dB or
-more.
+specification's corners), lo_crossing at ff_passive_wcs (42.6%), and core_rf_headroom at
+ff_lv_hot (24 mV, 33 mV before vb_q followed the RF pair's needed source level). Every
+other row holds at every crossing; the gain stays at 4.46 dB or more.

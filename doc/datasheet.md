@@ -62,37 +62,37 @@ specification's and those of every bench.
 ## 4. Electrical characteristics
 
 The table gives each figure at the five corners of the specification. The transistor
-figures come from one run of `make signoff` (signoff 1.6c, `signoff run signoff/mixer.toml`,
-2026-12-24, on commit d4f5cfe, whose circuits, benches and limits this page's commit keeps),
-with the core (tail, RF pair, quad and bleed) extracted from its drawn layout
-(capacitance only) and the other blocks as schematic netlists; the model figures come from
-the model bench of the same run (section 7). Gains are from the RF pins to the IF outputs,
-differential. Noise is an estimate from .noise at frozen switched and balanced LO states,
-weighted by their time fractions, because ngspice has no periodic noise analysis.
-The power-up row alone comes from the CI run of commit 78dbde9 (`.ci/run`, 2026-12-24),
-whose powerup bench starts its LO and RF at 440 ns and steps at 10 ps (design review
-R3-1); the other figures of that run equal those above.
+figures come from the sign-off runs of the CI run of commit e47b906 (`.ci/run` on a fresh
+clone, signoff 1.6c, `signoff run signoff/mixer.toml`, 2026-12-24), whose circuits,
+benches and limits this page's commit keeps, with the core (tail, RF pair, quad and
+bleed) extracted from its drawn layout (capacitance only) and the other blocks as
+schematic netlists; the model figures come from the model bench of the same run
+(section 7). Gains are from the RF pins to the IF outputs, differential. Noise is an
+estimate from .noise at frozen switched and balanced LO states, weighted by their time
+fractions, because ngspice has no periodic noise analysis. The power-up bench starts its
+LO and RF at 440 ns and steps at 10 ps (design review R3-1).
 
 | parameter | source | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
 | supply, temperature | | | 1.2 V, 27 C | 1.08 V, -20 C | 1.08 V, 85 C | 1.08 V, 85 C | 1.32 V, -20 C |
-| conversion gain, 20 mV RF (dB) | extracted core | >= 3 | 6.55 | 8.05 | 5.27 | 4.25 | 6.80 |
-| conversion gain after power-up from zero (dB) | extracted core | >= 3 | 6.41 | 7.91 | 5.15 | 4.14 | 6.67 |
-| input 1 dB compression (mV peak diff., at the pins) | extracted core | >= 80 | 125.5 | 109.4 | 133.6 | 137.2 | 118.4 |
-| input-referred noise at 100 MHz (nV/rtHz) | extracted core, estimate | <= 6 | 4.25 | 3.69 | 4.90 | 5.09 | 3.86 |
-| conversion gain, 20 mV RF (dB) | model | >= 3 | 6.19 | 7.69 | 4.97 | 4.02 | 6.45 |
-| model against transistors (dB) | model, extracted core | <= 1 | 0.35 | 0.36 | 0.30 | 0.23 | 0.35 |
+| conversion gain, 20 mV RF (dB) | extracted core | >= 3 | 6.73 | 8.05 | 5.32 | 4.57 | 7.08 |
+| conversion gain after power-up from zero (dB) | extracted core | >= 3 | 6.57 | 7.90 | 5.19 | 4.44 | 6.92 |
+| input 1 dB compression (mV peak diff., at the pins) | extracted core | >= 80 | 124.6 | 109.4 | 134.3 | 135.5 | 120.9 |
+| input-referred noise at 100 MHz (nV/rtHz) | extracted core, estimate | <= 6 | 4.20 | 3.68 | 4.88 | 4.99 | 3.79 |
+| conversion gain, 20 mV RF (dB) | model | >= 3 | 6.39 | 7.71 | 5.03 | 4.35 | 6.72 |
+| model against transistors (dB) | model, extracted core | <= 1 | 0.34 | 0.34 | 0.29 | 0.22 | 0.37 |
 
 The mismatch figures come from 30 fixed seeds at tt in the same run.
 
 | parameter | source | limit | value |
 |---|---|---|---|
-| LO leakage at the IF outputs, 2.5 GHz, worst seed (mV peak diff.) | extracted core | <= 5 | 1.86 |
-| IF DC offset, untrimmed, mean -/+ 3 sigma (mV) | extracted core | within +/-15 | -7.2 to +9.3 |
-| total power at tt, LO and RF running, with the bench current (mW) | extracted core | <= 7.5 | 5.23 |
+| LO leakage at the IF outputs, 2.5 GHz, worst seed (mV peak diff.) | extracted core | <= 5 | 1.80 |
+| IF DC offset, untrimmed, mean -/+ 3 sigma (mV) | extracted core | within +/-15 | -7.5 to +8.3 |
+| total power at tt, LO and RF running, with the bench current (mW) | extracted core | <= 7.5 | 5.22 |
 
 The model records (section 5) add the figures below at three corners; their runs are
-named in doc/records.md.
+named in doc/records.md (they predate the vb_q tracker of ip/bias.sp, which moved the
+transistors' gain by 0.0 to 0.32 dB).
 
 | parameter | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -104,7 +104,7 @@ named in doc/records.md.
 ## 5. Typical curves
 
 The curves below come from the model with each corner's parameters (doc/records.md, made
-by `make records`), and from the sign-off run for the last plot. The crosses mark the
+by `make records`), and from the sign-off run of section 4 for the last plot. The crosses mark the
 transistors' 1 dB compression points from the compression bench of the same records run.
 
 Gain against RF amplitude. The gain holds within 0.1 dB up to about 50 mV at the pins and
@@ -130,8 +130,8 @@ PCells and measures 17.50 x 94.84 um (1660 um2). The RF pair is an ABBA common c
 quad's two pairs are interdigitated about one centre, and the bleed pair sits in one n-well
 in two mirrored ABBA rows inside an ntap ring. `signoff run signoff/core.toml` finds no DRC
 error in the kit's deck and an LVS match against ip/mixer_core.sp, and holds the extracted
-core alone to 5.2 dB of gain from its gates to the IF nodes (5.98 dB at ff_hot, its lowest),
-in the `make signoff` run of section 4.
+core alone to 5.2 dB of gain from its gates to the IF nodes (6.30 dB at ff_hot, its lowest),
+in the run of section 4.
 layout/rules.py measures LU.b and the wide-metal spacings of the kit's layout rules on the
 same GDS and passes. The other blocks are schematic netlists with estimated wire loads.
 
@@ -190,21 +190,184 @@ common mode.
 
 ## 9. Verification status
 
-`signoff run signoff/mixer.toml` ends SIGNOFF OPEN: every specification row is met at the
-five corners; the one row that fails, the project's lo_edges_alike, is out of reach after
-three attempts, each rerun at the five corners and recorded in doc/attempts/lo_edges_alike/,
-and stands with every part not yet built on the pending list signoff/pending, printed below
-as CI prints it. `signoff run signoff/core.toml` ends SIGNOFF PASS. Two planted circuit faults
-(a follower sink's gate on the wrong line; the bleed three times as wide) and one layout
-fault (a quad gate strapped to the wrong LO line) are each caught by the check they aim at.
-The stretch rows (gain of 6 dB at every corner, 4 nV/rtHz at tt) are not reached; their
-tries are in doc/failures.md.
+`signoff run signoff/mixer.toml` ends SIGNOFF OPEN in the run of section 4: every
+specification row of the single channel is met at the five corners; its one failing
+project row, lo_edges_alike, is out of reach after three attempts, each rerun at the five
+corners and recorded in doc/attempts/lo_edges_alike/. The same configuration holds the
+quadrature channel (Part II), whose open rows stand, each with its attempts, on the
+pending list signoff/pending, printed in section 17 as CI prints it. `signoff run
+signoff/core.toml` ends SIGNOFF PASS. Two planted circuit faults (a follower sink's gate
+on the wrong line; the bleed three times as wide), one layout fault (a quad gate strapped
+to the wrong LO line) and one logic fault (the register's word shifted in LSB first) are
+each caught by the check they aim at. The stretch rows (gain of 6 dB at every corner,
+4 nV/rtHz at tt) are not reached: 4.57 dB at ff_hot, 5.32 dB at ss_hot and 4.20 nV/rtHz
+at tt; their tries are in doc/failures.md and doc/attempts/stretch/.
+
+# Part II. mixer_iq, the quadrature channel
+
+## 10. Description
+
+mixer_iq converts the same 2.4 GHz RF to 100 MHz on two outputs, I and Q, 90 degrees
+apart, for an image-reject back end. A 5 GHz LO is divided by two into four 25% phases,
+and eight switches on the single channel's RF pair, tail and bleed hand each side's
+current to the I+, Q+, I- and Q- loads in turn.
+
+Why the RF pair is shared: with 25% phases one switch of each side conducts at a time,
+so one RF pair serves both outputs with its full current in each quarter period. A pair
+for each output would double the tail current or halve each pair's gm; the shared pair
+keeps the single channel's 1.2 mA tail, its one-third bleed and its input network, and
+the I and Q gains match by construction, since both come from the same transconductor.
+The cost is that each output sees the RF current half the time, and the eight switch
+gates are driven rail to rail (DC-coupled), which leaves the RF pair less headroom than
+the single channel's AC-coupled quad.
+
+```
+ lo_p,lo_n (5 GHz) -> lo_input -> lo_divider: CML master-slave toggle (0.25 mA a latch),
+                      pre-amplifiers and four-stage coupled chains -> i_p,i_n,q_p,q_n (2.5 GHz)
+                   -> lo_phase: input NANDs (hold), NAND(A, B), line driver:
+                      ph0 = I.~Q, ph90 = I.Q, ph180 = ~I.Q, ph270 = ~I.~Q; all four high in hold --+
+                                                                                                  v
+ rf_p,rf_n -> rf_input -> mixer_core_iq (tail, RF pair, bleed, 8 switches) -> ifc_ip,in,qp,qn
+                          if_load_iq (1.6 kohm) x2 -> if_buffer x2 -> if_ip,if_in,if_qp,if_qn
+ rst_n,sclk,sdata,sen -> ctrl (3-wire register) -> en, div_rst
+ ibias (50 uA) -> bias_iq (en; fast start while div_rst) -> vn_bias vn_sink vp_bleed vb_rf vb_if
+```
+
+## 11. Pins
+
+The IP is the subcircuit `mixer_iq` in ip/mixer_iq.sp.
+
+| pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V; ground |
+| ibias | input | 50 uA bench current, as the single channel's |
+| lo_p, lo_n | input | LO, 5 GHz differential square wave, 400 mV peak differential open circuit, AC-coupled on chip |
+| rf_p, rf_n | input | RF, 2.4 GHz differential, AC-coupled on chip (6 pF a side) |
+| if_ip, if_in | output | I output, 100 MHz differential, source followers of 0.5 mA a side |
+| if_qp, if_qn | output | Q output, likewise; Q lags I by 90 degrees |
+| rst_n | input | register reset, active low, asynchronous, vdd-level CMOS |
+| sclk, sdata, sen | input | 3-wire write port, vdd-level CMOS, sclk up to 100 MHz |
+
+## 12. Register and 3-wire timing
+
+An 8-bit word is written MSB first: sen high frames it, sdata is taken on sclk's rising
+edge, and the word is taken into the register at the eighth rising edge. A frame cut
+short (sen falling before the eighth edge) changes nothing; edges after the eighth in
+the same frame change nothing; sen low clears the bit counter, so sclk may stop between
+words. rst_n low gives the reset values at once.
+
+| bit | name | reset | function |
+|---|---|---|---|
+| 0 | en | 0 | bias on; low: every mirror off, the divider and its level conversion off, supply current under 20 uA |
+| 1 | div_rst | 1 | holds the divider with all four phases high, every IF load at its running current, and closes the bias's fast start |
+| 7:2 | - | 0 | taken, drive nothing |
+
+Timing at the pins, as flow/ctrl.sdc constrains the routed register and the flow's
+OpenSTA runs (section 16) meet it at the kit's slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) corners with a 5% derate: sclk period 10 ns or more (100 MHz); the host
+launches sdata and sen on sclk's falling edge, and they may arrive up to 2.5 ns after it
+(host delay 0 to 2.0 ns, duty cycle 45/55), which leaves at least 2.5 ns of setup to the
+rising edge that takes them, and change no earlier than 0.5 ns before the next falling
+edge; the routed register keeps 1.59 ns of setup slack and 0.132 ns of hold slack
+within that; rst_n is released like sen. en and div_rst settle within half
+an sclk period of the eighth rising edge into 0.2 pF and 0.08 pF (4.1 ns of slack).
+
+## 13. Power-up sequence
+
+A host: applies the supply and the bench current with rst_n low; releases rst_n; writes
+0x03 (en high, div_rst held); starts the LO; waits 180 ns (the bias lines settle within
+5 mV in 100.4 ns at ss_cold, iq_bias_start, and the follower gates in 175 ns); writes
+0x01 (div_rst cleared). The divider starts within 2.7 ns of the last write's eighth edge
+(divider_startup, ss_cold) and the outputs settle from the balanced hold. The powerup_iq
+bench runs this sequence from zero supply with the register in Icarus through d_cosim.
+To power down, write 0x00 or hold rst_n low.
+
+## 14. Electrical characteristics
+
+From the sign-off run of section 4 (the CI run of commit e47b906), all blocks of mixer_iq
+as schematic netlists (the drawn core is the single channel's); powerup_iq unless named;
+an empty cell is a row judged at tt only.
+
+| parameter | source | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| I / Q conversion gain after power-up, 20 mV RF (dB) | schematic | >= 3 | 9.29 / 9.31 | 0.99 / 1.15, missed | -63.7 / -48.8, missed | 7.32 / 7.34 | 9.52 / 9.51 |
+| Q against I less 90 degrees (deg) | schematic | <= 2 | 0.11 | 0.85 | 30.7, missed | 0.04 | 0.08 |
+| I/Q gain balance (dB) | schematic | <= 0.3 | 0.021 | 0.162 | 14.9, missed | 0.021 | 0.018 |
+| divider start after the release (ns) | schematic | <= 10 | 0.56 | 2.70 | 1.86 | 0.55 | 0.53 |
+| total power, LO and RF running, with the bench current (mW) | schematic | <= 7.5 | 7.64, missed | 5.40 | 4.59 | 6.93 | 9.73 |
+| supply current with en low (uA), powerdown_iq | schematic | <= 20 | 0.43 | 0.0007 | 1.12 | 16.9 | 0.23 |
+| bias start, en to the lines within 5 mV (ns), bias_start_iq | schematic | <= 110 | 81.5 | 100.4 | 94.7 | 71.0 | 62.7 |
+| phase duty at the switch threshold, lo_phase (%) | schematic | 22 to 29 | 26.1 | 26.9 to 27.2 | 24.0 | 28.0 | 25.3 to 25.4 |
+| phase overlap / gap, lo_phase (ps) | schematic | <= 15 / <= 5 | 4.4 / 0 | 8.7 / 0 | 0 / 4.1 | 12.0 / 0 | 1.6 / 0 |
+
+The channel does not yet work at ss, 1.08 V: at ss_cold the RF pair runs in triode under
+rail-to-rail switch gates (RF pair 69 mV under its Vdsat in core_op_iq), which leaves
+1 dB; at ss_hot the phases' hand-off gap grows with the whole channel's bias and RF until
+the phases stop. At tt the divider draws 0.498 mA, its level conversion 0.784 mA (line
+0.3 mA, missed) and the phases 1.387 mA (lo_current).
+
+I and Q gain at each corner, from the powerup_iq runs of the same sign-off run
+(tools/plots):
+
+![mixer_iq I and Q gain at each corner](plot_iq_corners.png)
+
+## 15. Mismatch
+
+30 fixed seeds at tt, each from the balanced hold with div_rst released by a bench
+source, 20 mV RF, a 20 ns coherent window 9 to 29 ns after the release (mismatch_iq, same
+run, schematic):
+
+| parameter | limit | value |
+|---|---|---|
+| LO leakage, 2.5 GHz at the I output, worst seed (mV peak diff.) | <= 5 | 3.25 |
+| LO leakage at the Q output, worst seed (mV peak diff.) | <= 5 | 2.86 |
+| I output DC offset, untrimmed, mean -/+ 3 sigma (mV) | within +/-15 | -8.8 to +10.6 |
+| Q output DC offset, untrimmed, mean -/+ 3 sigma (mV) | within +/-15 | -7.7 to +10.0 |
+| image rejection from the I/Q gain and phase errors, worst seed (dB) | >= 25 | 21.1, missed (one seed of 30; the next lowest 28.1) |
+
+The offsets are taken over the window, while the step of the core's IF nodes across the
+release still decays through the followers' 30 ns coupling.
+
+## 16. The control register through the stock flow
+
+rtl/ctrl.sv goes through the kit's stock OpenROAD flow (flow/run.sh, `make flow`):
+synthesis with read_slang, floorplan, placement, clock tree and routing, with the slow and
+fast Liberty. Figures from the flow bench of the same run:
+
+| parameter | source | limit | value |
+|---|---|---|---|
+| routing DRC violations + antenna violations + unrouted nets | flow | 0 | 0 + 0 + 0 |
+| setup slack, worst of slow and fast, 5% derate (ns) | flow, OpenSTA one corner at a time | >= 0 | 1.59 (slow) |
+| hold slack, worst of slow and fast, 5% derate (ns) | flow, OpenSTA one corner at a time | >= 0 | 0.132 (fast) |
+| cells; core area | flow | | 30 (7 flip-flops); 3375 um2 in a 100 x 100 um die |
+| gate-level bench on the final netlist: failures, unknown outputs after reset | flow, Icarus, kit cell models (zero delay) | 0, 0 | 0, 0 |
+
+![routed control register](register_layout.png)
+
+The routed register, drawn by tools/plot_register.py from the flow's final GDS.
+
+## 17. Verification status of mixer_iq
+
+Met at the five corners: divider start, bias start, power-down current, the phase bench's
+duty, overlap, gap, off share and quadrature, tail headroom, the register's benches in
+Icarus and in d_cosim, and the flow's rows. Open, each with its attempts in
+doc/failures.md: the function and its balance, settle and release rows at ss, the power
+at tt, the level conversion's current line, the RF pair's headroom, the device-voltage
+bound at ff_cold and the image rejection under mismatch. The pending list, as CI prints
+it:
 
 ```
 mixer:spec:lo_edges_alike       quad gate rise is 1.81-2.13 times its fall (2.13 at ss_cold, lo_drive): the rise is a resistive pull-up against the turning-on switch's larger load. Out of reach after three attempts, each rerun at the five corners and recorded in doc/attempts/lo_edges_alike/ (doc/failures.md): a PMOS cross-coupled pair; input-gated PMOS pull-ups; feed-forward caps from the opposite input. None held the ratio under 1.3 at all five corners, and wherever it fell the fall had slowed. Earlier tries: more tail current with lower loads up to 2.1 mA, pair 24-72u, coupling caps 0.38-1.3 pF.
-fault_logic                     no logic yet: its planted fault comes with the quadrature LO divider
-quadrature_channel              the quadrature channel is not built
-lo_divider                      the 25% duty-cycle LO divider (logic, its bench, reset test and flow) is not built
-crossing_ff_lv_hot_rf_headroom  crossings (doc/crossings.md): at ff, 1.08 V, 85 C with typical resistors the RF pair has 33 mV over its Vdsat at the LO crossing (row core_rf_headroom, 0.05 V); the tail mirror gives 1.28 mA there instead of 1.2 mA and the typical replica resistor gives the tail 147 mV, so the split of the headroom between tail and RF pair follows the resistor corner
-crossing_ff_passive_wcs_lo      crossings (doc/crossings.md): ff devices with wcs resistors at 1.08 V, -20 C cross the quad gates at 42.7% (row lo_crossing, 44 to 56%): the larger load resistor slows the rise, as in mixer:spec:lo_edges_alike
+crossing_ff_lv_hot_rf_headroom  crossings (doc/crossings.md): at ff, 1.08 V, 85 C with typical resistors the RF pair has 24 mV over its Vdsat at the LO crossing (row core_rf_headroom, 0.05 V); the tail mirror gives 1.28 mA there instead of 1.2 mA and the typical replica resistor gives the tail 146 mV, so the split of the headroom between tail and RF pair follows the resistor corner; vb_q sits 56 mV under vdd there (its copy of the RF pair's needed source level)
+crossing_ff_passive_wcs_lo      crossings (doc/crossings.md): ff devices with wcs resistors at 1.08 V, -20 C cross the quad gates at 42.6% (row lo_crossing, 44 to 56%): the larger load resistor slows the rise, as in mixer:spec:lo_edges_alike
+mixer:spec:function_iq              the channel works at tt, ff_hot and ff_cold but not at ss, 1.08 V (powerup_iq): at ss_cold the gain is 0.99 dB, as the RF pair runs in triode under rail-to-rail switch gates (row iq_rf_headroom, -0.069 V there); at ss_hot lo_phase's hand-offs keep a 4 ps gap (lo_phase bench, gap row met) which, with the whole channel's bias and RF, grows until the phases stop (gain -63 dB). Attempts (doc/failures.md): four level conversions ('level conversion dead at ss', the fourth gives logic levels at every corner), lo_phase in three gates ('the pulse swallowed at ss'), vn_bias filtered into the divider, pre-amplifiers of 100, 125 and 150 uA (100 and 150 widen the ss_hot gap); best: 9.29 dB at tt, 7.32 at ff_hot, 9.50 at ff_cold
+mixer:spec:iq_phase_balance         the channel works at tt, ff_hot and ff_cold but not at ss, 1.08 V (powerup_iq): at ss_cold the gain is 0.99 dB, as the RF pair runs in triode under rail-to-rail switch gates (row iq_rf_headroom, -0.069 V there); at ss_hot lo_phase's hand-offs keep a 4 ps gap (lo_phase bench, gap row met) which, with the whole channel's bias and RF, grows until the phases stop (gain -63 dB). Attempts (doc/failures.md): four level conversions ('level conversion dead at ss', the fourth gives logic levels at every corner), lo_phase in three gates ('the pulse swallowed at ss'), vn_bias filtered into the divider, pre-amplifiers of 100, 125 and 150 uA (100 and 150 widen the ss_hot gap); ss_hot 30.7 deg, the other four corners 0.04 to 0.85 deg
+mixer:spec:iq_gain_balance          the channel works at tt, ff_hot and ff_cold but not at ss, 1.08 V (powerup_iq): at ss_cold the gain is 0.99 dB, as the RF pair runs in triode under rail-to-rail switch gates (row iq_rf_headroom, -0.069 V there); at ss_hot lo_phase's hand-offs keep a 4 ps gap (lo_phase bench, gap row met) which, with the whole channel's bias and RF, grows until the phases stop (gain -63 dB). Attempts (doc/failures.md): four level conversions ('level conversion dead at ss', the fourth gives logic levels at every corner), lo_phase in three gates ('the pulse swallowed at ss'), vn_bias filtered into the divider, pre-amplifiers of 100, 125 and 150 uA (100 and 150 widen the ss_hot gap); ss_hot 14.9 dB, the other four corners 0.02 to 0.16 dB
+mixer:spec:iq_settle                the channel works at tt, ff_hot and ff_cold but not at ss, 1.08 V (powerup_iq): at ss_cold the gain is 0.99 dB, as the RF pair runs in triode under rail-to-rail switch gates (row iq_rf_headroom, -0.069 V there); at ss_hot lo_phase's hand-offs keep a 4 ps gap (lo_phase bench, gap row met) which, with the whole channel's bias and RF, grows until the phases stop (gain -63 dB). Attempts (doc/failures.md): four level conversions ('level conversion dead at ss', the fourth gives logic levels at every corner), lo_phase in three gates ('the pulse swallowed at ss'), vn_bias filtered into the divider, pre-amplifiers of 100, 125 and 150 uA (100 and 150 widen the ss_hot gap); ss_cold 5.34 mV, ss_hot 48.6 mV, the other three corners 1.2 to 2.0 mV
+mixer:spec:iq_release_step          the channel works at tt, ff_hot and ff_cold but not at ss, 1.08 V (powerup_iq): at ss_cold the gain is 0.99 dB, as the RF pair runs in triode under rail-to-rail switch gates (row iq_rf_headroom, -0.069 V there); at ss_hot lo_phase's hand-offs keep a 4 ps gap (lo_phase bench, gap row met) which, with the whole channel's bias and RF, grows until the phases stop (gain -63 dB). Attempts (doc/failures.md): four level conversions ('level conversion dead at ss', the fourth gives logic levels at every corner), lo_phase in three gates ('the pulse swallowed at ss'), vn_bias filtered into the divider, pre-amplifiers of 100, 125 and 150 uA (100 and 150 widen the ss_hot gap); ss_cold 15.9 mV, ss_hot 168 mV, the other three corners 5.5 to 6.9 mV
+mixer:spec:level_current            0.78 mA at tt against the 0.3 mA line (lo_current): two 125 uA pre-amplifiers and four chains of an inverter biased at its trip point, its footered copy and two output stages. Converters within the line gave no logic levels at ss, 1.08 V; trims tried at five corners (doc/failures.md, 'level conversion dead at ss', attempt 4): 100 uA pre-amplifiers, 1 and 1.25 um biased inverters, three-stage chains - each lost ss_hot
+mixer:spec:iq_power                 7.64 mW at tt against the specification's 7.5 mW (powerup_iq): the level conversion that works at ss draws 0.46 mA more than the one that did not. Three attempts in doc/failures.md ('power over 7.5 mW'): divider latches at 0.2 and 0.225 mA (lost ss_hot; 0.25 mA kept), pre-amplifiers at 100 and 112 uA (ss_hot hand-off gap), bias_iq's vb_rf line at half current (bias start 110.5 ns at ss_cold, over its row; reverted) and vb_if at half current (kept); best 7.547 mW with vb_rf halved
+mixer:spec:iq_device_stress         the stress_iq bound (highest node less lowest, whole body) is 1.693 V at ff_cold against 1.65 V: at the release a lo_phase NAND's stack node (x180.na) is kicked to -0.28 V while both its gates fall from the hold; in the same run the device above it sees Vds 1.60 V and Vgs 0.29 V, Vgd 1.31 V, under the ratings (Vgs 1.65 V, BVDSS 2.0 V), but the bound does not tell devices apart. Open: a per-device figure, or a hold that does not drop both gates of a NAND at once
+mixer:spec:iq_image_rejection       image rejection from the I/Q gain and phase errors, 30 seeds at tt: 21.1 dB at the worst seed (mismatch_iq). Three recorded configurations (doc/failures.md, 'image rejection under mismatch'): the class-A converter 19.6 dB (gain error sigma 0.69 dB, 90% of it from the converter's separate chains), the pre-amplified converter with the old lo_phase 25.8 dB (met, sigma 0.45 dB), with the three-gate lo_phase 21.1 dB. Open: an I/Q gain trim from the register's spare bits
+mixer:spec:iq_rf_headroom           RF pair Vds over its Vdsat with rail-to-rail phases, lowest over an LO period: -0.069 V ss_cold, -0.067 ss_hot, -0.060 ff_hot, -0.010 tt, +0.148 ff_cold (core_op_iq): a DC-coupled gate at vdd leaves the switch source a Vgs under vdd. Three attempts in doc/failures.md ('RF-pair headroom with rail-to-rail phases'): 16 um switches (kept), 32 um (best: -14 mV at ss_cold, over the phase current line), 24 um with vb_rf lowered
 ```

@@ -480,7 +480,7 @@ conversion (attempt 4 of "level conversion dead at ss"), whose chains see ~0.9 V
 swing and turn faster, with the old lo_phase: 25.8 dB at the worst seed, gain error sigma
 0.45 dB, phase 0.82 deg (met; a build run before the three-gate lo_phase); with the
 three-gate lo_phase: 21.0 dB at the worst seed, one seed of 30 under 25 dB (the sign-off
-run of commit cd625a6). Open: an I/Q gain trim from the register's spare bits.
+run of commit cd625a6; 21.1 dB in the CI run of commit e47b906). Open: an I/Q gain trim from the register's spare bits.
 
 ## Quadrature channel: power over 7.5 mW (open)
 Seen: powerup_iq at tt gives 7.64 mW against the specification's 7.5 mW, once the level
