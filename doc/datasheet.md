@@ -270,7 +270,8 @@ launches sdata and sen on sclk's falling edge, and they may arrive up to 2.5 ns 
 rising edge that takes them, and change no earlier than 0.5 ns before the next falling
 edge; the routed register keeps 1.59 ns of setup slack and 0.132 ns of hold slack
 within that; rst_n is released like sen. en and div_rst settle within half
-an sclk period of the eighth rising edge into 0.2 pF and 0.08 pF (4.1 ns of slack).
+an sclk period of the eighth rising edge into 0.2 pF and 0.08 pF, the loads flow/ctrl.sdc
+gives them (their paths are among those the setup slack above covers).
 
 ## 13. Power-up sequence
 
