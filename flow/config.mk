@@ -34,7 +34,7 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # Timing repair once the tree is built (flow/post_cts.tcl). The margins
-# cover the difference between this two-corner session and the STA of
+# cover the difference between the flow's own two-corner timing and the STA of
 # one corner at a time that judges the layout.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(CTRL_FLOW)/post_cts.tcl

@@ -147,7 +147,8 @@ short changes nothing; rst_n low (asynchronous) gives the reset values.
 | 7:2 | - | 0 | taken, drive nothing |
 
 Power-up by the host: release rst_n, write 0x03 (en), wait 180 ns (the bias lines settle
-in 100 ns at ss_cold, the follower gates in 175 ns), write 0x01 (div_rst cleared). The
+in 100 ns at ss_cold, the follower gates in 175 ns: bias_start_iq in the CI run of commit
+e47b906), write 0x01 (div_rst cleared). The
 powerup_iq bench does exactly that from zero supply, with the LO started once en is
 written, and measures a 20 ns window 20 ns after the release.
 

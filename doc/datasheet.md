@@ -277,7 +277,8 @@ gives them (their paths are among those the setup slack above covers).
 
 A host: applies the supply and the bench current with rst_n low; releases rst_n; writes
 0x03 (en high, div_rst held); starts the LO; waits 180 ns (the bias lines settle within
-5 mV in 100.4 ns at ss_cold, iq_bias_start, and the follower gates in 175 ns); writes
+5 mV in 100.4 ns at ss_cold, iq_bias_start, and the follower gates in 175 ns, both in
+the run of section 4); writes
 0x01 (div_rst cleared). The divider starts within 2.7 ns of the last write's eighth edge
 (divider_startup, ss_cold) and the outputs settle from the balanced hold. The powerup_iq
 bench runs this sequence from zero supply with the register in Icarus through d_cosim.
