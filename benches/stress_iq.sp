@@ -5,10 +5,15 @@ stress_iq: device voltages of the quadrature channel, held and released
 * mixer_iq_body with en high, from its balanced hold (div_rst = 1, every phase
 * high) at the operating point; div_rst falls at 1 ns from a bench source and
 * the divider, phases and switches run for 7 ns with the 5 GHz LO and 20 mV
-* RF. The post script takes the highest and lowest voltage over the run of
-* every node inside the body, and of its LO input pins, vdd and ground: no
-* device of the channel (divider, level conversion, phases, switches, core,
-* bias, followers) sees more than that span across any two of its terminals.
+* RF. ngspice writes every node voltage (stress.raw) and its expanded
+* listing (devices.txt), which names each MOS device's drain, gate, source and
+* bulk nodes as simulated, schematic or extracted. The post script takes,
+* for every MOS device of the body and of lo_input, the largest |Vgs|, |Vgd|,
+* |Vds| and |Vgb| over the run (stress_max_v), as device_stress does for the
+* single channel. It also prints the span of the nodes (highest less lowest),
+* which bounds them all: at the divider's start the stack node of one
+* lo_phase NAND is kicked to -0.28 V (ff_cold) while the device above it is
+* off, so the span runs over the rating while no device sees it.
 * It is judged against the lower of the kit's ratings, the SG13G2 Process
 * Specification, sections 2.1 and 2.2: VGS at most 1.65 V for the thin-oxide
 * NMOS and PMOS, BVDSS at least 2.0 V.
@@ -41,5 +46,6 @@ Xbody  vdd 0 ibias en div_rst lo_bp lo_bn vb_lo rf_p rf_n if_ip if_in if_qp if_q
 .control
 tran 2p 8n 0 2p
 write stress.raw
+listing e > devices.txt
 .endc
 .end

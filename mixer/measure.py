@@ -7,6 +7,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -507,6 +508,63 @@ def read_raw(path):
     return names, kinds, data
 
 
+# a MOS device line of ngspice's expanded listing (listing e): line number,
+# instance, drain, gate, source, bulk, and the kit's PSP model of the instance
+_LISTING_MOS = re.compile(r"^\s*\d+\s*:\s*(n\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+"
+                          r"(\S+:sg13g2_\w+_(?:nmos|pmos)\w*)\b")
+
+
+def read_mos_listing(path, prefixes):
+    """MOS devices of an expanded ngspice listing whose instance path (less
+    the device letter) starts with one of the prefixes: a list of (instance,
+    drain, gate, source, bulk), node names lower case."""
+    try:
+        with open(_resolve(path), encoding="utf-8", errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    devices = []
+    for line in lines:
+        match = _LISTING_MOS.match(line.lower())
+        if match is None:
+            # an instance line of a kit MOS model that the pattern missed
+            if re.match(r"^\s*\d+\s*:\s*n\S*\s", line.lower()) and re.search(
+                    r":sg13g2_\w+_(nmos|pmos)", line.lower()):
+                raise MeasureError(f"{path}: unparsed MOS line '{line.strip()[:80]}'")
+            continue
+        instance = match.group(1)
+        path_name = instance.split(".", 1)[1] if "." in instance else instance
+        if any(path_name.startswith(prefix.lower()) for prefix in prefixes):
+            devices.append((instance,) + tuple(match.group(index) for index in range(2, 6)))
+    if not devices:
+        raise MeasureError(f"{path}: no MOS device under {', '.join(prefixes)}")
+    return devices
+
+
+def device_voltages(devices, names, kinds, data):
+    """Largest |Vgs|, |Vgd|, |Vds| or |Vgb| over the run of any of the devices
+    (instance, drain, gate, source, bulk): (volts, instance, pair)."""
+    columns = {name.removeprefix("v(").removesuffix(")"): index
+               for index, (name, kind) in enumerate(zip(names, kinds)) if kind == "voltage"}
+    zero = np.zeros(data.shape[0])
+
+    def wave(node):
+        if node in ("0", "gnd"):
+            return zero
+        if node not in columns:
+            raise MeasureError(f"node {node} of a device is not in the run")
+        return data[:, columns[node]]
+
+    worst = (-1.0, "", "")
+    for instance, drain, gate, source, bulk in devices:
+        d, g, s, b = (wave(node) for node in (drain, gate, source, bulk))
+        for pair, volts in (("vgs", g - s), ("vgd", g - d), ("vds", d - s), ("vgb", g - b)):
+            peak = float(np.max(np.abs(volts)))
+            if peak > worst[0]:
+                worst = (peak, instance, pair)
+    return worst
+
+
 def voltage_span(names, kinds, data, prefixes):
     """Highest and lowest node voltage over the run among the nodes whose
     names start with one of the prefixes, vdd and ground (0 V) included.
@@ -761,7 +819,14 @@ def _command_stress(arguments):
     names, kinds, data = read_raw(arguments.raw)
     high, low, high_node, low_node, count = voltage_span(names, kinds, data, arguments.prefix)
     print(f"measure: {count} nodes; highest {high_node}, lowest {low_node}", file=sys.stderr)
-    return [("node_max_v", high), ("node_min_v", low), ("stress_span_v", high - low)]
+    figures = [("node_max_v", high), ("node_min_v", low), ("stress_span_v", high - low)]
+    if arguments.listing:
+        devices = read_mos_listing(arguments.listing, arguments.prefix)
+        worst, device, pair = device_voltages(devices, names, kinds, data)
+        print(f"measure: {len(devices)} MOS devices; largest |{pair}| {worst:.4f} V at {device}",
+              file=sys.stderr)
+        figures.append(("stress_max_v", worst))
+    return figures
 
 
 def _command_settle(arguments):
@@ -815,6 +880,9 @@ def _parser():
     stress.add_argument("--raw", required=True, help="ngspice binary raw file of a transient")
     stress.add_argument("--prefix", action="append",
                         help="node name prefix of a block instance, e.g. xdiv. (repeat)")
+    stress.add_argument("--listing",
+                        help="ngspice's expanded listing of the run (listing e): the largest "
+                             "terminal voltage of any MOS device under the prefixes, stress_max_v")
     stress.set_defaults(function=_command_stress)
 
     settle = commands.add_parser("settle", help="worst distance from bias")

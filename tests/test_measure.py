@@ -732,3 +732,79 @@ def test_cli_mismatch_iq_bad_input_fails(tmp_path, case, message):
     assert result.stdout == ""
     assert result.stderr.startswith("measure: error: ")
     assert message in result.stderr
+
+
+# Device voltages from an expanded listing and a raw file
+
+LISTING_LINES = [
+    "    387 : n.xdiv.xna.nsg13_lv_nmos xdiv.a vdd xdiv.b 0 xdiv.xna:sg13g2_lv_nmos_psp w= 4e-06 l= 1.3e-07",
+    "    512 : n.xdiv.xpa.nsg13_lv_pmos xdiv.a xdiv.b vdd vdd xdiv.xpa:sg13g2_lv_pmos_psp w= 1e-06",
+    "    306 : n.xdiv.xr.nr1 xdiv.a 0 vdd xdiv.xr:res_rppd l= 1e-05",
+    "    387 : n.xsrc.xm.nsg13_lv_nmos lop_s vdd 0 0 xsrc.xm:sg13g2_lv_nmos_psp w= 1e-06",
+]
+
+
+def write_listing(path, lines):
+    path.write_text("\t* run at tt\n\n" + "\n".join(lines) + "\n", encoding="utf-8")
+
+
+def test_listing_reads_mos_devices_under_the_prefix(tmp_path):
+    write_listing(tmp_path / "d.txt", LISTING_LINES)
+    devices = measure.read_mos_listing(tmp_path / "d.txt", ["xdiv."])
+    assert devices == [("n.xdiv.xna.nsg13_lv_nmos", "xdiv.a", "vdd", "xdiv.b", "0"),
+                       ("n.xdiv.xpa.nsg13_lv_pmos", "xdiv.a", "xdiv.b", "vdd", "vdd")]
+
+
+def test_device_voltages_known(tmp_path):
+    # a peaks at 1.45 and b dips to -0.06 at other times: the NMOS (drain a,
+    # source b) sees |Vds| 1.45 - 0.3 = 1.15 at a's peak and 0.6 + 0.06 at b's
+    # dip, its |Vgs| 1.32 + 0.06 = 1.38; the PMOS |Vgs| 1.32 + 0.06 = 1.38 too,
+    # its |Vds| (a - vdd) 0.72, its |Vgb| 1.38. The span (1.51) is larger.
+    write_raw(tmp_path / "s.raw", RAW_NAMES, RAW_KINDS, raw_case(1.45, -0.06))
+    write_listing(tmp_path / "d.txt", LISTING_LINES)
+    names, kinds, data = measure.read_raw(tmp_path / "s.raw")
+    devices = measure.read_mos_listing(tmp_path / "d.txt", ["xdiv."])
+    worst, device, pair = measure.device_voltages(devices, names, kinds, data)
+    assert worst == pytest.approx(1.38)
+    assert device == "n.xdiv.xna.nsg13_lv_nmos" and pair == "vgs"
+
+
+def test_device_voltages_either_order(tmp_path):
+    # a drain peaking at 1.75 V over a source at 0.3 V: 1.45 V across the
+    # NMOS; the diode-connected PMOS from vdd to that source sees 1.02 V. The
+    # same worst, whichever of the two devices is listed first
+    write_raw(tmp_path / "s.raw", RAW_NAMES, RAW_KINDS, raw_case(1.75, 0.3))
+    names, kinds, values = measure.read_raw(tmp_path / "s.raw")
+    diode = "    512 : n.xdiv.xpa.nsg13_lv_pmos xdiv.b xdiv.b vdd vdd xdiv.xpa:sg13g2_lv_pmos_psp w= 1e-06"
+    for lines in ([LISTING_LINES[0], diode], [diode, LISTING_LINES[0]]):
+        write_listing(tmp_path / "d.txt", lines)
+        devices = measure.read_mos_listing(tmp_path / "d.txt", ["xdiv."])
+        worst, device, pair = measure.device_voltages(devices, names, kinds, values)
+        assert (worst, device, pair) == (pytest.approx(1.45), "n.xdiv.xna.nsg13_lv_nmos", "vds")
+
+
+def test_cli_stress_with_listing_and_bad_listings(tmp_path):
+    write_raw(tmp_path / "s.raw", RAW_NAMES, RAW_KINDS, raw_case(1.45, -0.06))
+    write_listing(tmp_path / "d.txt", LISTING_LINES)
+    run = subprocess.run([sys.executable, "-m", "mixer.measure", "stress", "--raw",
+                          str(tmp_path / "s.raw"), "--listing", str(tmp_path / "d.txt"),
+                          "--prefix", "xdiv."],
+                         cwd=ROOT, capture_output=True, text=True, check=False)
+    assert run.returncode == 0, run.stderr
+    assert "stress_span_v = 1.51" in run.stdout and "stress_max_v = 1.38" in run.stdout
+
+    cases = {
+        "missing": None,
+        "no_device": LISTING_LINES[2:3],
+        "garbled": ["    387 : n.xdiv.xna.nsg13_lv_nmos xdiv.a vdd xdiv.xna:sg13g2_lv_nmos_psp w= 4e-06"],
+        "node_not_run": [LISTING_LINES[0].replace("xdiv.b", "xdiv.c")],
+    }
+    for name, lines in cases.items():
+        path = tmp_path / f"{name}.txt"
+        if lines is not None:
+            write_listing(path, lines)
+        run = subprocess.run([sys.executable, "-m", "mixer.measure", "stress", "--raw",
+                              str(tmp_path / "s.raw"), "--listing", str(path), "--prefix", "xdiv."],
+                             cwd=ROOT, capture_output=True, text=True, check=False)
+        assert run.returncode == 1 and "measure: error" in run.stderr, name
+        assert run.stdout == "", name

@@ -499,14 +499,23 @@ Best: 7.547 mW with vb_rf at 75 uA (sign-off run of commit cd625a6), not kept. L
 left: narrower switches (less phase current, but less RF-pair headroom, already short), a
 Q-off mode beyond the specification.
 
-## Quadrature channel: device-voltage bound over 1.65 V at ff_cold (open)
+## Quadrature channel: device-voltage bound over 1.65 V at ff_cold
 Seen: stress_iq's bound, the highest node less the lowest over the whole body, is
 1.693 V at ff_cold (1.51 V with the four-gate lo_phase).
-Cause: at the release a three-gate phase NAND drops both its gates at once (in hold the
-input NANDs hold all four lines high), and its stack node, left floating, is kicked to
--0.28 V through the gates' capacitance. The bound takes that node against the highest
-node (an input line at 1.41 V). The device above it sees Vds 1.60 V, Vgs 0.29 V and Vgd
-1.31 V at that instant (same run, stress.raw), all within the kit's ratings, but the
-bound does not tell devices apart.
-Fix: open. A per-device figure in stress_iq (each MOS's terminal voltages from the run's
-netlist), or a hold that releases a NAND's two gates at different times.
+Cause: at the divider's start a three-gate phase NAND drops both its gates at once, and
+its stack node, left floating, is kicked to -0.28 V through the gates' capacitance
+(x180.na at 1.27 ns, 0.24 ns after the release). The bound takes that node against the
+highest node (an input line at 1.41 V). The device above it sees Vds 1.60 V, Vgs 0.29 V
+and Vgd 1.31 V at that instant, within the kit's ratings, but the bound does not tell
+devices apart.
+Tried: the Q side's input NANDs released two inverters after the I side's (stress_iq at
+ff_cold): the bound rose to 1.852 V (qb, held high only by its 0.5 um hold PMOS while the
+I side ran, was lifted to 1.61 V through the phase NANDs' gates) and x180.na still fell
+to -0.243 V: the two edges come together from the level conversion's start, where I and
+Q leave mid-rail at once, not from the hold. Reverted.
+Fix: stress_iq measures what the ratings bound, as device_stress does for the single
+channel: ngspice writes its expanded listing of the run (devices.txt), the post script
+(mixer.measure stress --listing) takes each MOS device's drain, gate, source and bulk
+nodes from it and the largest |Vgs|, |Vgd|, |Vds| or |Vgb| over the run from stress.raw.
+ff_cold: 1.599 V, the |Vds| of x180's upper NMOS at that kick (build run of stress_iq at
+ff_cold); the span is still printed (1.693 V).
