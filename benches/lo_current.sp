@@ -7,9 +7,10 @@ lo_current: supply currents of the divider, level conversion and phases
 * lo_divider wires them but each on a supply of its own:
 *   i_div_ma    lo_divider_cml: latches, their clock input pairs, vb_lo line
 *   i_level_ma  lo_level: CML to CMOS conversion
-*   i_phase_ma  lo_phase, into the real switch gates and 10 fF of wire a line
+*   i_phase_ma  lo_phase, into the real switch gates and 20 fF of wire a line
+*               (mixer_iq_body's wire estimate)
 * Held from the start, released at 1 ns; each figure is the mean over
-* 6 to 10 ns, ten whole 2.5 GHz periods.
+* 16 to 20 ns, ten whole 2.5 GHz periods, once the phases have settled.
 .include ip/bias.sp
 .include ip/lo_input.sp
 .include ip/lo_divider.sp
@@ -41,10 +42,10 @@ Xcml   lo_bp  lo_bn  vb_lo  div_rst mp mn sp sn vn_bias vdd_div 0     lo_divider
 Xlvl   mp     mn     sp     sn     div_rst i_p i_n q_p q_n vn_bias vdd_lvl 0 lo_level
 Xph    i_p    i_n    q_p    q_n    div_rst ph0 ph90 ph180 ph270 vdd_ph 0 lo_phase
 * wire, ~10 fF a phase line to its two switch gates
-Cw0    ph0    0      10f
-Cw90   ph90   0      10f
-Cw180  ph180  0      10f
-Cw270  ph270  0      10f
+Cw0    ph0    0      20f
+Cw90   ph90   0      20f
+Cw180  ph180  0      20f
+Cw270  ph270  0      20f
 
 * the core, RF gates at vb_rf, IF nodes on 1.6 kohm with 0.22 pF (0.45 GHz)
 Xcore  vb_rf  vb_rf  ph0 ph90 ph180 ph270 ifc_ip ifc_in ifc_qp ifc_qn vn_bias vp_bleed vddc 0  mixer_core_iq
@@ -60,7 +61,7 @@ Cqn    ifc_qn 0      0.22p
 .save i(Vdiv) i(Vlvl) i(Vph) v(i_p) v(i_n)
 
 .control
-tran 0.5p 10n 0 1p
+tran 0.5p 20n 0 1p
 let idv = -i(Vdiv)
 let ilv = -i(Vlvl)
 let iph = -i(Vph)
@@ -71,12 +72,12 @@ let a2 = -1
 let a3 = -1
 let ti1 = -1
 let ti2 = -1
-meas tran a1 avg idv from=6n to=10n > /dev/null
-meas tran a2 avg ilv from=6n to=10n > /dev/null
-meas tran a3 avg iph from=6n to=10n > /dev/null
+meas tran a1 avg idv from=16n to=20n > /dev/null
+meas tran a2 avg ilv from=16n to=20n > /dev/null
+meas tran a3 avg iph from=16n to=20n > /dev/null
 * the divider must run at half the LO in the window: ten I periods in 4 ns
-meas tran ti1 when vi=0 rise=1 from=6n > /dev/null
-meas tran ti2 when vi=0 rise=10 from=6n > /dev/null
+meas tran ti1 when vi=0 rise=1 from=16n > /dev/null
+meas tran ti2 when vi=0 rise=10 from=16n > /dev/null
 let per = (ti2 - ti1)/9
 let ok = (a1 gt 0) & (a2 gt 0) & (a3 gt 0) & (ti1 gt 0) & (ti2 gt ti1)
 if ok

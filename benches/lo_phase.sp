@@ -7,7 +7,8 @@ lo_phase: LO divider and 25% phases into the quadrature switches
 * block's lines with the RF gates at vb_rf (no RF), the IF nodes on 1.6 kohm
 * and the IF load's cap. The run starts held (div_rst high: every phase high)
 * and a bench source releases div_rst at 1 ns; the figures come from
-* 6 to 10 ns, ten 2.5 GHz periods.
+* 16 to 20 ns, ten 2.5 GHz periods, once the phases have settled (a drive
+* too weak at ss lost its phases' tops gradually over the first 10 ns).
 *
 * A switch is on while its gate is over its source by more than its own
 * threshold voltage: a replica of one switch a side copies that switch's
@@ -24,6 +25,8 @@ lo_phase: LO divider and 25% phases into the quadrature switches
 *                 own gate low, away from its hand-offs), as a share of its
 *                 side's switch current, worst over the window and switches
 *   src_min_v     lowest switch source node, either side
+*   ph_peak_min_v lowest of the four phases' peaks (information: a phase
+*                 that stops short of vdd leaves its switch source low)
 *   q_lag_deg     lag of Q's rising differential crossing after I's, in
 *                 degrees of the measured I period, mean of four periods
 .include ip/bias.sp
@@ -52,11 +55,11 @@ Vrst   div_rst 0     PULSE({vdd} 0 1n 20p 20p 1 2)
 Xin    lo_p   lo_n   lo_bp  lo_bn  vb_lo  0                           lo_input
 Xdiv   lo_bp  lo_bn  vb_lo  div_rst i_p i_n q_p q_n vn_bias vdd 0     lo_divider
 Xph    i_p    i_n    q_p    q_n    div_rst ph0 ph90 ph180 ph270 vdd 0 lo_phase
-* wire, ~10 fF a phase line to its two switch gates
-Cw0    ph0    0      10f
-Cw90   ph90   0      10f
-Cw180  ph180  0      10f
-Cw270  ph270  0      10f
+* wire, 20 fF a phase line to its two switch gates, as in mixer_iq_body
+Cw0    ph0    0      20f
+Cw90   ph90   0      20f
+Cw180  ph180  0      20f
+Cw270  ph270  0      20f
 
 * the core, RF gates at vb_rf, IF nodes on 1.6 kohm with 0.22 pF (0.45 GHz)
 Xcore  vb_rf  vb_rf  ph0 ph90 ph180 ph270 ifc_ip ifc_in ifc_qp ifc_qn vn_bias vp_bleed vddc 0  mixer_core_iq
@@ -87,9 +90,9 @@ XRn    rnd    rpg    rns    0  sg13_lv_nmos w=16u l=0.13u ng=4
 + @n.xcore.xs7.nsg13_lv_nmos[ids] @n.xcore.xs8.nsg13_lv_nmos[ids]
 
 .control
-tran 0.5p 10n 0 1p
-let t1 = 6n
-let t2 = 10n
+tran 0.5p 20n 0 1p
+let t1 = 16n
+let t2 = 20n
 let nper = 10
 let hv = v(vdd)[0]/2
 let sp = v(xcore.src_p)
@@ -186,6 +189,10 @@ let ga7 = -1
 let ga8 = -1
 let offmax = -1
 let srcmin = -1
+let pk0 = -1
+let pk1 = -1
+let pk2 = -1
+let pk3 = -1
 let ti1 = -1
 let ti5 = -1
 let tq1 = -1
@@ -221,6 +228,10 @@ meas tran ga7 integ gn23 from=$&t1 to=$&t2 > /dev/null
 meas tran ga8 integ gn30 from=$&t1 to=$&t2 > /dev/null
 meas tran offmax max offs from=$&t1 to=$&t2 > /dev/null
 meas tran srcmin min smin from=$&t1 to=$&t2 > /dev/null
+meas tran pk0 max v(ph0) from=$&t1 to=$&t2 > /dev/null
+meas tran pk1 max v(ph90) from=$&t1 to=$&t2 > /dev/null
+meas tran pk2 max v(ph180) from=$&t1 to=$&t2 > /dev/null
+meas tran pk3 max v(ph270) from=$&t1 to=$&t2 > /dev/null
 meas tran ti1 when vi=0 rise=1 from=$&t1 > /dev/null
 meas tran ti2 when vi=0 rise=2 from=$&t1 > /dev/null
 meas tran ti3 when vi=0 rise=3 from=$&t1 > /dev/null
@@ -259,6 +270,7 @@ let gg[6] = ga7
 let gg[7] = ga8
 let ok = (mean(dd ge 0) eq 1) & (mean(oo ge 0) eq 1) & (mean(gg ge 0) eq 1)
 let ok = ok & (offmax ge 0) & (srcmin gt 0)
+let ok = ok & (pk0 gt 0) & (pk1 gt 0) & (pk2 gt 0) & (pk3 gt 0)
 let ok = ok & (ti1 gt 0) & (ti2 gt ti1) & (ti3 gt ti2) & (ti4 gt ti3) & (ti5 gt ti4)
 let ok = ok & (tq1 gt ti1) & (tq2 gt ti2) & (tq3 gt ti3) & (tq4 gt ti4)
 * every switch must have been on in the window
@@ -284,7 +296,14 @@ if ok
   echo "overlap_min_ps = $&ovmin"
   echo "gap_ps = $&gaps"
   echo "off_share_pct = $&offp"
+  let pkv = vector(4)
+  let pkv[0] = pk0
+  let pkv[1] = pk1
+  let pkv[2] = pk2
+  let pkv[3] = pk3
+  let pkmin = vecmin(pkv)
   echo "src_min_v = $&srcmin"
+  echo "ph_peak_min_v = $&pkmin"
   echo "q_lag_deg = $&lag"
   echo "f_div_ghz = $&fout"
 else

@@ -32,7 +32,19 @@
 * further, until the phases stopped for 2 ns (lo_phase at ss_cold, 5 to 9 ns
 * after the release). The filter leaves the divider's currents where they
 * are and the loop's gain under one.
-XRvn  vn_bias vnf   vss  rppd  w=0.5u  l=37.5u  b=0
+* At ss, 85 C the same loop closed through that filter in the whole channel:
+* from the register's release the phases peaked at 0.3 V for 15 ns
+* (powerup_iq, ss_hot, -1.9 dB); with the divider on an ideal, steady copy
+* of vn_bias the channel ran (3.8 dB). So once the release comes the filter
+* is made slow: ~190 kohm of rhigh more (~190 ns with the cap). While div_rst
+* is held an NMOS (2 um) joins vnf to vn_bias directly, so vnf sits at
+* vn_bias's level at the release (through the resistors alone it lagged
+* 7 mV at ss_hot, and the channel stopped) and falls with it at power-down,
+* when div_rst is high. Its loads are gates: the level stays vn_bias's. The
+* switch's charge at the release takes 0.8 mV off vnf (ss_hot).
+XRvn  vn_bias vnm   vss  rppd  w=0.5u  l=37.5u  b=0
+XRvs  vnm   vnf     vss  rhigh w=0.5u  l=70u    b=0
+XSvn  vn_bias div_rst vnf vss sg13_lv_nmos  w=2u  l=0.13u  ng=2
 XCvn  vnf   vss          cap_cmim  w=25u  l=25u
 Xcml  lo_bp lo_bn vb_lo div_rst mp mn sp sn vnf vdd vss  lo_divider_cml
 Xlvl  mp mn sp sn div_rst i_p i_n q_p q_n vnf vdd vss    lo_level

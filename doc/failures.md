@@ -484,7 +484,8 @@ run of commit cd625a6; 21.1 dB in the CI run of commit e47b906). Open: an I/Q ga
 
 ## Quadrature channel: power over 7.5 mW (open)
 Seen: powerup_iq at tt gives 7.64 mW against the specification's 7.5 mW, once the level
-conversion works at ss (0.78 mA against the 0.33 mA of the converter that did not).
+conversion works at ss (0.78 mA against the 0.33 mA of the converter that did not);
+8.18 mW once the phase drivers were sized for the 20 fF line (next entries).
 Cause: the pre-amplifiers (2 x 125 uA) and four class-A chains that switch at ss, 1.08 V.
 Attempts, each with the divider alone into 10 fF at five corners and then lo_phase:
 1. Divider latches at 0.25 mA in 1.44 kohm (kept, -0.09 mA), then 0.225 and 0.2 mA: at
@@ -498,6 +499,60 @@ Attempts, each with the divider alone into 10 fF at five corners and then lo_pha
 Best: 7.547 mW with vb_rf at 75 uA (sign-off run of commit cd625a6), not kept. Levers
 left: narrower switches (less phase current, but less RF-pair headroom, already short), a
 Q-off mode beyond the specification.
+4. The phase drivers: at the sizes set for 10 fF of wire lo_phase draws 1.50 mA into the
+   body's 20 fF lines and the channel stops at ss; 1.55 mA with the input PMOS at 4.5 um
+   and the last NMOS at 4 um (lo_phase rows met, -2.8 dB at ss_hot); 1.91 mA with the
+   phase gates 1.4 times larger (kept: the channel runs at five corners). Scratch runs of
+   lo_current at tt.
+
+## Quadrature channel: phases short of vdd at ss with the 20 fF line
+Seen: powerup_iq gave 0.99 dB at ss_cold and -63.7 dB at ss_hot (CI run of e47b906). A
+30 ns run of the body from its hold showed the phases peaking at 0.93 V (ss_cold) and
+0.72 V (ss_hot) of 1.08 V, ten nanoseconds after the release, and the switch sources at
+0.21 and 0.10 V: the RF pair deep in triode.
+Cause: lo_phase was sized and benched into 10 fF of wire a line, while mixer_iq_body
+puts 20 fF on each; and the phase bench read its figures 5 to 9 ns after the release,
+before the phases had lost their tops. A phase that stops short of vdd leaves its switch
+source low, the switch then loads its line with more channel charge, and the next phase
+is shorter still: at ss it settled with the phases short.
+Fix: the benches lo_phase and lo_current load each line with 20 fF and read 16 to 20 ns;
+lo_phase prints the phases' lowest peak. lo_phase's phase gates are 1.4 times larger and
+its input PMOS 4.5 um (scratch lo_phase runs, 30 ns, five corners, and the body from its
+hold at ss): peaks 1.05 V at ss_hot and 1.12 V at ss_cold; powerup_iq 9.26 dB at ss_cold,
+3.20 dB at ss_hot (with the next entry). Tried on the way (ss_hot peak, overlap at ss_hot
+/ ff_hot): input PMOS 4 um, 0.91 V, 7.9 / - ps; 4.5 um, 1.00 V, 13.1 / 18.2 ps; that
+and the last NMOS 4 um, 0.94 V, 4.1 / 10.9 ps (every lo_phase row met, -2.8 dB at ss_hot
+in the body); the last PMOS alone at 12.5 um, 17 ps gap at ss_hot.
+
+## Quadrature channel: the divider's bias kicked at the release (ss_hot)
+Seen: with the phases mended, powerup_iq at ss_hot still read -1.9 dB: 4 ns after the
+register's release the phases fell to 0.3 V peaks and came back only 25 ns later.
+Cause: the loop of "LO phases: the pulse swallowed at ss" (tail kicks on vn_bias, the
+level conversion, the phases, the switch sources) closed again at ss, 85 C
+through the divider's 19 ns filter: the switch sources fell at the release, the tail's
+drain kicked vn_bias down 17 mV, and the level conversion, whose timing at ss, 85 C moves
+by tens of ps with a few % of its current, lost the quadrature of its outputs (q_p rose
+40 ps before i_n fell instead of 100). With the divider on an ideal, steady vn_bias the
+same run gave 3.8 dB. Through a slow filter alone (190 kohm more) vnf lagged vn_bias by
+7 mV at the release and the channel stopped (-54 dB).
+Fix: the slow filter, with an NMOS that joins vnf to vn_bias while div_rst is held: vnf
+is at vn_bias's level at the release and keeps it through the transient. powerup_iq at
+ss_hot: 3.20 dB, step 9.9 mV (1.9 dB with lo_phase's last NMOS at 6 um; -2.0 dB with
+that and the pre-amplifiers at 150 uA).
+
+## LO phases: overlap and duty over their rows at tt, ss_cold and ff_hot (open)
+Seen: with the phase drivers sized for the 20 fF line (above), lo_phase gives an overlap
+of 16.0 ps at tt, 15.2 ps at ss_cold and 24.9 ps at ff_hot (row 15 ps) and a duty of
+31.2% at ff_hot (row 29%); 4.4 ps at ss_hot, 6.0 ps at ff_cold.
+Cause: the hand-off moves by ~20 ps between ss_hot and ff_hot (a switch of lower
+threshold is on over more of each edge), and ss_hot needs its phases to overlap to reach
+vdd. Attempts (scratch lo_phase runs at 30 ns, with the body or powerup_iq at ss_hot):
+1. The last NMOS at 6 um: 14.1 ps at tt, 22.6 ps at ff_hot; powerup_iq 1.9 dB at ss_hot.
+2. The last NMOS at 6.5 um: 21.1 ps at ff_hot, 0 ps at ss_hot with 1.025 V peaks.
+3. The input PMOS at 4.25 um: 22.1 ps at ff_hot, 1.00 V peaks at ss_hot; at 5 um with
+   the input NMOS at 2.5 um, 14.3 ps at ff_hot and a 3.8 ps gap at ss_hot, 0.94 V peaks.
+Kept: the sizes that make the channel work at five corners; the rows stand on signoff/
+pending. The lever left: a hand-off that does not move with the switch threshold.
 
 ## Quadrature channel: device-voltage bound over 1.65 V at ff_cold
 Seen: stress_iq's bound, the highest node less the lowest over the whole body, is
