@@ -41,7 +41,7 @@ Xin    lo_p   lo_n   lo_bp  lo_bn  vb_lo  0                           lo_input
 Xcml   lo_bp  lo_bn  vb_lo  div_rst mp mn sp sn vn_bias vdd_div 0     lo_divider_cml
 Xlvl   mp     mn     sp     sn     div_rst i_p i_n q_p q_n vn_bias vdd_lvl 0 lo_level
 Xph    i_p    i_n    q_p    q_n    div_rst ph0 ph90 ph180 ph270 vdd_ph 0 lo_phase
-* wire, ~10 fF a phase line to its two switch gates
+* wire, 20 fF a phase line to its two switch gates, as in mixer_iq_body
 Cw0    ph0    0      20f
 Cw90   ph90   0      20f
 Cw180  ph180  0      20f
