@@ -233,14 +233,13 @@ sign-off run is named.
        running 0.2 mA, no AC-coupled switch gate at all. Short benches (lo_phase,
        core_op_iq, stress_iq) start from that held operating point and release div_rst
        from a bench source at about 1 ns. mixer_iq has its own headroom rows.
-     - powerup_iq (``signoff sim signoff/mixer.toml powerup_iq --corner C``): the IF
-       outputs' mean moves 4.8 mV at tt, 3.4 at ff_hot, 4.3 at ff_cold across the
-       release (row ``iq_release_step``, 10 mV); the follower gates within 3.5 mV of
-       vb_if in the window. Rows ``iq_tail_headroom`` (met, 0.057 V at ss_hot) and
-       ``iq_rf_headroom`` (open on signoff/pending: the DC-coupled gates leave the RF
-       pair -0.069 V at ss_cold, three attempts in doc/failures.md). At ss_cold and
-       ss_hot the divider's outputs do not reach logic levels, so no release figure
-       exists there (signoff/pending).
+     - powerup_iq in the CI run of commit 54bd19c: the IF outputs' mean moves 6.4 mV at
+       tt, 8.4 at ss_cold, 9.9 at ss_hot, 5.2 at ff_hot and 5.1 at ff_cold across the
+       release (row ``iq_release_step``, 10 mV); the AC-coupled nodes within 2.7 mV of
+       their bias in the window (row ``iq_settle``). Rows ``iq_tail_headroom`` (met,
+       0.057 V at ss_hot) and ``iq_rf_headroom`` (open on signoff/pending: under ideal
+       rail-to-rail phases the RF pair is 0.069 V under its Vdsat at ss_cold, three
+       attempts in doc/failures.md).
    * - R3-4
      - The quadrature power-up sequence as first planned (50 MHz sclk, 500 ns of bias
        settling, the LO from the start) comes to 780 to 860 ns, 31 to 34 minutes a
@@ -266,6 +265,9 @@ sign-off run is named.
      - Lines from C V f in the block files (divider with input stage 0.8 mA, level
        conversion 0.3 mA, phases 1.45 mA); the current bench lo_current puts the three on
        their own supplies, into the real switch gates.
-     - lo_current at tt: divider 0.588 mA, phases 1.418 mA (rows ``divider_current``,
-       ``phase_current``, met); level conversion 0.327 mA (row ``level_current``, open on
-       signoff/pending). Row ``iq_power``: 7.31 mW at tt (powerup_iq), under 7.5 mW.
+     - lo_current at tt in the CI run of commit 54bd19c: divider 0.496 mA (row
+       ``divider_current``, met); phases 1.906 mA into the real switch gates and 20 fF
+       of wire a line (row ``phase_current``, open on signoff/pending: the 1.45 mA line
+       was set for 10 fF, and the sizes that meet it stop the channel at ss); level
+       conversion 0.802 mA (row ``level_current``, open). Row ``iq_power``: 8.18 mW at
+       tt (powerup_iq), open.

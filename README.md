@@ -35,7 +35,7 @@ gates brought out so that the noise bench can freeze the LO.
 
 The figures below come from `signoff run signoff/mixer.toml` and
 `signoff run signoff/core.toml` as `make test` runs them, in the CI run of commit
-e47b906 on 2026-12-24 (`.ci/run` on a fresh clone with an empty HOME), at the five
+54bd19c on 2026-12-25 (`.ci/run` on a fresh clone with an empty HOME), at the five
 corners of the specification. The core (RF pair, quad, bleed and tail) is simulated from
 its drawn layout (layout/mixer_core.py), extracted with its wiring capacitance; the other
 blocks are schematic netlists. Noise is an estimate from .noise at frozen LO states,
@@ -93,15 +93,15 @@ the core. Where the gain goes, corner by corner, is in doc/gain_budget.md; the c
 between and beside the specification's five are in doc/crossings.md; the design review
 and its repairs are in doc/design_review.rst.
 
-The whole CI run (`.ci/run` on a fresh clone of commit e47b906 with an empty HOME:
+The whole CI run (`.ci/run` on a fresh clone of commit 54bd19c with an empty HOME:
 set-up, unit tests, layout, the model, rules and both sign-offs, the quadrature channel,
-its mismatch run and the register's flow in) took 954 s on 8 cores, the figures above
+its mismatch run and the register's flow in) took 998 s on 8 cores, the figures above
 being those of its sign-off runs. Each bench's run time in that run, the longest of its
 corners, from the file times of its run folders (build/signoff/mixer/spec/BENCH/CORNER):
-powerup_iq 257 s, model 162 s, powerup 161 s, compression 136 s, bias_start_iq 63 s,
-flow 54 s, noise 50 s, stress 43 s, conversion 35 s, mismatch_iq 32 s a seed, lo_phase
-23 s, lo_current 22 s, mismatch 18 s a seed, power 18 s, powerdown_iq 15 s, stress_iq
-14 s, core_op 10 s, lo_drive 7 s, core_op_iq 2 s, and logic, ctrl_smoke and if_follower
+powerup_iq 257 s, powerup 168 s, model 156 s, compression 146 s, bias_start_iq 62 s,
+noise 50 s, stress 44 s, flow 43 s, lo_phase 42 s, lo_current 41 s, conversion 38 s,
+mismatch_iq 36 s a seed, mismatch 20 s a seed, power 19 s, powerdown_iq 15 s, stress_iq
+14 s, core_op 10 s, lo_drive 6 s, core_op_iq 2 s, and ctrl_smoke, if_follower and logic
 1 s or less.
 
 The stretch rows: vb_q, the quad gates' bias, now sits no higher than a copy of the
@@ -148,44 +148,45 @@ short changes nothing; rst_n low (asynchronous) gives the reset values.
 
 Power-up by the host: release rst_n, write 0x03 (en), wait 180 ns (the bias lines settle
 in 100 ns at ss_cold, the follower gates in 175 ns: bias_start_iq in the CI run of commit
-e47b906), write 0x01 (div_rst cleared). The
+54bd19c), write 0x01 (div_rst cleared). The
 powerup_iq bench does exactly that from zero supply, with the LO started once en is
 written, and measures a 20 ns window 20 ns after the release.
 
 Results from the sign-off run (`signoff run signoff/mixer.toml`) of the CI run of
-commit e47b906 on 2026-12-24, all blocks of mixer_iq as schematic netlists; an empty cell
+commit 54bd19c on 2026-12-25, all blocks of mixer_iq as schematic netlists; an empty cell
 is a row judged at tt only:
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| function_iq: I / Q gain from power-up, 20 mV RF (dB) | >= 3 | 9.29 / 9.31 | 0.99 / 1.15, missed | -63.7 / -48.8, missed | 7.32 / 7.34 | 9.52 / 9.51 |
-| iq_phase_balance: Q against I less 90 deg (deg) | <= 2 | 0.11 | 0.85 | 30.7, missed | 0.04 | 0.08 |
-| iq_gain_balance (dB) | <= 0.3 | 0.021 | 0.162 | 14.9, missed | 0.021 | 0.018 |
-| divider_startup (ns) | <= 10 | 0.56 | 2.70 | 1.86 | 0.55 | 0.53 |
-| iq_settle: AC-coupled nodes in the window (mV) | <= 5 | 1.20 | 5.34, missed | 48.6, missed | 1.98 | 1.61 |
-| iq_release_step: IF outputs across the release (mV) | <= 10 | 6.94 | 15.9, missed | 168, missed | 5.87 | 5.53 |
-| iq_power (mW) | <= 7.5 | 7.64, missed | | | | |
-| iq_powerdown: supply current, en low (uA) | <= 20 | 0.43 | 0.0007 | 1.12 | 16.9 | 0.23 |
+| function_iq: I / Q gain from power-up, 20 mV RF (dB) | >= 3 | 9.41 / 9.42 | 9.26 / 9.28 | 3.20 / 3.23 | 7.46 / 7.49 | 9.51 / 9.53 |
+| iq_phase_balance: Q against I less 90 deg (deg) | <= 2 | 0.07 | 0.01 | 0.11 | 0.03 | 0.06 |
+| iq_gain_balance (dB) | <= 0.3 | 0.019 | 0.019 | 0.022 | 0.021 | 0.020 |
+| divider_startup (ns) | <= 10 | 0.56 | 1.87 | 1.47 | 0.54 | 0.53 |
+| iq_settle: AC-coupled nodes in the window (mV) | <= 5 | 1.96 | 1.34 | 2.63 | 2.28 | 2.03 |
+| iq_release_step: IF outputs across the release (mV) | <= 10 | 6.41 | 8.39 | 9.92 | 5.23 | 5.07 |
+| iq_power (mW) | <= 7.5 | 8.18, missed | | | | |
+| iq_powerdown: supply current, en low (uA) | <= 20 | 0.43 | 0.0008 | 1.12 | 16.9 | 0.23 |
 | iq_bias_start: en to the lines within 5 mV (ns) | <= 110 | 81.5 | 100.4 | 94.7 | 71.0 | 62.7 |
-| lo_phase duty, shortest / longest (%) | 22 to 29 | 26.1 / 26.1 | 26.9 / 27.2 | 24.0 / 24.0 | 28.0 / 28.0 | 25.3 / 25.4 |
-| lo_phase_overlap / gap at the switch threshold (ps) | <= 15 / <= 5 | 4.4 / 0 | 8.7 / 0 | 0 / 4.1 | 12.0 / 0 | 1.6 / 0 |
-| lo_off_share (%) | <= 2 | 2e-11 | 7e-11 | 9e-6 | 3e-8 | 6e-15 |
-| lo_quadrature: Q lag (deg) | 88 to 92 | 89.95 | 90.01 | 89.96 | 89.95 | 89.90 |
-| iq_device_stress: node voltage span (V) | <= 1.65 | 1.63 | 1.61 | 1.48 | 1.39 | 1.69, missed |
-| iq_rf_headroom: RF pair over Vdsat (V) | >= 0.05 | -0.010 | -0.069 | -0.067 | -0.060 | 0.148 |
+| lo_phase duty, shortest / longest (%) | 22 to 29 | 29.0 / 29.0 | 28.8 / 28.8 | 26.1 / 26.1 | 31.0 / 31.2, missed | 26.4 / 26.5 |
+| lo_phase_overlap / gap at the switch threshold (ps) | <= 15 / <= 5 | 16.0, missed / 0 | 15.2, missed / 0 | 4.4 / 0 | 24.9, missed / 0 | 6.0 / 0 |
+| lo_phase: lowest peak of the four phases (V, information) | | 1.24 | 1.12 | 1.05 | 1.11 | 1.36 |
+| lo_off_share (%) | <= 2 | 7e-12 | 2e-12 | 3e-8 | 2e-8 | 6e-15 |
+| lo_quadrature: Q lag (deg) | 88 to 92 | 89.98 | 89.99 | 89.98 | 89.98 | 89.96 |
+| iq_device_stress: largest device voltage (V) | <= 1.65 | 1.47 | 1.43 | 1.35 | 1.26 | 1.59 |
+| iq_rf_headroom: RF pair over Vdsat, ideal rail-to-rail phases (V) | >= 0.05 | -0.010 | -0.069 | -0.067 | -0.060 | 0.148 |
 | iq_tail_headroom (V) | >= 0.05 | 0.152 | 0.099 | 0.057 | 0.110 | 0.170 |
 
 Mismatch, 30 fixed seeds at tt from the held state (mismatch_iq, same run): LO leakage at
-the I output 3.25 mV and at Q 2.86 mV at the worst seed (limit 5 mV); the offsets of I
-within -8.8 and +10.6 mV and of Q within -7.7 and +10.0 mV at mean +/- 3 sigma (limit
-+/- 15 mV); image rejection from the I/Q gain and phase errors 21.1 dB at the worst seed
-(limit 25 dB, missed at one seed of 30; the next lowest 28.1 dB).
+the I output 2.19 mV and at Q 2.66 mV at the worst seed (limit 5 mV); the offsets of I
+within -7.6 and +9.7 mV and of Q within -7.7 and +9.7 mV at mean +/- 3 sigma (limit
++/- 15 mV); image rejection from the I/Q gain and phase errors 26.8 dB at the worst seed
+(limit 25 dB; the next lowest 29.9 dB).
 
 Benches: powerup_iq (function, balance, start, settle, step, power), powerdown_iq,
 bias_start_iq, lo_phase, stress_iq, core_op_iq, mismatch_iq. At tt the divider draws
-0.498 mA with its input stage (line 0.8 mA), its level conversion 0.784 mA (line 0.3 mA,
-missed) and the phases 1.387 mA into the real switch gates (line 1.45 mA), all from
-lo_current. The register's bench in Icarus (`logic`) counts 0 failed checks and 0
+0.496 mA with its input stage (line 0.8 mA), its level conversion 0.802 mA (line 0.3 mA,
+missed) and the phases 1.906 mA into the real switch gates and 20 fF of wire a line (line
+1.45 mA, set for 10 fF; missed), all from lo_current. The register's bench in Icarus (`logic`) counts 0 failed checks and 0
 unknown outputs after reset; in d_cosim (`ctrl_smoke`) the register sets its outputs
 right after reset and three writes; its planted fault (the word shifted in LSB first) is
 caught by the logic bench.
@@ -205,14 +206,15 @@ gate-level bench 0 failures and 0 unknown outputs; the flow took 53 s.
 doc/register_layout.png: the routed register in its 100 x 100 um die with its power ring,
 drawn by tools/plot_register.py from the flow's final GDS.
 
-What does not work yet: at ss, 1.08 V the channel's gain is lost. The divider's level
-conversion now reaches logic levels at every corner (a DC-coupled pre-amplifier ahead of
-four-stage coupled chains), and the phase bench meets every row at the five corners; but
-at ss_cold the RF pair runs in triode under rail-to-rail switch gates (iq_rf_headroom),
-which leaves 1 dB, and at ss_hot the phases' 4 ps hand-off gap grows, with the whole
-channel's bias and RF, until the phases stop. The power at tt is 0.14 mW over the
-specification's 7.5 mW, and the device-voltage bound 0.04 V over 1.65 V at ff_cold. Each
-stands on the pending list with its attempts (doc/failures.md).
+The channel works at the five corners: its weakest gain is 3.20 dB at ss_hot. What
+is not met: the power at tt (8.18 mW against the specification's 7.5 mW), the phase and
+level-conversion current lines, the phase bench's overlap (16.0 ps at tt, 15.2 ps at
+ss_cold, 24.9 ps at ff_hot against 15 ps) and longest duty (31.2% at ff_hot), and the RF
+pair's headroom under ideal rail-to-rail phases. The phase drivers are sized for the body's
+20 fF lines so that the phases reach vdd at ss (they stopped short of it at the sizes set
+for 10 fF, and the channel lost its gain there), and the divider's bias is held at its
+level through the release; the hand-off then moves by ~20 ps between ss_hot and ff_hot.
+Each miss stands on the pending list with its attempts (doc/failures.md).
 
 ## 3. Use
 
@@ -279,16 +281,12 @@ SIGNOFF OPEN means that everything that failed is on the pending list,
 mixer:spec:lo_edges_alike       quad gate rise is 1.81-2.13 times its fall (2.13 at ss_cold, lo_drive): the rise is a resistive pull-up against the turning-on switch's larger load. Out of reach after three attempts, each rerun at the five corners and recorded in doc/attempts/lo_edges_alike/ (doc/failures.md): a PMOS cross-coupled pair; input-gated PMOS pull-ups; feed-forward caps from the opposite input. None held the ratio under 1.3 at all five corners, and wherever it fell the fall had slowed. Earlier tries: more tail current with lower loads up to 2.1 mA, pair 24-72u, coupling caps 0.38-1.3 pF.
 crossing_ff_lv_hot_rf_headroom  crossings (doc/crossings.md): at ff, 1.08 V, 85 C with typical resistors the RF pair has 24 mV over its Vdsat at the LO crossing (row core_rf_headroom, 0.05 V); the tail mirror gives 1.28 mA there instead of 1.2 mA and the typical replica resistor gives the tail 146 mV, so the split of the headroom between tail and RF pair follows the resistor corner; vb_q sits 56 mV under vdd there (its copy of the RF pair's needed source level)
 crossing_ff_passive_wcs_lo      crossings (doc/crossings.md): ff devices with wcs resistors at 1.08 V, -20 C cross the quad gates at 42.6% (row lo_crossing, 44 to 56%): the larger load resistor slows the rise, as in mixer:spec:lo_edges_alike
-mixer:spec:function_iq              the channel works at tt, ff_hot and ff_cold but not at ss, 1.08 V (powerup_iq): at ss_cold the gain is 0.99 dB, as the RF pair runs in triode under rail-to-rail switch gates (row iq_rf_headroom, -0.069 V there); at ss_hot lo_phase's hand-offs keep a 4 ps gap (lo_phase bench, gap row met) which, with the whole channel's bias and RF, grows until the phases stop (gain -63 dB). Attempts (doc/failures.md): four level conversions ('level conversion dead at ss', the fourth gives logic levels at every corner), lo_phase in three gates ('the pulse swallowed at ss'), vn_bias filtered into the divider, pre-amplifiers of 100, 125 and 150 uA (100 and 150 widen the ss_hot gap); best: 9.29 dB at tt, 7.32 at ff_hot, 9.50 at ff_cold
-mixer:spec:iq_phase_balance         the channel works at tt, ff_hot and ff_cold but not at ss, 1.08 V (powerup_iq): at ss_cold the gain is 0.99 dB, as the RF pair runs in triode under rail-to-rail switch gates (row iq_rf_headroom, -0.069 V there); at ss_hot lo_phase's hand-offs keep a 4 ps gap (lo_phase bench, gap row met) which, with the whole channel's bias and RF, grows until the phases stop (gain -63 dB). Attempts (doc/failures.md): four level conversions ('level conversion dead at ss', the fourth gives logic levels at every corner), lo_phase in three gates ('the pulse swallowed at ss'), vn_bias filtered into the divider, pre-amplifiers of 100, 125 and 150 uA (100 and 150 widen the ss_hot gap); ss_hot 30.7 deg, the other four corners 0.04 to 0.85 deg
-mixer:spec:iq_gain_balance          the channel works at tt, ff_hot and ff_cold but not at ss, 1.08 V (powerup_iq): at ss_cold the gain is 0.99 dB, as the RF pair runs in triode under rail-to-rail switch gates (row iq_rf_headroom, -0.069 V there); at ss_hot lo_phase's hand-offs keep a 4 ps gap (lo_phase bench, gap row met) which, with the whole channel's bias and RF, grows until the phases stop (gain -63 dB). Attempts (doc/failures.md): four level conversions ('level conversion dead at ss', the fourth gives logic levels at every corner), lo_phase in three gates ('the pulse swallowed at ss'), vn_bias filtered into the divider, pre-amplifiers of 100, 125 and 150 uA (100 and 150 widen the ss_hot gap); ss_hot 14.9 dB, the other four corners 0.02 to 0.16 dB
-mixer:spec:iq_settle                the channel works at tt, ff_hot and ff_cold but not at ss, 1.08 V (powerup_iq): at ss_cold the gain is 0.99 dB, as the RF pair runs in triode under rail-to-rail switch gates (row iq_rf_headroom, -0.069 V there); at ss_hot lo_phase's hand-offs keep a 4 ps gap (lo_phase bench, gap row met) which, with the whole channel's bias and RF, grows until the phases stop (gain -63 dB). Attempts (doc/failures.md): four level conversions ('level conversion dead at ss', the fourth gives logic levels at every corner), lo_phase in three gates ('the pulse swallowed at ss'), vn_bias filtered into the divider, pre-amplifiers of 100, 125 and 150 uA (100 and 150 widen the ss_hot gap); ss_cold 5.34 mV, ss_hot 48.6 mV, the other three corners 1.2 to 2.0 mV
-mixer:spec:iq_release_step          the channel works at tt, ff_hot and ff_cold but not at ss, 1.08 V (powerup_iq): at ss_cold the gain is 0.99 dB, as the RF pair runs in triode under rail-to-rail switch gates (row iq_rf_headroom, -0.069 V there); at ss_hot lo_phase's hand-offs keep a 4 ps gap (lo_phase bench, gap row met) which, with the whole channel's bias and RF, grows until the phases stop (gain -63 dB). Attempts (doc/failures.md): four level conversions ('level conversion dead at ss', the fourth gives logic levels at every corner), lo_phase in three gates ('the pulse swallowed at ss'), vn_bias filtered into the divider, pre-amplifiers of 100, 125 and 150 uA (100 and 150 widen the ss_hot gap); ss_cold 15.9 mV, ss_hot 168 mV, the other three corners 5.5 to 6.9 mV
-mixer:spec:level_current            0.78 mA at tt against the 0.3 mA line (lo_current): two 125 uA pre-amplifiers and four chains of an inverter biased at its trip point, its footered copy and two output stages. Converters within the line gave no logic levels at ss, 1.08 V; trims tried at five corners (doc/failures.md, 'level conversion dead at ss', attempt 4): 100 uA pre-amplifiers, 1 and 1.25 um biased inverters, three-stage chains - each lost ss_hot
-mixer:spec:iq_power                 7.64 mW at tt against the specification's 7.5 mW (powerup_iq): the level conversion that works at ss draws 0.46 mA more than the one that did not. Three attempts in doc/failures.md ('power over 7.5 mW'): divider latches at 0.2 and 0.225 mA (lost ss_hot; 0.25 mA kept), pre-amplifiers at 100 and 112 uA (ss_hot hand-off gap), bias_iq's vb_rf line at half current (bias start 110.5 ns at ss_cold, over its row; reverted) and vb_if at half current (kept); best 7.547 mW with vb_rf halved
-mixer:spec:iq_device_stress         the stress_iq bound (highest node less lowest, whole body) is 1.693 V at ff_cold against 1.65 V: at the release a lo_phase NAND's stack node (x180.na) is kicked to -0.28 V while both its gates fall from the hold; in the same run the device above it sees Vds 1.60 V and Vgs 0.29 V, Vgd 1.31 V, under the ratings (Vgs 1.65 V, BVDSS 2.0 V), but the bound does not tell devices apart. Open: a per-device figure, or a hold that does not drop both gates of a NAND at once
-mixer:spec:iq_image_rejection       image rejection from the I/Q gain and phase errors, 30 seeds at tt: 21.1 dB at the worst seed (mismatch_iq). Three recorded configurations (doc/failures.md, 'image rejection under mismatch'): the class-A converter 19.6 dB (gain error sigma 0.69 dB, 90% of it from the converter's separate chains), the pre-amplified converter with the old lo_phase 25.8 dB (met, sigma 0.45 dB), with the three-gate lo_phase 21.1 dB. Open: an I/Q gain trim from the register's spare bits
-mixer:spec:iq_rf_headroom           RF pair Vds over its Vdsat with rail-to-rail phases, lowest over an LO period: -0.069 V ss_cold, -0.067 ss_hot, -0.060 ff_hot, -0.010 tt, +0.148 ff_cold (core_op_iq): a DC-coupled gate at vdd leaves the switch source a Vgs under vdd. Three attempts in doc/failures.md ('RF-pair headroom with rail-to-rail phases'): 16 um switches (kept), 32 um (best: -14 mV at ss_cold, over the phase current line), 24 um with vb_rf lowered
+mixer:spec:level_current            0.80 mA at tt against the 0.3 mA line (lo_current): two 125 uA pre-amplifiers and four chains of an inverter biased at its trip point, its footered copy and two output stages into lo_phase's input NANDs. Converters within the line gave no logic levels at ss, 1.08 V; trims tried at five corners (doc/failures.md, 'level conversion dead at ss', attempt 4): 100 uA pre-amplifiers, 1 and 1.25 um biased inverters, three-stage chains - each lost ss_hot; 150 uA pre-amplifiers lost ss_hot in the whole channel ('the divider's bias kicked at the release')
+mixer:spec:iq_power                 8.18 mW at tt against the specification's 7.5 mW (powerup_iq): the level conversion that works at ss (0.80 mA) and the phase drivers sized for the body's 20 fF lines (1.91 mA). Four attempts in doc/failures.md ('power over 7.5 mW'): divider latches at 0.2 and 0.225 mA (lost ss_hot; 0.25 mA kept), pre-amplifiers at 100 and 112 uA (ss_hot hand-off gap), bias_iq's vb_rf line at half current (bias start 110.5 ns at ss_cold; reverted) and vb_if at half current (kept), phase drivers at 1.50 and 1.55 mA (the channel stopped at ss_hot); best 7.547 mW with vb_rf halved and the phases sized for 10 fF of wire, when the channel did not work at ss
+mixer:spec:iq_rf_headroom           RF pair Vds over its Vdsat with rail-to-rail phases, lowest over an LO period: -0.069 V ss_cold, -0.067 ss_hot, -0.060 ff_hot, -0.010 tt, +0.148 ff_cold (core_op_iq): a DC-coupled gate at vdd leaves the switch source a Vgs under vdd. Three attempts in doc/failures.md ('RF-pair headroom with rail-to-rail phases'): 16 um switches (kept), 32 um (best: -14 mV at ss_cold, over the phase current line), 24 um with vb_rf lowered; with lo_phase's own phases, which peak at 1.12 V at ss_cold (over vdd), the channel gives 9.26 dB at ss_cold (powerup_iq)
+mixer:spec:lo_phase_overlap         16.0 ps at tt, 15.2 ps at ss_cold, 24.9 ps at ff_hot against 15 ps (lo_phase): the hand-off moves ~20 ps between ss_hot (4.4 ps) and ff_hot, since a switch of lower threshold is on over more of each edge, and ss_hot needs its phases to overlap to reach vdd. Three attempts in doc/failures.md ('overlap and duty over their rows'): last NMOS 6 um (22.6 ps at ff_hot, 1.9 dB at ss_hot), 6.5 um (21.1 ps, 1.025 V peaks at ss_hot), input PMOS 4.25 and 5 um (22.1 and 14.3 ps, ss_hot peaks 1.00 and 0.94 V)
+mixer:spec:lo_phase_duty_max        31.2% at ff_hot against 29% (lo_phase): the same hand-off overlap of 24.9 ps there (lo_phase_overlap), with the same three attempts in doc/failures.md ('overlap and duty over their rows'); tt 29.0%
+mixer:spec:phase_current            1.91 mA at tt against the 1.45 mA line (lo_current), which was set for 10 fF of wire a phase line; mixer_iq_body has 20 fF. Three sizes at tt (scratch lo_current runs): the 10 fF sizes 1.50 mA and 1.55 mA with the input PMOS at 4.5 um - the channel stopped at ss with both (doc/failures.md, 'phases short of vdd at ss'); the phase gates 1.4 times larger, 1.91 mA, kept
 ```
 
 ## 5. Files

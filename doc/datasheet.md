@@ -62,8 +62,8 @@ specification's and those of every bench.
 ## 4. Electrical characteristics
 
 The table gives each figure at the five corners of the specification. The transistor
-figures come from the sign-off runs of the CI run of commit e47b906 (`.ci/run` on a fresh
-clone, signoff 1.6c, `signoff run signoff/mixer.toml`, 2026-12-24), whose circuits,
+figures come from the sign-off runs of the CI run of commit 54bd19c (`.ci/run` on a fresh
+clone, signoff 1.6c, `signoff run signoff/mixer.toml`, 2026-12-25), whose circuits,
 benches and limits this page's commit keeps, with the core (tail, RF pair, quad and
 bleed) extracted from its drawn layout (capacitance only) and the other blocks as
 schematic netlists; the model figures come from the model bench of the same run
@@ -286,27 +286,31 @@ To power down, write 0x00 or hold rst_n low.
 
 ## 14. Electrical characteristics
 
-From the sign-off run of section 4 (the CI run of commit e47b906), all blocks of mixer_iq
+From the sign-off run of section 4 (the CI run of commit 54bd19c), all blocks of mixer_iq
 as schematic netlists (the drawn core is the single channel's); powerup_iq unless named;
 an empty cell is a row judged at tt only.
 
 | parameter | source | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| I / Q conversion gain after power-up, 20 mV RF (dB) | schematic | >= 3 | 9.29 / 9.31 | 0.99 / 1.15, missed | -63.7 / -48.8, missed | 7.32 / 7.34 | 9.52 / 9.51 |
-| Q against I less 90 degrees (deg) | schematic | <= 2 | 0.11 | 0.85 | 30.7, missed | 0.04 | 0.08 |
-| I/Q gain balance (dB) | schematic | <= 0.3 | 0.021 | 0.162 | 14.9, missed | 0.021 | 0.018 |
-| divider start after the release (ns) | schematic | <= 10 | 0.56 | 2.70 | 1.86 | 0.55 | 0.53 |
-| total power, LO and RF running, with the bench current (mW) | schematic | <= 7.5 | 7.64, missed | 5.40 | 4.59 | 6.93 | 9.73 |
-| supply current with en low (uA), powerdown_iq | schematic | <= 20 | 0.43 | 0.0007 | 1.12 | 16.9 | 0.23 |
+| I / Q conversion gain after power-up, 20 mV RF (dB) | schematic | >= 3 | 9.41 / 9.42 | 9.26 / 9.28 | 3.20 / 3.23 | 7.46 / 7.49 | 9.51 / 9.53 |
+| Q against I less 90 degrees (deg) | schematic | <= 2 | 0.07 | 0.01 | 0.11 | 0.03 | 0.06 |
+| I/Q gain balance (dB) | schematic | <= 0.3 | 0.019 | 0.019 | 0.022 | 0.021 | 0.020 |
+| divider start after the release (ns) | schematic | <= 10 | 0.56 | 1.87 | 1.47 | 0.54 | 0.53 |
+| total power, LO and RF running, with the bench current (mW) | schematic | <= 7.5 | 8.18, missed | 5.91 | 6.10 | 7.37 | 10.35 |
+| supply current with en low (uA), powerdown_iq | schematic | <= 20 | 0.43 | 0.0008 | 1.12 | 16.9 | 0.23 |
 | bias start, en to the lines within 5 mV (ns), bias_start_iq | schematic | <= 110 | 81.5 | 100.4 | 94.7 | 71.0 | 62.7 |
-| phase duty at the switch threshold, lo_phase (%) | schematic | 22 to 29 | 26.1 | 26.9 to 27.2 | 24.0 | 28.0 | 25.3 to 25.4 |
-| phase overlap / gap, lo_phase (ps) | schematic | <= 15 / <= 5 | 4.4 / 0 | 8.7 / 0 | 0 / 4.1 | 12.0 / 0 | 1.6 / 0 |
+| phase duty at the switch threshold, lo_phase (%) | schematic | 22 to 29 | 29.0 | 28.8 | 26.1 | 31.0 to 31.2, missed | 26.4 to 26.5 |
+| phase overlap / gap, lo_phase (ps) | schematic | <= 15 / <= 5 | 16.0, missed / 0 | 15.2, missed / 0 | 4.4 / 0 | 24.9, missed / 0 | 6.0 / 0 |
+| lowest phase peak, lo_phase (V) | schematic | | 1.24 | 1.12 | 1.05 | 1.11 | 1.36 |
+| largest MOS terminal voltage, stress_iq (V) | schematic | <= 1.65 | 1.47 | 1.43 | 1.35 | 1.26 | 1.59 |
 
-The channel does not yet work at ss, 1.08 V: at ss_cold the RF pair runs in triode under
-rail-to-rail switch gates (RF pair 69 mV under its Vdsat in core_op_iq), which leaves
-1 dB; at ss_hot the phases' hand-off gap grows with the whole channel's bias and RF until
-the phases stop. At tt the divider draws 0.498 mA, its level conversion 0.784 mA (line
-0.3 mA, missed) and the phases 1.387 mA (lo_current).
+The channel works at the five corners; its weakest gain is 3.20 dB at ss_hot, where the
+phases peak at 1.05 V. The phase drivers are sized for the body's 20 fF lines, and the
+hand-off they make moves by ~20 ps between ss_hot and ff_hot, so the overlap of adjacent
+phases is over its 15 ps row at tt, ss_cold and ff_hot. At tt the divider draws 0.496 mA,
+its level conversion 0.802 mA (line 0.3 mA, missed) and the phases 1.906 mA (line
+1.45 mA, missed; lo_current). The total power at tt is 8.18 mW against the
+specification's 7.5 mW.
 
 I and Q gain at each corner, from the powerup_iq runs of the same sign-off run
 (tools/plots):
@@ -321,11 +325,11 @@ run, schematic):
 
 | parameter | limit | value |
 |---|---|---|
-| LO leakage, 2.5 GHz at the I output, worst seed (mV peak diff.) | <= 5 | 3.25 |
-| LO leakage at the Q output, worst seed (mV peak diff.) | <= 5 | 2.86 |
-| I output DC offset, untrimmed, mean -/+ 3 sigma (mV) | within +/-15 | -8.8 to +10.6 |
-| Q output DC offset, untrimmed, mean -/+ 3 sigma (mV) | within +/-15 | -7.7 to +10.0 |
-| image rejection from the I/Q gain and phase errors, worst seed (dB) | >= 25 | 21.1, missed (one seed of 30; the next lowest 28.1) |
+| LO leakage, 2.5 GHz at the I output, worst seed (mV peak diff.) | <= 5 | 2.19 |
+| LO leakage at the Q output, worst seed (mV peak diff.) | <= 5 | 2.66 |
+| I output DC offset, untrimmed, mean -/+ 3 sigma (mV) | within +/-15 | -7.6 to +9.7 |
+| Q output DC offset, untrimmed, mean -/+ 3 sigma (mV) | within +/-15 | -7.7 to +9.7 |
+| image rejection from the I/Q gain and phase errors, worst seed (dB) | >= 25 | 26.8 (the next lowest 29.9) |
 
 The offsets are taken over the window, while the step of the core's IF nodes across the
 release still decays through the followers' 30 ns coupling.
@@ -350,26 +354,23 @@ The routed register, drawn by tools/plot_register.py from the flow's final GDS.
 
 ## 17. Verification status of mixer_iq
 
-Met at the five corners: divider start, bias start, power-down current, the phase bench's
-duty, overlap, gap, off share and quadrature, tail headroom, the register's benches in
-Icarus and in d_cosim, and the flow's rows. Open, each with its attempts in
-doc/failures.md: the function and its balance, settle and release rows at ss, the power
-at tt, the level conversion's current line, the RF pair's headroom, the device-voltage
-bound at ff_cold and the image rejection under mismatch. The pending list, as CI prints
-it:
+Met at the five corners: conversion gain of I and Q from power-up, their phase and gain
+balance, settle and release step, divider start, bias start, power-down current, the
+phase bench's gap, off share and quadrature, tail headroom, device voltages, the
+mismatch rows (LO leakage, offsets, image rejection), the register's benches in Icarus
+and in d_cosim, and the flow's rows. Open, each with its attempts in doc/failures.md:
+the power at tt, the phase and level-conversion current lines, the phase overlap (tt,
+ss_cold, ff_hot) and longest duty (ff_hot), and the RF pair's headroom under ideal
+rail-to-rail phases. The pending list, as CI prints it:
 
 ```
 mixer:spec:lo_edges_alike       quad gate rise is 1.81-2.13 times its fall (2.13 at ss_cold, lo_drive): the rise is a resistive pull-up against the turning-on switch's larger load. Out of reach after three attempts, each rerun at the five corners and recorded in doc/attempts/lo_edges_alike/ (doc/failures.md): a PMOS cross-coupled pair; input-gated PMOS pull-ups; feed-forward caps from the opposite input. None held the ratio under 1.3 at all five corners, and wherever it fell the fall had slowed. Earlier tries: more tail current with lower loads up to 2.1 mA, pair 24-72u, coupling caps 0.38-1.3 pF.
 crossing_ff_lv_hot_rf_headroom  crossings (doc/crossings.md): at ff, 1.08 V, 85 C with typical resistors the RF pair has 24 mV over its Vdsat at the LO crossing (row core_rf_headroom, 0.05 V); the tail mirror gives 1.28 mA there instead of 1.2 mA and the typical replica resistor gives the tail 146 mV, so the split of the headroom between tail and RF pair follows the resistor corner; vb_q sits 56 mV under vdd there (its copy of the RF pair's needed source level)
 crossing_ff_passive_wcs_lo      crossings (doc/crossings.md): ff devices with wcs resistors at 1.08 V, -20 C cross the quad gates at 42.6% (row lo_crossing, 44 to 56%): the larger load resistor slows the rise, as in mixer:spec:lo_edges_alike
-mixer:spec:function_iq              the channel works at tt, ff_hot and ff_cold but not at ss, 1.08 V (powerup_iq): at ss_cold the gain is 0.99 dB, as the RF pair runs in triode under rail-to-rail switch gates (row iq_rf_headroom, -0.069 V there); at ss_hot lo_phase's hand-offs keep a 4 ps gap (lo_phase bench, gap row met) which, with the whole channel's bias and RF, grows until the phases stop (gain -63 dB). Attempts (doc/failures.md): four level conversions ('level conversion dead at ss', the fourth gives logic levels at every corner), lo_phase in three gates ('the pulse swallowed at ss'), vn_bias filtered into the divider, pre-amplifiers of 100, 125 and 150 uA (100 and 150 widen the ss_hot gap); best: 9.29 dB at tt, 7.32 at ff_hot, 9.50 at ff_cold
-mixer:spec:iq_phase_balance         the channel works at tt, ff_hot and ff_cold but not at ss, 1.08 V (powerup_iq): at ss_cold the gain is 0.99 dB, as the RF pair runs in triode under rail-to-rail switch gates (row iq_rf_headroom, -0.069 V there); at ss_hot lo_phase's hand-offs keep a 4 ps gap (lo_phase bench, gap row met) which, with the whole channel's bias and RF, grows until the phases stop (gain -63 dB). Attempts (doc/failures.md): four level conversions ('level conversion dead at ss', the fourth gives logic levels at every corner), lo_phase in three gates ('the pulse swallowed at ss'), vn_bias filtered into the divider, pre-amplifiers of 100, 125 and 150 uA (100 and 150 widen the ss_hot gap); ss_hot 30.7 deg, the other four corners 0.04 to 0.85 deg
-mixer:spec:iq_gain_balance          the channel works at tt, ff_hot and ff_cold but not at ss, 1.08 V (powerup_iq): at ss_cold the gain is 0.99 dB, as the RF pair runs in triode under rail-to-rail switch gates (row iq_rf_headroom, -0.069 V there); at ss_hot lo_phase's hand-offs keep a 4 ps gap (lo_phase bench, gap row met) which, with the whole channel's bias and RF, grows until the phases stop (gain -63 dB). Attempts (doc/failures.md): four level conversions ('level conversion dead at ss', the fourth gives logic levels at every corner), lo_phase in three gates ('the pulse swallowed at ss'), vn_bias filtered into the divider, pre-amplifiers of 100, 125 and 150 uA (100 and 150 widen the ss_hot gap); ss_hot 14.9 dB, the other four corners 0.02 to 0.16 dB
-mixer:spec:iq_settle                the channel works at tt, ff_hot and ff_cold but not at ss, 1.08 V (powerup_iq): at ss_cold the gain is 0.99 dB, as the RF pair runs in triode under rail-to-rail switch gates (row iq_rf_headroom, -0.069 V there); at ss_hot lo_phase's hand-offs keep a 4 ps gap (lo_phase bench, gap row met) which, with the whole channel's bias and RF, grows until the phases stop (gain -63 dB). Attempts (doc/failures.md): four level conversions ('level conversion dead at ss', the fourth gives logic levels at every corner), lo_phase in three gates ('the pulse swallowed at ss'), vn_bias filtered into the divider, pre-amplifiers of 100, 125 and 150 uA (100 and 150 widen the ss_hot gap); ss_cold 5.34 mV, ss_hot 48.6 mV, the other three corners 1.2 to 2.0 mV
-mixer:spec:iq_release_step          the channel works at tt, ff_hot and ff_cold but not at ss, 1.08 V (powerup_iq): at ss_cold the gain is 0.99 dB, as the RF pair runs in triode under rail-to-rail switch gates (row iq_rf_headroom, -0.069 V there); at ss_hot lo_phase's hand-offs keep a 4 ps gap (lo_phase bench, gap row met) which, with the whole channel's bias and RF, grows until the phases stop (gain -63 dB). Attempts (doc/failures.md): four level conversions ('level conversion dead at ss', the fourth gives logic levels at every corner), lo_phase in three gates ('the pulse swallowed at ss'), vn_bias filtered into the divider, pre-amplifiers of 100, 125 and 150 uA (100 and 150 widen the ss_hot gap); ss_cold 15.9 mV, ss_hot 168 mV, the other three corners 5.5 to 6.9 mV
-mixer:spec:level_current            0.78 mA at tt against the 0.3 mA line (lo_current): two 125 uA pre-amplifiers and four chains of an inverter biased at its trip point, its footered copy and two output stages. Converters within the line gave no logic levels at ss, 1.08 V; trims tried at five corners (doc/failures.md, 'level conversion dead at ss', attempt 4): 100 uA pre-amplifiers, 1 and 1.25 um biased inverters, three-stage chains - each lost ss_hot
-mixer:spec:iq_power                 7.64 mW at tt against the specification's 7.5 mW (powerup_iq): the level conversion that works at ss draws 0.46 mA more than the one that did not. Three attempts in doc/failures.md ('power over 7.5 mW'): divider latches at 0.2 and 0.225 mA (lost ss_hot; 0.25 mA kept), pre-amplifiers at 100 and 112 uA (ss_hot hand-off gap), bias_iq's vb_rf line at half current (bias start 110.5 ns at ss_cold, over its row; reverted) and vb_if at half current (kept); best 7.547 mW with vb_rf halved
-mixer:spec:iq_device_stress         the stress_iq bound (highest node less lowest, whole body) is 1.693 V at ff_cold against 1.65 V: at the release a lo_phase NAND's stack node (x180.na) is kicked to -0.28 V while both its gates fall from the hold; in the same run the device above it sees Vds 1.60 V and Vgs 0.29 V, Vgd 1.31 V, under the ratings (Vgs 1.65 V, BVDSS 2.0 V), but the bound does not tell devices apart. Open: a per-device figure, or a hold that does not drop both gates of a NAND at once
-mixer:spec:iq_image_rejection       image rejection from the I/Q gain and phase errors, 30 seeds at tt: 21.1 dB at the worst seed (mismatch_iq). Three recorded configurations (doc/failures.md, 'image rejection under mismatch'): the class-A converter 19.6 dB (gain error sigma 0.69 dB, 90% of it from the converter's separate chains), the pre-amplified converter with the old lo_phase 25.8 dB (met, sigma 0.45 dB), with the three-gate lo_phase 21.1 dB. Open: an I/Q gain trim from the register's spare bits
-mixer:spec:iq_rf_headroom           RF pair Vds over its Vdsat with rail-to-rail phases, lowest over an LO period: -0.069 V ss_cold, -0.067 ss_hot, -0.060 ff_hot, -0.010 tt, +0.148 ff_cold (core_op_iq): a DC-coupled gate at vdd leaves the switch source a Vgs under vdd. Three attempts in doc/failures.md ('RF-pair headroom with rail-to-rail phases'): 16 um switches (kept), 32 um (best: -14 mV at ss_cold, over the phase current line), 24 um with vb_rf lowered
+mixer:spec:level_current            0.80 mA at tt against the 0.3 mA line (lo_current): two 125 uA pre-amplifiers and four chains of an inverter biased at its trip point, its footered copy and two output stages into lo_phase's input NANDs. Converters within the line gave no logic levels at ss, 1.08 V; trims tried at five corners (doc/failures.md, 'level conversion dead at ss', attempt 4): 100 uA pre-amplifiers, 1 and 1.25 um biased inverters, three-stage chains - each lost ss_hot; 150 uA pre-amplifiers lost ss_hot in the whole channel ('the divider's bias kicked at the release')
+mixer:spec:iq_power                 8.18 mW at tt against the specification's 7.5 mW (powerup_iq): the level conversion that works at ss (0.80 mA) and the phase drivers sized for the body's 20 fF lines (1.91 mA). Four attempts in doc/failures.md ('power over 7.5 mW'): divider latches at 0.2 and 0.225 mA (lost ss_hot; 0.25 mA kept), pre-amplifiers at 100 and 112 uA (ss_hot hand-off gap), bias_iq's vb_rf line at half current (bias start 110.5 ns at ss_cold; reverted) and vb_if at half current (kept), phase drivers at 1.50 and 1.55 mA (the channel stopped at ss_hot); best 7.547 mW with vb_rf halved and the phases sized for 10 fF of wire, when the channel did not work at ss
+mixer:spec:iq_rf_headroom           RF pair Vds over its Vdsat with rail-to-rail phases, lowest over an LO period: -0.069 V ss_cold, -0.067 ss_hot, -0.060 ff_hot, -0.010 tt, +0.148 ff_cold (core_op_iq): a DC-coupled gate at vdd leaves the switch source a Vgs under vdd. Three attempts in doc/failures.md ('RF-pair headroom with rail-to-rail phases'): 16 um switches (kept), 32 um (best: -14 mV at ss_cold, over the phase current line), 24 um with vb_rf lowered; with lo_phase's own phases, which peak at 1.12 V at ss_cold (over vdd), the channel gives 9.26 dB at ss_cold (powerup_iq)
+mixer:spec:lo_phase_overlap         16.0 ps at tt, 15.2 ps at ss_cold, 24.9 ps at ff_hot against 15 ps (lo_phase): the hand-off moves ~20 ps between ss_hot (4.4 ps) and ff_hot, since a switch of lower threshold is on over more of each edge, and ss_hot needs its phases to overlap to reach vdd. Three attempts in doc/failures.md ('overlap and duty over their rows'): last NMOS 6 um (22.6 ps at ff_hot, 1.9 dB at ss_hot), 6.5 um (21.1 ps, 1.025 V peaks at ss_hot), input PMOS 4.25 and 5 um (22.1 and 14.3 ps, ss_hot peaks 1.00 and 0.94 V)
+mixer:spec:lo_phase_duty_max        31.2% at ff_hot against 29% (lo_phase): the same hand-off overlap of 24.9 ps there (lo_phase_overlap), with the same three attempts in doc/failures.md ('overlap and duty over their rows'); tt 29.0%
+mixer:spec:phase_current            1.91 mA at tt against the 1.45 mA line (lo_current), which was set for 10 fF of wire a phase line; mixer_iq_body has 20 fF. Three sizes at tt (scratch lo_current runs): the 10 fF sizes 1.50 mA and 1.55 mA with the input PMOS at 4.5 um - the channel stopped at ss with both (doc/failures.md, 'phases short of vdd at ss'); the phase gates 1.4 times larger, 1.91 mA, kept
 ```
