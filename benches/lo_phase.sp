@@ -25,8 +25,9 @@ lo_phase: LO divider and 25% phases into the quadrature switches
 *                 own gate low, away from its hand-offs), as a share of its
 *                 side's switch current, worst over the window and switches
 *   src_min_v     lowest switch source node, either side
-*   ph_peak_min_v lowest of the four phases' peaks (information: a phase
-*                 that stops short of vdd leaves its switch source low)
+*   ph_peak_min_v lowest of the four phases' peaks
+*   ph_short_mv   vdd less that peak: a phase that stops short of vdd
+*                 leaves its switch source as much lower
 *   q_lag_deg     lag of Q's rising differential crossing after I's, in
 *                 degrees of the measured I period, mean of four periods
 .include ip/bias.sp
@@ -303,7 +304,9 @@ if ok
   let pkv[3] = pk3
   let pkmin = vecmin(pkv)
   echo "src_min_v = $&srcmin"
+  let short = 1000*(v(vdd)[0] - pkmin)
   echo "ph_peak_min_v = $&pkmin"
+  echo "ph_short_mv = $&short"
   echo "q_lag_deg = $&lag"
   echo "f_div_ghz = $&fout"
 else

@@ -169,7 +169,7 @@ is a row judged at tt only:
 | iq_bias_start: en to the lines within 5 mV (ns) | <= 110 | 81.5 | 100.4 | 94.7 | 71.0 | 62.7 |
 | lo_phase duty, shortest / longest (%) | 22 to 29 | 29.0 / 29.0 | 28.8 / 28.8 | 26.1 / 26.1 | 31.0 / 31.2, missed | 26.4 / 26.5 |
 | lo_phase_overlap / gap at the switch threshold (ps) | <= 15 / <= 5 | 16.0, missed / 0 | 15.2, missed / 0 | 4.4 / 0 | 24.9, missed / 0 | 6.0 / 0 |
-| lo_phase: lowest peak of the four phases (V, information) | | 1.24 | 1.12 | 1.05 | 1.11 | 1.36 |
+| lo_phase_peak: vdd less the lowest phase peak (mV) | <= 30 | -42.6 | -36.9 | 25.5 | -28.9 | -43.9 |
 | lo_off_share (%) | <= 2 | 7e-12 | 2e-12 | 3e-8 | 2e-8 | 6e-15 |
 | lo_quadrature: Q lag (deg) | 88 to 92 | 89.98 | 89.99 | 89.98 | 89.98 | 89.96 |
 | iq_device_stress: largest device voltage (V) | <= 1.65 | 1.47 | 1.43 | 1.35 | 1.26 | 1.59 |

@@ -301,7 +301,7 @@ an empty cell is a row judged at tt only.
 | bias start, en to the lines within 5 mV (ns), bias_start_iq | schematic | <= 110 | 81.5 | 100.4 | 94.7 | 71.0 | 62.7 |
 | phase duty at the switch threshold, lo_phase (%) | schematic | 22 to 29 | 29.0 | 28.8 | 26.1 | 31.0 to 31.2, missed | 26.4 to 26.5 |
 | phase overlap / gap, lo_phase (ps) | schematic | <= 15 / <= 5 | 16.0, missed / 0 | 15.2, missed / 0 | 4.4 / 0 | 24.9, missed / 0 | 6.0 / 0 |
-| lowest phase peak, lo_phase (V) | schematic | | 1.24 | 1.12 | 1.05 | 1.11 | 1.36 |
+| vdd less the lowest phase peak, lo_phase (mV) | schematic | <= 30 | -42.6 | -36.9 | 25.5 | -28.9 | -43.9 |
 | largest MOS terminal voltage, stress_iq (V) | schematic | <= 1.65 | 1.47 | 1.43 | 1.35 | 1.26 | 1.59 |
 
 The channel works at the five corners; its weakest gain is 3.20 dB at ss_hot, where the
@@ -356,7 +356,7 @@ The routed register, drawn by tools/plot_register.py from the flow's final GDS.
 
 Met at the five corners: conversion gain of I and Q from power-up, their phase and gain
 balance, settle and release step, divider start, bias start, power-down current, the
-phase bench's gap, off share and quadrature, tail headroom, device voltages, the
+phase bench's gap, phase peak, off share and quadrature, tail headroom, device voltages, the
 mismatch rows (LO leakage, offsets, image rejection), the register's benches in Icarus
 and in d_cosim, and the flow's rows. Open, each with its attempts in doc/failures.md:
 the power at tt, the phase and level-conversion current lines, the phase overlap (tt,

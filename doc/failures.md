@@ -516,7 +516,7 @@ before the phases had lost their tops. A phase that stops short of vdd leaves it
 source low, the switch then loads its line with more channel charge, and the next phase
 is shorter still: at ss it settled with the phases short.
 Fix: the benches lo_phase and lo_current load each line with 20 fF and read 16 to 20 ns;
-lo_phase prints the phases' lowest peak. lo_phase's phase gates are 1.4 times larger and
+lo_phase prints vdd less the phases' lowest peak, held to 30 mV (row lo_phase_peak). lo_phase's phase gates are 1.4 times larger and
 its input PMOS 4.5 um (scratch lo_phase runs, 30 ns, five corners, and the body from its
 hold at ss): peaks 1.05 V at ss_hot and 1.12 V at ss_cold; powerup_iq 9.26 dB at ss_cold,
 3.20 dB at ss_hot (with the next entry). Tried on the way (ss_hot peak, overlap at ss_hot
