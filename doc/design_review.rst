@@ -233,7 +233,7 @@ sign-off run is named.
        running 0.2 mA, no AC-coupled switch gate at all. Short benches (lo_phase,
        core_op_iq, stress_iq) start from that held operating point and release div_rst
        from a bench source at about 1 ns. mixer_iq has its own headroom rows.
-     - powerup_iq in the CI run of commit 54bd19c: the IF outputs' mean moves 6.4 mV at
+     - powerup_iq in the CI run of commit a3f31ea: the IF outputs' mean moves 6.4 mV at
        tt, 8.4 at ss_cold, 9.9 at ss_hot, 5.2 at ff_hot and 5.1 at ff_cold across the
        release (row ``iq_release_step``, 10 mV); the AC-coupled nodes within 2.7 mV of
        their bias in the window (row ``iq_settle``). Rows ``iq_tail_headroom`` (met,
@@ -265,7 +265,7 @@ sign-off run is named.
      - Lines from C V f in the block files (divider with input stage 0.8 mA, level
        conversion 0.3 mA, phases 1.45 mA); the current bench lo_current puts the three on
        their own supplies, into the real switch gates.
-     - lo_current at tt in the CI run of commit 54bd19c: divider 0.496 mA (row
+     - lo_current at tt in the CI run of commit a3f31ea: divider 0.496 mA (row
        ``divider_current``, met); phases 1.906 mA into the real switch gates and 20 fF
        of wire a line (row ``phase_current``, open on signoff/pending: the 1.45 mA line
        was set for 10 fF, and the sizes that meet it stop the channel at ss); level

@@ -35,7 +35,7 @@ gates brought out so that the noise bench can freeze the LO.
 
 The figures below come from `signoff run signoff/mixer.toml` and
 `signoff run signoff/core.toml` as `make test` runs them, in the CI run of commit
-54bd19c on 2026-12-25 (`.ci/run` on a fresh clone with an empty HOME), at the five
+a3f31ea on 2026-12-25 (`.ci/run` on a fresh clone with an empty HOME), at the five
 corners of the specification. The core (RF pair, quad, bleed and tail) is simulated from
 its drawn layout (layout/mixer_core.py), extracted with its wiring capacitance; the other
 blocks are schematic netlists. Noise is an estimate from .noise at frozen LO states,
@@ -93,14 +93,14 @@ the core. Where the gain goes, corner by corner, is in doc/gain_budget.md; the c
 between and beside the specification's five are in doc/crossings.md; the design review
 and its repairs are in doc/design_review.rst.
 
-The whole CI run (`.ci/run` on a fresh clone of commit 54bd19c with an empty HOME:
+The whole CI run (`.ci/run` on a fresh clone of commit a3f31ea with an empty HOME:
 set-up, unit tests, layout, the model, rules and both sign-offs, the quadrature channel,
-its mismatch run and the register's flow in) took 998 s on 8 cores, the figures above
+its mismatch run and the register's flow in) took 1004 s on 8 cores, the figures above
 being those of its sign-off runs. Each bench's run time in that run, the longest of its
 corners, from the file times of its run folders (build/signoff/mixer/spec/BENCH/CORNER):
-powerup_iq 257 s, powerup 168 s, model 156 s, compression 146 s, bias_start_iq 62 s,
-noise 50 s, stress 44 s, flow 43 s, lo_phase 42 s, lo_current 41 s, conversion 38 s,
-mismatch_iq 36 s a seed, mismatch 20 s a seed, power 19 s, powerdown_iq 15 s, stress_iq
+powerup_iq 267 s, powerup 173 s, model 157 s, compression 147 s, bias_start_iq 68 s,
+noise 50 s, flow 47 s, lo_phase 45 s, lo_current 44 s, stress 44 s, conversion 40 s,
+mismatch_iq 37 s a seed, mismatch 21 s a seed, power 19 s, powerdown_iq 17 s, stress_iq
 14 s, core_op 10 s, lo_drive 6 s, core_op_iq 2 s, and ctrl_smoke, if_follower and logic
 1 s or less.
 
@@ -148,12 +148,12 @@ short changes nothing; rst_n low (asynchronous) gives the reset values.
 
 Power-up by the host: release rst_n, write 0x03 (en), wait 180 ns (the bias lines settle
 in 100 ns at ss_cold, the follower gates in 175 ns: bias_start_iq in the CI run of commit
-54bd19c), write 0x01 (div_rst cleared). The
+a3f31ea), write 0x01 (div_rst cleared). The
 powerup_iq bench does exactly that from zero supply, with the LO started once en is
 written, and measures a 20 ns window 20 ns after the release.
 
 Results from the sign-off run (`signoff run signoff/mixer.toml`) of the CI run of
-commit 54bd19c on 2026-12-25, all blocks of mixer_iq as schematic netlists; an empty cell
+commit a3f31ea on 2026-12-25, all blocks of mixer_iq as schematic netlists; an empty cell
 is a row judged at tt only:
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
@@ -199,7 +199,7 @@ OpenSTA with a 5% early and late derate, and runs the register's bench on the fi
 netlist with the kit's cell models (zero delay). In the same run: 0 routing DRC
 violations, 0 antenna violations, 0 unrouted nets; setup slack 1.59 ns (slow corner),
 hold slack 0.132 ns (fast corner); 30 cells (7 flip-flops) in a 3375 um2 core; the
-gate-level bench 0 failures and 0 unknown outputs; the flow took 53 s.
+gate-level bench 0 failures and 0 unknown outputs; the flow took 46 s.
 
 ![Routed control register](doc/register_layout.png)
 

@@ -62,7 +62,7 @@ specification's and those of every bench.
 ## 4. Electrical characteristics
 
 The table gives each figure at the five corners of the specification. The transistor
-figures come from the sign-off runs of the CI run of commit 54bd19c (`.ci/run` on a fresh
+figures come from the sign-off runs of the CI run of commit a3f31ea (`.ci/run` on a fresh
 clone, signoff 1.6c, `signoff run signoff/mixer.toml`, 2026-12-25), whose circuits,
 benches and limits this page's commit keeps, with the core (tail, RF pair, quad and
 bleed) extracted from its drawn layout (capacitance only) and the other blocks as
@@ -286,7 +286,7 @@ To power down, write 0x00 or hold rst_n low.
 
 ## 14. Electrical characteristics
 
-From the sign-off run of section 4 (the CI run of commit 54bd19c), all blocks of mixer_iq
+From the sign-off run of section 4 (the CI run of commit a3f31ea), all blocks of mixer_iq
 as schematic netlists (the drawn core is the single channel's); powerup_iq unless named;
 an empty cell is a row judged at tt only.
 
