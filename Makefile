@@ -17,7 +17,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 .PHONY: all python build layout model rtl rules test pytest signoff conversion bench \
-        crossings records plots clean iq flow
+        crossings records plots clean iq flow ideal-phases
 
 all: test
 
@@ -76,6 +76,17 @@ iq: build python
 	SIGNOFF_DIR=$(IQ_RUN) python3 -m mixer.measure spectrum --wave wave.txt --t-start 300e-9 --column vi
 	@echo "Q output, 300 to 320 ns"
 	SIGNOFF_DIR=$(IQ_RUN) python3 -m mixer.measure spectrum --wave wave.txt --t-start 300e-9 --column vq
+
+# The quadrature core with ideal 25% phases at one corner, outside CI's
+# sign-off (signoff/ideal_phases.toml): through ph_couple with vb_ph from
+# bias_iq, or DIRECT=1 straight to the gates from LIFT to vdd + LIFT (LIFT=0:
+# the DC-coupled reference); ARF sets the RF amplitude (compression by hand)
+DIRECT ?= 0
+LIFT   ?= 0
+ARF    ?= 20m
+ideal-phases: build python
+	signoff sim signoff/ideal_phases.toml ideal_phases --corner $(CORNER) \
+	  --at direct=$(DIRECT) --at lift=$(LIFT) --at arf=$(ARF)
 
 # The control register through the kit's stock OpenROAD flow, alone:
 # benches/flow.sh in build/flow, then doc/register_layout.png from its GDS

@@ -17,10 +17,8 @@ T_START = 5e-9
 
 
 def _run(settings, amplitude, index):
-    body = spice.deck_body("benches/conversion.sp")
-    if body.count(AMPLITUDE_LINE) != 1:
-        raise measure.MeasureError(f"benches/conversion.sp has no single line '{AMPLITUDE_LINE}' to set")
-    body = body.replace(AMPLITUDE_LINE, f".param arf = {amplitude:.6e}")
+    body = measure.with_amplitude(spice.deck_body("benches/conversion.sp"), AMPLITUDE_LINE,
+                                  amplitude)
     folder = os.path.join(settings["SIGNOFF_DIR"], f"amplitude{index}")
     spice.run(folder, f"compression search, arf = {amplitude * 1e3:.3f} mV",
               [settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]], body, spice.kit_osdi())
@@ -36,16 +34,14 @@ def _run(settings, amplitude, index):
 def main():
     try:
         settings = spice.signoff_environment()
-        ratios = []
+        amplitudes = []
 
-        def gain_at(amplitude):
-            gain, ratio = _run(settings, amplitude, len(ratios))
-            ratios.append(ratio)
-            return gain
+        def run_at(amplitude):
+            amplitudes.append(amplitude)
+            return _run(settings, amplitude, len(amplitudes) - 1)
 
         # the search runs on the source amplitude; the figure is the one at the pins
-        amplitude, points = measure.compression_search(gain_at)
-        pins = amplitude * sum(ratios) / len(ratios)
+        pins, points = measure.compression_at_pins(run_at)
         reference = points[0][1]
     except measure.MeasureError as error:
         print(f"compression: error: {error}", file=sys.stderr)

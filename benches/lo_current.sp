@@ -2,19 +2,20 @@ lo_current: supply currents of the divider, level conversion and phases
 *-------------------------------------------------------------------------------
 * lo_current.sp  mean supply current of each LO block into the real switches
 *-------------------------------------------------------------------------------
-* The chain of the phase bench (5 GHz LO, lo_input, lo_divider, lo_phase into
-* mixer_core_iq's switch gates), with the divider's two cells instantiated as
-* lo_divider wires them but each on a supply of its own:
+* The chain of the phase bench (5 GHz LO, lo_input, lo_divider, lo_phase and
+* ph_couple into mixer_core_iq's switch gates), with the divider's two cells
+* instantiated as lo_divider wires them but each on a supply of its own:
 *   i_div_ma    lo_divider_cml: latches, their clock input pairs, vb_lo line
 *   i_level_ma  lo_level: CML to CMOS conversion
-*   i_phase_ma  lo_phase, into the real switch gates and 20 fF of wire a line
-*               (mixer_iq_body's wire estimate)
+*   i_phase_ma  lo_phase, into 20 fF of wire a line (mixer_iq_body's
+*               estimate) and ph_couple's caps to the real switch gates
 * Held from the start, released at 1 ns; each figure is the mean over
 * 16 to 20 ns, ten whole 2.5 GHz periods, once the phases have settled.
-.include ip/bias.sp
+.include ip/bias_iq.sp
 .include ip/lo_input.sp
 .include ip/lo_divider.sp
 .include ip/lo_phase.sp
+.include ip/ph_couple.sp
 .include ip/mixer_core_iq.sp
 
 * supplies: divider, level conversion, phases; bias; core and IF loads
@@ -24,10 +25,11 @@ Vph    vdd_ph  0     {vdd}
 Vddb   vddb   0      {vdd}
 Vddc   vddc   0      {vdd}
 
-* bias lines from the bias block and the 50 uA bench current; its own vb_lo
-* is left open (lo_divider makes the LO input's bias)
+* bias lines from the channel's bias block (vb_ph among them), en high, its
+* fast start held with div_rst, and the 50 uA bench current
 Ibias  vddb   ibias  50u
-Xbias  ibias  vn_bias vn_sink vp_bleed vb_rf vb_lo_bias vb_q vb_if vddb 0  bias
+Ven    en     0      {vdd}
+Xbias  ibias  en div_rst vb_rf vb_rf vn_bias vn_sink vp_bleed vb_rf vb_if vb_ph vddb 0  bias_iq
 
 * LO: 5 GHz square, 400 mV peak differential open circuit, 50 ohm a side
 .include benches/lo_source_5g.inc
@@ -41,14 +43,20 @@ Xin    lo_p   lo_n   lo_bp  lo_bn  vb_lo  0                           lo_input
 Xcml   lo_bp  lo_bn  vb_lo  div_rst mp mn sp sn vn_bias vdd_div 0     lo_divider_cml
 Xlvl   mp     mn     sp     sn     div_rst i_p i_n q_p q_n vn_bias vdd_lvl 0 lo_level
 Xph    i_p    i_n    q_p    q_n    div_rst ph0 ph90 ph180 ph270 vdd_ph 0 lo_phase
-* wire, 20 fF a phase line to its two switch gates, as in mixer_iq_body
+* wire as mixer_iq_body's estimate: 20 fF a phase line (driver side), 5 fF a
+* gate node
 Cw0    ph0    0      20f
 Cw90   ph90   0      20f
 Cw180  ph180  0      20f
 Cw270  ph270  0      20f
+Cg0    g0     0      5f
+Cg90   g90    0      5f
+Cg180  g180   0      5f
+Cg270  g270   0      5f
+Xcpl   ph0 ph90 ph180 ph270 g0 g90 g180 g270 vb_ph div_rst vddc 0      ph_couple
 
 * the core, RF gates at vb_rf, IF nodes on 1.6 kohm with 0.22 pF (0.45 GHz)
-Xcore  vb_rf  vb_rf  ph0 ph90 ph180 ph270 ifc_ip ifc_in ifc_qp ifc_qn vn_bias vp_bleed vddc 0  mixer_core_iq
+Xcore  vb_rf  vb_rf  g0 g90 g180 g270 ifc_ip ifc_in ifc_qp ifc_qn vn_bias vp_bleed vddc 0  mixer_core_iq
 Rip    vddc   ifc_ip 1.6k
 Rin    vddc   ifc_in 1.6k
 Rqp    vddc   ifc_qp 1.6k

@@ -70,6 +70,8 @@ Xdut   vdd 0 ibias lo_p lo_n rf_p rf_n if_ip if_in if_qp if_qn rst_n sclk sdata 
 + v(xdut.xbody.rf_gp) v(xdut.xbody.rf_gn) v(xdut.xbody.vb_rf) v(xdut.xbody.vb_if)
 + v(xdut.xbody.xif_buf_i.gate_p) v(xdut.xbody.xif_buf_i.gate_n)
 + v(xdut.xbody.xif_buf_q.gate_p) v(xdut.xbody.xif_buf_q.gate_n)
++ v(xdut.xbody.g0) v(xdut.xbody.g90) v(xdut.xbody.g180) v(xdut.xbody.g270)
++ v(xdut.xbody.vb_ph)
 
 .control
 tran 10p 320n 0 10p uic
@@ -95,7 +97,8 @@ let total_mw = 1000 * power_avg
 echo "total_mw = $&total_mw"
 
 * settling of every AC-coupled node: mean distance from its bias over one
-* 10 ns common period at the window's start
+* 10 ns common period at the window's start; a switch gate's mean is vb_ph
+* once its lift has settled (R4-2)
 let d_lo_bp = v(xdut.lo_bp) - v(xdut.vb_lo)
 let d_lo_bn = v(xdut.lo_bn) - v(xdut.vb_lo)
 let d_rf_gp = v(xdut.xbody.rf_gp) - v(xdut.xbody.vb_rf)
@@ -104,6 +107,10 @@ let d_if_ip = v(xdut.xbody.xif_buf_i.gate_p) - v(xdut.xbody.vb_if)
 let d_if_in = v(xdut.xbody.xif_buf_i.gate_n) - v(xdut.xbody.vb_if)
 let d_if_qp = v(xdut.xbody.xif_buf_q.gate_p) - v(xdut.xbody.vb_if)
 let d_if_qn = v(xdut.xbody.xif_buf_q.gate_n) - v(xdut.xbody.vb_if)
+let d_g0 = v(xdut.xbody.g0) - v(xdut.xbody.vb_ph)
+let d_g90 = v(xdut.xbody.g90) - v(xdut.xbody.vb_ph)
+let d_g180 = v(xdut.xbody.g180) - v(xdut.xbody.vb_ph)
+let d_g270 = v(xdut.xbody.g270) - v(xdut.xbody.vb_ph)
 meas tran s_lo_bp avg d_lo_bp from=300n to=310n > /dev/null
 meas tran s_lo_bn avg d_lo_bn from=300n to=310n > /dev/null
 meas tran s_rf_gp avg d_rf_gp from=300n to=310n > /dev/null
@@ -112,6 +119,10 @@ meas tran s_if_ip avg d_if_ip from=300n to=310n > /dev/null
 meas tran s_if_in avg d_if_in from=300n to=310n > /dev/null
 meas tran s_if_qp avg d_if_qp from=300n to=310n > /dev/null
 meas tran s_if_qn avg d_if_qn from=300n to=310n > /dev/null
+meas tran s_g0 avg d_g0 from=300n to=310n > /dev/null
+meas tran s_g90 avg d_g90 from=300n to=310n > /dev/null
+meas tran s_g180 avg d_g180 from=300n to=310n > /dev/null
+meas tran s_g270 avg d_g270 from=300n to=310n > /dev/null
 echo "lo_bp = $&s_lo_bp" > settle.txt
 echo "lo_bn = $&s_lo_bn" >> settle.txt
 echo "rf_gp = $&s_rf_gp" >> settle.txt
@@ -120,6 +131,10 @@ echo "if_gate_ip = $&s_if_ip" >> settle.txt
 echo "if_gate_in = $&s_if_in" >> settle.txt
 echo "if_gate_qp = $&s_if_qp" >> settle.txt
 echo "if_gate_qn = $&s_if_qn" >> settle.txt
+echo "sw_gate_0 = $&s_g0" >> settle.txt
+echo "sw_gate_90 = $&s_g90" >> settle.txt
+echo "sw_gate_180 = $&s_g180" >> settle.txt
+echo "sw_gate_270 = $&s_g270" >> settle.txt
 
 * the release of the balanced hold moves no IF node (R3-3): each output's
 * mean over the window against its mean over the 10 ns before the release

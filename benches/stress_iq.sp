@@ -3,9 +3,11 @@ stress_iq: device voltages of the quadrature channel, held and released
 * stress_iq.sp  device voltages of the quadrature channel over its release
 *-------------------------------------------------------------------------------
 * mixer_iq_body with en high, from its balanced hold (div_rst = 1, every phase
-* high) at the operating point; div_rst falls at 1 ns from a bench source and
-* the divider, phases and switches run for 7 ns with the 5 GHz LO and 20 mV
-* RF. ngspice writes every node voltage (stress.raw) and its expanded
+* line high, each switch gate and its bias resistor's far end at vdd) at the
+* operating point; div_rst falls at 1 ns from a bench source and the divider,
+* phases and switches run for 20 ns with the 5 GHz LO and 20 mV RF: over five
+* of the switch gates' lift time constants (2 to 4 ns), so the lifted on
+* level (vdd plus the lift) and any overshoot at the release are both in. ngspice writes every node voltage (stress.raw) and its expanded
 * listing (devices.txt), which names each MOS device's drain, gate, source and
 * bulk nodes as simulated, schematic or extracted. The post script takes,
 * for every MOS device of the body and of lo_input, the largest |Vgs|, |Vgd|,
@@ -44,7 +46,7 @@ Clqn   if_qn  0      1p
 Xbody  vdd 0 ibias en div_rst lo_bp lo_bn vb_lo rf_p rf_n if_ip if_in if_qp if_qn  mixer_iq_body
 
 .control
-tran 2p 8n 0 2p
+tran 2p 21n 0 2p
 write stress.raw
 listing e > devices.txt
 .endc

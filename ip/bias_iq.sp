@@ -1,29 +1,45 @@
 *-------------------------------------------------------------------------------
-* bias_iq.sp  Bias of the quadrature channel: enable and fast start
+* bias_iq.sp  Bias of the quadrature channel: enable, fast start, vb_ph
 *-------------------------------------------------------------------------------
 * The single channel's lines (ip/bias.sp) with the same currents and levels,
-* less vb_q (the phase drivers are DC-coupled) and vb_lo (the divider makes
-* it), plus:
+* less vb_q and vb_lo (the divider makes its own), plus:
 * - en (vdd-level, high = on). en low: the bench current goes to vss through a
-*   shunt switch, vn_bias and vn_sink are pulled to vss, vp_bleed and vb_rf
-*   to vdd; vb_if rises to vdd through its resistor. No mirror carries
-*   current and every line sits at a rail (bias_start_iq; powerdown_iq for the whole channel).
-*   vb_rf goes to vdd, not vss: at en its diode and resistors pull it down to
-*   its level with no mirror current (about 1 mA with the fast start copy), so
-*   the 12 pF of RF coupling is set while vn_bias and vp_bleed still come up.
-*   The RF pair is then on over an off tail; the leakage is the tail's
-*   (5.7 of 13.9 uA at ff_hot; vb_rf at vss would save it and slow the start
-*   at ss_cold from 100 to 155 ns).
-* - fast start while div_rst is held: transmission gates across the coupling
-*   bias resistors of the RF gates (rf_gp/rf_gn to vb_rf), and scaled copies of the vp_bleed, vb_rf, vb_if
-*   and vn_sink branches joined to their lines. A copy has the line's current density and
-*   the line's resistance divided by its scale, so it holds the same level
-*   with a lower impedance: joined, it speeds the line without moving it, and
-*   the release leaves the level where it was (release_* in bias_start_iq).
-*   The copies draw about 1.2 mA, only while div_rst is held with en high
-*   (held-state supply 5.0 mA against 3.6 mA running at tt, core_op_iq). The follower gates (gate_p/gate_n inside if_buffer) are out of
-*   reach; vb_if is held stiff against their recovery instead.
-.subckt bias_iq ibias en div_rst rf_gp rf_gn vn_bias vn_sink vp_bleed vb_rf vb_if vdd vss
+*   shunt switch, vn_bias, vn_sink and vb_ph are pulled to vss, vp_bleed and
+*   vb_rf to vdd; vb_if rises to vdd through its resistor. No mirror carries
+*   current and every line sits at a rail (bias_start_iq; powerdown_iq for
+*   the whole channel). vb_rf goes to vdd, not vss: at en its diode and
+*   resistors pull it down with no mirror current, so the 12 pF of RF
+*   coupling is set while vn_bias and vp_bleed still come up; the RF pair is
+*   then on over an off tail, and the leakage is the tail's.
+* - fast start while div_rst is held: transmission gates across the RF gates'
+*   coupling bias resistors (rf_gp/rf_gn to vb_rf), and scaled copies of the
+*   vp_bleed, vb_rf, vb_if, vn_sink and vb_ph branches joined to their lines.
+*   A copy has the line's current density and the line's resistance divided
+*   by its scale, so it holds the same level at a lower impedance: joined, it
+*   speeds the line without moving it, and the release leaves the level where
+*   it was (release_* in bias_start_iq). The copies draw only while div_rst
+*   is held with en high (held-state supply against running, core_op_iq). The
+*   follower gates (inside if_buffer) are out of reach; vb_if is held stiff
+*   against their recovery instead.
+* - vb_ph, the mean of the AC-coupled switch gates (ph_couple). A gate of
+*   coupling ratio k sits 3:1 about it: on at vb_ph + 0.75 k vdd. The on
+*   switch's source, its gate less its Vgs, must clear the tail by the RF pair's
+*   Vdsat and margin (rf_margin_v), and its drain, the IF node, must stay a
+*   Vdsat over it at the IF trough (compression; gain at tt and ff_hot). With
+*   ideal lifted phases that puts the on gate near vdd + 0.16 V at every
+*   corner but ff_cold; the channel's own phases, whose hand-offs dip the
+*   switch sources, need more where the switches' Vgs is highest (ss). So
+*   vb_ph = vd + 0.38 (vdd - vd), vd an NMOS diode's Vgs: the vdd share keeps
+*   the lift a part of the swing (the on gate follows the IF nodes, a load
+*   drop under vdd), and vd adds where thresholds are high: vb_ph is 0.62
+*   (ss_hot) to 0.67 (ss_cold) of vdd at ss, 0.57 at tt, 0.55 at ff_hot and
+*   ff_cold, where the gates peak highest (1.55 V with ideal phases,
+*   core_op_iq; within the 1.65 V rating). A replica stack of the source
+*   level and a switch Vgs (vb_q's in bias) would stand above vdd; a copy of
+*   the tail level at the divider's foot sat lowest at ss_cold, where the need
+*   is highest (doc/failures.md).
+
+.subckt bias_iq ibias en div_rst rf_gp rf_gn vn_bias vn_sink vp_bleed vb_rf vb_if vb_ph vdd vss
 
 * control: en_b = not en; fs = div_rst, fs_b = not div_rst (minimum inverters;
 * with en low the copies are off through vn_bias and vp_bleed, so fs needs no en)
@@ -81,6 +97,25 @@ XMN7  vb_if    vn_bias  vss    vss   sg13_lv_nmos w=4u   l=0.5u  ng=1
 XRif  vdd      vb_if    vss          rppd         w=0.5u l=15u   b=0
 XCif  vdd      vb_if                 cap_cmim     w=30u  l=30u
 
+* vb_ph: a divider from vdd to an NMOS diode (one vn_bias unit), 0.38 of the
+* way up: vb_ph = vd + 0.38 (vdd - vd), about 13 uA at 1.2 V (see the
+* header); rppd both, so the share holds over the resistor corners; 15 kohm
+* Thevenin
+* en switches at both ends (2 and 1 um, a few hundred ohm against 60 kohm);
+* the fast start copy below has eight times their width and its own diode
+* eight times as wide, so the level is the same with the copy joined or not
+XMP6  phv      en_b     vdd    vdd   sg13_lv_pmos w=2u   l=0.13u ng=1
+XRpt  phv      vb_ph    vss          rppd         w=0.5u l=71u   b=0
+XRpb  vb_ph    phs      vss          rppd         w=0.5u l=44u   b=0
+XMN8  phs      en       phd    vss   sg13_lv_nmos w=1u   l=0.13u ng=1
+XMD8  phd      phd      vss    vss   sg13_lv_nmos w=4u   l=0.5u  ng=1
+* decoupling, 4 pF (52 um square): the gates' release charge comes from
+* ph_couple's far-end cap; this holds vb_ph through what the two leave
+* over and the hand-off remainder
+XCph  vb_ph    vss                   cap_cmim     w=52u  l=52u
+* en low: vb_ph to vss (ph_couple holds the gates at vdd then)
+XMS8  vb_ph    en_b     vss    vss   sg13_lv_nmos w=1u   l=0.13u ng=1
+
 * fast start: RF gates to vb_rf, transmission gates; at 0.85 V the PMOS half
 * does the work (0.5 kohm against 6 pF at ss, 1.08 V, -20 C), the NMOS half
 * takes over when the gates start from below
@@ -89,9 +124,9 @@ XMT2  rf_gp    fs_b     vb_rf  vdd   sg13_lv_pmos w=16u  l=0.13u ng=4
 XMT3  rf_gn    fs       vb_rf  vss   sg13_lv_nmos w=4u   l=0.13u ng=1
 XMT4  rf_gn    fs_b     vb_rf  vdd   sg13_lv_pmos w=16u  l=0.13u ng=4
 * The LO input has no fast start: its 10 kohm and 1.35 pF (13.5 ns) settle
-* many times over between en and the release, where a switch across them,
-* closed while the LO runs, rectified the LO onto the coupling caps (lo_bp
-* 34 mV under vb_lo in the hold, tt). The divider speeds its own vb_lo line.
+* many times over between en and the release, and a switch across them,
+* closed while the LO runs, would rectify the LO onto the coupling caps. The
+* divider speeds its own vb_lo line.
 
 * gates of the NMOS copies below: vn_bias while div_rst is held, vss after,
 * so the copies draw nothing once div_rst falls. Switching the gates, not the
@@ -141,4 +176,18 @@ XMP2b vnx      vpg      vdd    vdd   sg13_lv_pmos w=24u  l=1u    ng=6
 XMN3b vnx      vnx      vss    vss   sg13_lv_nmos w=48u  l=0.5u  ng=12
 XMT14 vn_sink  fs       vnx    vss   sg13_lv_nmos w=2u   l=0.13u ng=1
 XMT15 vn_sink  fs_b     vnx    vdd   sg13_lv_pmos w=4u   l=0.13u ng=1
+* fast start copy of the vb_ph divider, 8 units: an eighth of its
+* resistance (1.9 kohm), so the 4 pF charges in about 8 ns after en. Joined
+* at its middle, switched at the rails where the switches are strong: top
+* on while en and div_rst are both high (fsn), foot while div_rst is high;
+* with en low and div_rst high the foot helps XMS8 hold vb_ph at vss.
+XMIg  fsn      en       vdd    vdd   sg13_lv_pmos w=1u   l=0.13u ng=1
+XMIh  fsn      div_rst  vdd    vdd   sg13_lv_pmos w=1u   l=0.13u ng=1
+XMIi  fsn      en       fsm    vss   sg13_lv_nmos w=1u   l=0.13u ng=1
+XMIj  fsm      div_rst  vss    vss   sg13_lv_nmos w=1u   l=0.13u ng=1
+XMP6b phvx     fsn      vdd    vdd   sg13_lv_pmos w=16u  l=0.13u ng=4
+XRptb phvx     vb_ph    vss          rppd         w=4u   l=71u   b=0
+XRpbb vb_ph    phsx     vss          rppd         w=4u   l=44u   b=0
+XMN8b phsx     fs       phdx   vss   sg13_lv_nmos w=8u   l=0.13u ng=2
+XMD8b phdx     phdx     vss    vss   sg13_lv_nmos w=32u  l=0.5u  ng=8
 .ends bias_iq

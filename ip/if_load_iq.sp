@@ -9,7 +9,7 @@
 * caps also filter the 2 x LO common-mode ripple) with the bottom plates on vdd.
 * The pole: 1.6 kohm with the cap, the buffer's input (about 60 fF), two switch
 * drains and 15 fF of wire sits at 0.42 GHz at tt, 27 C, as the single channel
-* (0.41 GHz with the same loads; AC check of load and buffer, build/h2/pole).
+* (0.41 GHz with the same loads; AC check of load and buffer, scratch run).
 * The fixed loads do not halve, so the cap is a little under half of if_load's.
 .subckt if_load_iq ifc_p ifc_n vdd vss
 XRp   vdd    ifc_p  vss  rppd      w=3u    l=18.3u  b=0    $ 1.6 kohm: if_load's 3 um sheet, twice its squares

@@ -14,34 +14,20 @@
 * channel; a bench that must split the two supply currents instantiates the
 * two cells on their own supplies, wired as lo_divider wires them.
 *
-* Lines at tt (1.2 V): the latches take their tails, 2 x 0.25 mA, and the
-* vb_lo line 3 x 12.5 uA: 0.54 mA of the 0.8 mA line (lo_current). Level conversion: two pre-amplifiers of 125 uA, four inverters
-* biased at their trip points (class A, ~60 uA each at tt), their copies and
-* two small output stages into ~10 fF (C V f at 2.5 GHz: 30 uA a chain):
-* 0.77 mA against its 0.3 mA line, which stays open (signoff/
-* pending, level_current): the 0.3 mA converter of class-A inverters alone
-* gave no logic levels at ss, 1.08 V (doc/failures.md, "level conversion
-* dead at ss"), and smaller inverters or pre-amplifiers here lost ss, 85 C.
+* Current at tt (1.2 V): the latches take their tails, 2 x 0.25 mA, and the
+* vb_lo line 3 x 12.5 uA, 0.5 mA (line 0.8 mA). Level conversion: two
+* pre-amplifiers of 125 uA, four inverters biased at their trip points
+* (class A, ~60 uA each at tt), their copies and two output stages into
+* lo_phase's input NANDs, 0.75 mA (line 0.3 mA; lo_current).
 
 .subckt lo_divider lo_bp lo_bn vb_lo div_rst i_p i_n q_p q_n vn_bias vdd vss
-* vn_bias through a local filter, 20 kohm and 0.9 pF (19 ns): the core's tail
-* units share vn_bias, and at ss, -20 C (vn_bias under the threshold, so a
-* mV is a few % of every current here) the tail's drain kicks on it closed a
-* loop through the level conversion and the phases: the pre-amplifiers' level
-* drifted, the phases narrowed, the switch sources fell and kicked vn_bias
-* further, until the phases stopped for 2 ns (lo_phase at ss_cold, 5 to 9 ns
-* after the release). The filter leaves the divider's currents where they
-* are and the loop's gain under one.
-* At ss, 85 C the same loop closed through that filter in the whole channel:
-* from the register's release the phases peaked at 0.3 V for 15 ns
-* (powerup_iq, ss_hot, -1.9 dB); with the divider on an ideal, steady copy
-* of vn_bias the channel ran (3.8 dB). So once the release comes the filter
-* is made slow: ~190 kohm of rhigh more (~190 ns with the cap). While div_rst
-* is held an NMOS (2 um) joins vnf to vn_bias directly, so vnf sits at
-* vn_bias's level at the release (through the resistors alone it lagged
-* 7 mV at ss_hot, and the channel stopped) and falls with it at power-down,
-* when div_rst is high. Its loads are gates: the level stays vn_bias's. The
-* switch's charge at the release takes 0.8 mV off vnf (ss_hot).
+* vn_bias through a slow local filter (~210 kohm and 0.9 pF, ~190 ns): the
+* core's tail shares vn_bias, and its drain's kicks at the release would
+* otherwise close a loop through the level conversion's timing, the phases
+* and the switch sources (at ss a mV of vn_bias is a few % of every current
+* here). While div_rst is held an NMOS (2 um) joins vnf to vn_bias, so vnf
+* starts at vn_bias's level at the release and falls with it at power-down;
+* its loads are gates, so the level stays vn_bias's.
 XRvn  vn_bias vnm   vss  rppd  w=0.5u  l=37.5u  b=0
 XRvs  vnm   vnf     vss  rhigh w=0.5u  l=70u    b=0
 XSvn  vn_bias div_rst vnf vss sg13_lv_nmos  w=2u  l=0.13u  ng=2
@@ -68,7 +54,6 @@ Xlvl  mp mn sp sn div_rst i_p i_n q_p q_n vnf vdd vss    lo_level
 * loads, 1.44 kohm: 0.25 mA gives 0.36 V single-ended swing, enough to steer
 * the next latch's data pair fully (~0.15 V) and lo_level's pre-amplifiers;
 * with about 40 fF a node, R C is 60 ps against the 100 ps half input period
-* (0.3 mA in 1.2 kohm ran the same at ss, 85 C for 0.1 mA more)
 XRmp  vdd  mp   vss  rppd  w=1u  l=6.5u  b=0
 XRmn  vdd  mn   vss  rppd  w=1u  l=6.5u  b=0
 XRsp  vdd  sp   vss  rppd  w=1u  l=6.5u  b=0
@@ -120,11 +105,11 @@ XMb4  vb_lo vb_lo lo_t vss  sg13_lv_nmos  w=1u   l=0.13u  ng=1
 XRlt  lo_t vss    vss       rppd          w=0.5u l=23u    b=0
 XClo  vb_lo vss             cap_cmim      w=20u  l=20u
 * fast start, while div_rst is held: an 8-fold copy of the line (8 PMOS units
-* from vp_r, 8 clock fingers on 12 kohm / 8) joined to vb_lo. Alone, 12.5 uA
-* charges the line's 0.6 pF and, through lo_input's resistors, its 2.7 pF of
-* coupling: vb_lo was still 90 mV low 180 ns after en (powerup_iq, tt). The
-* copy has the line's density, so opening it leaves the level where it was;
-* once div_rst falls its PMOS gates go to vdd and its foot opens.
+* from vp_r, 8 clock fingers on 12 kohm / 8) joined to vb_lo, since 12.5 uA
+* alone charges the line's 0.6 pF and lo_input's 2.7 pF of coupling too
+* slowly for the window. The copy has the line's density, so opening it
+* leaves the level where it was; once div_rst falls its PMOS gates go to vdd
+* and its foot opens.
 XIr1  rs_b  div_rst vdd vdd sg13_lv_pmos  w=1u   l=0.13u  ng=1
 XIr2  rs_b  div_rst vss vss sg13_lv_nmos  w=0.5u l=0.13u  ng=1
 XTf1  vp_f  div_rst vp_r vss sg13_lv_nmos w=1u   l=0.13u  ng=1
@@ -150,13 +135,12 @@ XMb6  vb_lo pdn   vss  vss  sg13_lv_nmos  w=1u   l=0.13u  ng=1
 * a footered copy of it, and two output inverters.
 * Why the pre-amplifier: at ss, 1.08 V, Vtn + |Vtp| (0.52 + 0.51 V at -20 C)
 * is about vdd, so an inverter at its trip point carries almost no current
-* and has a gain near one at 2.5 GHz; fed the CML's 0.36 V through a coupling
-* divider it followed at ~0.4 V and never reached the logic levels (doc/
-* failures.md, "level conversion dead at ss"). Switched by ~0.9 V of swing
-* it turns hard at every corner.
-* Why DC-coupled: coupled gates start the release 0.16 V apart (the hold
-* leaves the CML static at full swing) and the pair ran off balance for
-* nanoseconds; on the CML outputs as they are, the pair starts balanced.
+* and has a gain near one at 2.5 GHz: the CML's 0.36 V through a coupling
+* divider does not reach the logic levels. Switched by ~0.9 V of swing it
+* turns hard at every corner.
+* Why DC-coupled: the hold leaves the CML static at full swing, so coupled
+* pre-amplifier gates would start the release 0.16 V apart; on the CML
+* outputs as they are, the pair starts balanced.
 * The coupled inverters keep the duty near 50% at every corner, since each
 * one's mean input sits at its own trip point.
 * Hold (div_rst high, en high): each pre-amplifier's outputs sit at their
@@ -167,10 +151,9 @@ XMb6  vb_lo pdn   vss  vss  sg13_lv_nmos  w=1u   l=0.13u  ng=1
 * the chains off, and all four outputs sit high.
 * Chain polarity: four inversions, so i_p follows the pre-amplifier output
 * that rises with mp (yi_p), and so on. Four and not three: i_p's rise and
-* i_n's fall come from opposite edges of the two chains, and with three
-* stages one PMOS-against-NMOS delay was left over, whose ratio moves with
-* the corner (i_p rising 6 ps after i_n fell at ss, 85 C and 11 ps before it
-* at ff, -20 C); with four, each edge passes two of each.
+* i_n's fall come from opposite edges of the two chains, and with four
+* stages each edge passes two PMOS and two NMOS delays, whose ratio moves
+* with the corner.
 .subckt lo_level ci_p ci_n cq_p cq_n div_rst i_p i_n q_p q_n vn_bias vdd vss
 XNr   rstb div_rst vss vss  sg13_lv_nmos  w=0.5u l=0.13u  ng=1
 XPr   rstb div_rst vdd vdd  sg13_lv_pmos  w=1u   l=0.13u  ng=1
@@ -190,10 +173,8 @@ Xcqn  yq_n on q_n  vdd vss  lo_level1
 
 .subckt lo_preamp inp inn outn outp hold holdb vn_bias vdd vss
 * tail, 10 units of 12.5 uA (4u/0.5u on vn_bias, as the latches'): 125 uA,
-* through a switch that opens in hold. 150 uA gave the same edges for 25 uA
-* more; at 100 uA (10 kohm loads) the outputs at ss, 85 C stayed high 54% of
-* the period each, i_n fell 10 ps after i_p rose, and lo_phase's hand-offs
-* there opened a 28 ps gap (lo_phase at ss_hot)
+* through a switch that opens in hold; the least that keeps the outputs near
+* 50% duty at ss, 85 C, where the complementary skew becomes lo_phase's gap
 XMsw  t    holdb  ts   vss  sg13_lv_nmos  w=8u   l=0.13u  ng=2
 XMt   ts   vn_bias vss vss  sg13_lv_nmos  w=40u  l=0.5u   ng=10
 * pair, 5 um: 12.5 uA/um a side at balance, as the vb_lo replica; the CML's
@@ -209,8 +190,7 @@ XRn   vdd  outn   vss       rppd          w=0.5u l=15.5u  b=0
 * hold: half the tail into each load, so both outputs sit at their running
 * mean (the hold keeps the CML static at full swing, which would hold one
 * output at vdd and the other 0.9 V under it). The coupled chains then hold
-* the charge they run with, and start within ~2.5 ns of the release at ss,
-* where from a held swing their coupling took 4 to 5 ns to recentre
+* the charge they run with and recentre within a few ns of the release
 XMha  outp hold   ha   vss  sg13_lv_nmos  w=1u   l=0.13u  ng=1
 XMsa  ha   vn_bias vss vss  sg13_lv_nmos  w=20u  l=0.5u   ng=5
 XMhb  outn hold   hb   vss  sg13_lv_nmos  w=1u   l=0.13u  ng=1
@@ -225,23 +205,22 @@ XCc   x    cin              cap_cmim      w=6u   l=6u
 * short against the release, long against the 0.4 ns period's content
 XRf   y    x    vss         rhigh         w=0.5u l=7u     b=0
 * biased inverter, 1.5u/3u: at ss it is switched by the swing, not biased
-* into gain (1u/2u left ss, 85 C without edges); the footer on en (high
-* while vn_bias runs) turns it off in power-down. Footers twice the NMOS's
-* width: at the NMOS's own width the series pair's share of the fall moved
-* with the corner and set 17 ps of the complementary skew's spread
+* into gain; the smallest that keeps edges at ss, 85 C. The footer on en
+* (high while vn_bias runs) turns it off in power-down. Footers twice the
+* NMOS's width, so the series pair's share of the fall moves little with
+* the corner (the complementary skew)
 XP1   y    x    vdd  vdd    sg13_lv_pmos  w=3u   l=0.13u  ng=1
 XN1   y    x    f    vss    sg13_lv_nmos  w=1.5u l=0.13u  ng=1
 XNf   f    en   vss  vss    sg13_lv_nmos  w=6u   l=0.13u  ng=2
-* a footered copy, so that its trip point is the one y is centred on (an
-* unfooted inverter on y read it off-centre: 61% and 73% duty at ss)
+* a footered copy, so that its trip point is the one y is centred on (duty
+* near 50% at every corner)
 XP2   z    y    vdd  vdd    sg13_lv_pmos  w=2u   l=0.13u  ng=1
 XN2   z    y    f2   vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1
 XNf2  f2   en   vss  vss    sg13_lv_nmos  w=4u   l=0.13u  ng=2
-* two output inverters tapered by two, into two NAND inputs of lo_phase
-* (~10 fF with wire); PMOS 2.5 and 2.75 times the NMOS, which centres the
-* complementary skew (i_n's fall against i_p's rise): -5 to +7 ps over the
-* five corners into 10 fF; lo_phase's hand-offs take it as gap where it is
-* positive, as overlap where negative
+* two output inverters tapered by two, into one input NAND of lo_phase
+* (~8 fF with wire); PMOS 2.5 and 2.75 times the NMOS, which centres the
+* complementary skew (i_n's fall against i_p's rise); lo_phase's hand-offs
+* take it as gap where it is positive, as overlap where negative
 XP3   o3   z    vdd  vdd    sg13_lv_pmos  w=1.25u l=0.13u ng=1
 XN3   o3   z    vss  vss    sg13_lv_nmos  w=0.5u  l=0.13u ng=1
 XP4   out  o3   vdd  vdd    sg13_lv_pmos  w=2.75u l=0.13u ng=1

@@ -1,97 +1,68 @@
 *-------------------------------------------------------------------------------
-* lo_phase.sp  Four 25% LO phases, DC-coupled rail-to-rail switch drivers
+* lo_phase.sp  Four 25% LO phases, CMOS rail-to-rail drivers of the phase lines
 *-------------------------------------------------------------------------------
 * ph0 = I.~Q, ph90 = I.Q, ph180 = ~I.Q, ph270 = ~I.~Q. Each of i_p, i_n, q_p,
 * q_n enters one input NAND (x, rstb) = ~x + div_rst, shared by the two phases
 * that use it: ia = I, ib = ~I, qa = Q, qb = ~Q while running, all four high
-* while div_rst is high. Each phase is then NAND(A, B) and an inverter into its
-* line: ph = A.B + div_rst, so in hold every phase is high and every switch
-* carries its running mean (R3-3). Every phase passes the same three gates, so
-* the four paths match and the quarter spacing comes from I and Q alone.
+* while div_rst is high. Each phase is then NAND(A, B) and three inverters
+* into its line: ph = A.B + div_rst, so in hold every line is high (R3-3,
+* R4-1). Every phase passes the same gates, so the four paths match and the
+* quarter spacing comes from I and Q alone.
 *
-* Three gates, not four: at ss, 1.08 V a fanout-of-4 inverter takes 85 ps
-* (55 ps at tt). A NAND-NAND-inverter-inverter chain of this current lost the
-* 100 ps pulse there (its first NAND fell in 70 ps, the second rose slower,
-* and the phases peaked at 0.38 V at ss_cold). Taking the hold into the input
-* gates takes the second NAND out of the path, and the foot and hold device
-* off the line.
+* Speed: the 100 ps pulse exists only after the phase NAND, so that NAND
+* drives one small inverter and the pulse then passes inverters tapered by
+* about 2.5 to the line. Each stage's edge stays short against the pulse at
+* ss, 1.08 V, 85 C (a fanout-of-4 inverter there takes 85 ps), so the pulse
+* reaches the line's top without leaning on a late end. A NAND driving a
+* 20 um last stage directly has a slow output at ss, 85 C that narrows the
+* pulse by tens of ps more there than at ff, and moves the hand-off.
 *
-* Hand-off: the switch sources follow the highest gate, a switch Vgs under
-* it, so a switch is on only in the top ~0.2 V of its phase, at every corner.
-* Edges crossing at vdd/2 would leave a gap with no switch of a side on. So
-* every stage is skewed: the edge that starts a phase is the strong one (input
-* PMOS, the phase NAND's NMOS stack, the last PMOS), the edge that ends it the
-* weaker (input NMOS over its foot, the phase NAND's PMOS, the last NMOS), and
-* a phase leaves its switch's on range just after the next one enters it.
-* The line is two 16 um switch gates and 20 fF of wire (mixer_iq_body's
-* estimate). The first sizes here were set for 10 fF: with 20 fF at ss the
-* phases peaked at 0.93 V (ss_cold) and 0.72 V (ss_hot) of 1.08 V, the
-* switch sources fell to 0.21 and 0.10 V, and the channel lost its gain
-* there (doc/failures.md, "phases short of vdd at ss"). The sizes now are
-* those of 10 fF scaled by 1.4 in the phase gates (NAND and last stage) and
-* the input PMOS 3.5 to 4.5 um, so the phases reach 1.05 V at ss_hot and
-* 1.12 V at ss_cold (lo_phase, ph_peak_min_v).
-* The hand-off moves with the corner by ~20 ps, ss_hot at the gap side and
-* ff_hot at the overlap side (a switch of lower threshold is on over more of
-* each edge): overlap 4.4 ps at ss_hot, 6.0 at ff_cold, 15.2 at ss_cold,
-* 16.0 at tt and 24.9 at ff_hot, over the 15 ps row at the last three
-* (signoff/pending, lo_phase_overlap). Less overlap at ff_hot put ss_hot in
-* a gap whose phases stop short of vdd (30 ns scratch runs): last NMOS 6 um,
-* 22.6 ps at ff_hot and 1.9 dB at ss_hot (powerup_iq); 6.5 um, 21.1 ps and
-* 1.025 V peaks; input PMOS 4.25 um, 22.1 ps and 1.00 V; 5 um with a 2.5 um
-* input NMOS, 14.3 ps and a 3.8 ps gap at ss_hot, 0.94 V peaks.
-* Per 0.5 um more at the 10 fF sizes (overlap at tt / ss_cold / ff_cold /
-* ff_hot, ps): input PMOS +4/+8/+3/+5, input NMOS -5/-6/-3/-6, phase NAND
-* PMOS -6/-8/-3/-5, its NMOS +4/+4/+2/+6, last NMOS -4/-4/-1/-2; 1 um more
-* on the last PMOS +2/+1/+2/+3.
+* Hand-off: a switch is on only in the top ~0.2 V of its gate's swing (its
+* source follows the highest gate, a switch Vgs under it), so phases whose
+* edges cross at mid-swing leave no switch of a side on. A phase must end a
+* little after the next has started. That delay is made in the input NAND (a
+* weak NMOS over its foot ends a phase late) and in the phase NAND (its PMOS
+* ends it late); it grows at ss, 85 C, and the inverters after the pulse,
+* whose ending devices are strong, take back about as much there, so the
+* lines cross within ~7 ps of the same point at every corner.
 *
-* Current, C V f at 2.5 GHz and 1.2 V (3 uA a fF): a line ~60 fF (two switch
-* gates whose sources follow them, 20 fF of wire, the last stage's drains),
-* 0.18 mA; a phase NAND's output ~50 fF (20 um of last-stage gate, its
-* drains), 0.15 mA; an input NAND ~40 fF (two 10 um phase-NAND inputs),
-* 0.12 mA; crowbar on the slow edges besides. Four of each: 1.91 mA at tt
-* (lo_current) against the 1.45 mA line, set for 10 fF of wire: the 10 fF
-* sizes draw 1.50 mA into 20 fF (signoff/pending, phase_current).
-*
-* Load on each of i_p, i_n, q_p, q_n: one input NAND input, 4.5 um PMOS and
-* 2 um NMOS (the chain it replaces had two 2.5 um NAND inputs there).
+* Load of a line: 20 fF of wire (mixer_iq_body's estimate) and ph_couple's
+* 0.22 pF in series with two switch gates (~40 fF). C V f at 2.5 GHz, 1.2 V
+* (3 uA a fF): line ~55 fF and the last stage's drains ~15 fF, 0.2 mA a line;
+* the last stage's gates ~25 fF and the inverters and NANDs before it ~30 fF,
+* 0.17 mA a line; crowbar besides (lo_current).
+* Load on each of i_p, i_n, q_p, q_n: one input NAND input, 3u/0.95u.
 .subckt lo_phase i_p i_n q_p q_n div_rst ph0 ph90 ph180 ph270 vdd vss
-* rstb = ~div_rst into four hold PMOS (0.5 um) and four feet (6 um): static
+* rstb = ~div_rst into four hold PMOS and four feet: static
 XNr   rstb div_rst vss  vss  sg13_lv_nmos  w=0.5u l=0.13u  ng=1
 XPr   rstb div_rst vdd  vdd  sg13_lv_pmos  w=1u   l=0.13u  ng=1
-* input NANDs, four alike: x = I, ~I, Q, ~Q from i_n, i_p, q_n, q_p
-* PMOS 4.5 um: a rising x starts a phase (into two 10 um NAND inputs and its
-*   own drains); 4 fingers, the drains shared. It sets how far into the
-*   next phase a phase reaches, and so the peak at ss: 3.5 um (the 10 fF
-*   sizes, with 20 fF) left a 7.9 ps gap at ss_hot and 0.72 V peaks there
-* NMOS 2 um over a 6 um foot (~1.5 um alone): a falling x ends a phase, later.
-*   The foot is on whenever div_rst is low and only adds resistance, but a
-*   stack slows more at 1.08 V than at 1.32 V, so a narrow foot spreads the
-*   hand-off over the corners: with 4.5 um, gap 0.6 ps at ff_cold and
-*   overlap 13.9 ps at ff_hot (6 um: 2.3 ps gap, 9.0 ps overlap; both at
-*   the 10 fF sizes)
+* input NANDs, four alike: x = I, ~I, Q, ~Q from i_n, i_p, q_n, q_p, each into
+* two phase-NAND inputs (2 x 3.5 um of gate) and a delay-free hold
+* PMOS 3 um: a rising x starts a phase, the strong edge
+* NMOS 0.95 um over a 4 um foot: a falling x ends a phase ~38 ps after a
+*   rising one starts the next at ss, 85 C (~28 ps at ff, 85 C): the
+*   hand-off's delay, set where the corners move it least
 * hold PMOS 0.5 um: pulls x high in hold (the foot off); no hurry there
-XPia  ia   i_n  vdd  vdd  sg13_lv_pmos  w=4.5u l=0.13u  ng=4
+XPia  ia   i_n  vdd  vdd  sg13_lv_pmos  w=3u   l=0.13u  ng=2
 XPha  ia   rstb vdd  vdd  sg13_lv_pmos  w=0.5u l=0.13u  ng=1
-XNia  ia   i_n  fa   vss  sg13_lv_nmos  w=2u   l=0.13u  ng=2
-XNfa  fa   rstb vss  vss  sg13_lv_nmos  w=6u   l=0.13u  ng=6
-XPib  ib   i_p  vdd  vdd  sg13_lv_pmos  w=4.5u l=0.13u  ng=4
+XNia  ia   i_n  fa   vss  sg13_lv_nmos  w=0.95u l=0.13u ng=2
+XNfa  fa   rstb vss  vss  sg13_lv_nmos  w=4u   l=0.13u  ng=4
+XPib  ib   i_p  vdd  vdd  sg13_lv_pmos  w=3u   l=0.13u  ng=2
 XPhb  ib   rstb vdd  vdd  sg13_lv_pmos  w=0.5u l=0.13u  ng=1
-XNib  ib   i_p  fb   vss  sg13_lv_nmos  w=2u   l=0.13u  ng=2
-XNfb  fb   rstb vss  vss  sg13_lv_nmos  w=6u   l=0.13u  ng=6
-XPqa  qa   q_n  vdd  vdd  sg13_lv_pmos  w=4.5u l=0.13u  ng=4
+XNib  ib   i_p  fb   vss  sg13_lv_nmos  w=0.95u l=0.13u ng=2
+XNfb  fb   rstb vss  vss  sg13_lv_nmos  w=4u   l=0.13u  ng=4
+XPqa  qa   q_n  vdd  vdd  sg13_lv_pmos  w=3u   l=0.13u  ng=2
 XPhqa qa   rstb vdd  vdd  sg13_lv_pmos  w=0.5u l=0.13u  ng=1
-XNqa  qa   q_n  fqa  vss  sg13_lv_nmos  w=2u   l=0.13u  ng=2
-XNfqa fqa  rstb vss  vss  sg13_lv_nmos  w=6u   l=0.13u  ng=6
-XPqb  qb   q_p  vdd  vdd  sg13_lv_pmos  w=4.5u l=0.13u  ng=4
+XNqa  qa   q_n  fqa  vss  sg13_lv_nmos  w=0.95u l=0.13u ng=2
+XNfqa fqa  rstb vss  vss  sg13_lv_nmos  w=4u   l=0.13u  ng=4
+XPqb  qb   q_p  vdd  vdd  sg13_lv_pmos  w=3u   l=0.13u  ng=2
 XPhqb qb   rstb vdd  vdd  sg13_lv_pmos  w=0.5u l=0.13u  ng=1
-XNqb  qb   q_p  fqb  vss  sg13_lv_nmos  w=2u   l=0.13u  ng=2
-XNfqb fqb  rstb vss  vss  sg13_lv_nmos  w=6u   l=0.13u  ng=6
+XNqb  qb   q_p  fqb  vss  sg13_lv_nmos  w=0.95u l=0.13u ng=2
+XNfqb fqb  rstb vss  vss  sg13_lv_nmos  w=4u   l=0.13u  ng=4
 * the input whose edge starts the phase goes to the NAND's top NMOS (next to
 * the output, the faster of the two): ph0 starts on I rising, ph90 on Q
-* rising, ph180 on I falling, ph270 on Q falling. With the other order the
-* phases that start on a Q edge came 20-40 ps late. Each of ia, ib, qa, qb
-* then drives one top and one bottom input, alike.
+* rising, ph180 on I falling, ph270 on Q falling. Each of ia, ib, qa, qb then
+* drives one top and one bottom input, alike.
 X0    ia   qb   ph0   vdd vss  lo_phase1
 X90   qa   ia   ph90  vdd vss  lo_phase1
 X180  ib   qa   ph180 vdd vss  lo_phase1
@@ -99,23 +70,29 @@ X270  qb   ib   ph270 vdd vss  lo_phase1
 .ends lo_phase
 
 .subckt lo_phase1 a b ph vdd vss
-* n1 = NAND(a, b) into the last stage (20.3 um of gate and the drains); its
-* devices and the last stage's are 1.4 times the 10 fF sizes, their ratios
-* kept, for the 20 fF line (the head of this file)
-* NMOS stack 2 x 5.6 um (~2.8 um alone): n1 falls fast, so the phase starts
-*   early (at the 10 fF sizes 3.5 um left gaps of 5 and 6.6 ps at tt and
-*   ff_cold, 5 um 20 ps of overlap at ss_cold)
-* PMOS 4.5 um each: n1 rises later and slower (the phase ends late)
-XPa   n1   a    vdd  vdd  sg13_lv_pmos  w=4.5u  l=0.13u  ng=4
-XPb   n1   b    vdd  vdd  sg13_lv_pmos  w=4.5u  l=0.13u  ng=4
-XNa   n1   a    na   vss  sg13_lv_nmos  w=5.6u  l=0.13u  ng=4
-XNb   na   b    vss  vss  sg13_lv_nmos  w=5.6u  l=0.13u  ng=4
-* last stage into the line (two 16 um switch gates and 20 fF of wire):
-* PMOS 14.7 um (12 fingers, the drains shared): alone (12.5 um with the
-*   10 fF NAND) it loaded n1 and widened the ss_hot gap to 17 ps; with the
-*   NAND scaled with it the phases reach 1.06 V at ss_hot
-* NMOS 5.6 um, weaker than the ~7 um a balanced stage would have: the phase
-*   leaves its switch's on range just after the next phase has entered it
-XP4   ph   n1   vdd  vdd  sg13_lv_pmos  w=14.7u l=0.13u  ng=12
-XN4   ph   n1   vss  vss  sg13_lv_nmos  w=5.6u  l=0.13u  ng=4
+* n1 = NAND(a, b) into one 3.35 um inverter (~5 fF)
+* NMOS stack 2 x 2 um (~1 um alone): n1 falls fast, the phase starts
+* PMOS 1.5 um each: n1 rises ~40 ps later than it falls at ss, 85 C (~22 ps
+*   at ff, 85 C), the rest of the hand-off's delay
+XPa   n1   a    vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1
+XPb   n1   b    vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1
+XNa   n1   a    na   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1
+XNb   na   b    vss  vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1
+* three inverters tapered by ~2.5 into the line; NMOS of the first and last
+* and PMOS of the middle (the edges that end a phase) over a balanced
+* stage's: here the end comes ~45 ps early at ss, 85 C and ~15 ps at ff,
+* 85 C, against the NANDs' ~80 and ~50 ps late (the head of this file)
+* n2: 2u/1.35u into the middle stage's 8.8 um
+XP5   n2   n1   vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=2
+XN5   n2   n1   vss  vss  sg13_lv_nmos  w=1.35u l=0.13u  ng=1
+* n3: 6.4u/2.4u into the last stage's 21.2 um
+XP6   n3   n2   vdd  vdd  sg13_lv_pmos  w=6.4u  l=0.13u  ng=4
+XN6   n3   n2   vss  vss  sg13_lv_nmos  w=2.4u  l=0.13u  ng=2
+* line (~70 fF with the drains): PMOS 12.8 um, the line's top at vdd at ss,
+*   85 C (lo_phase, ph_short_mv: 8 mV over vdd there);
+*   NMOS 9 um, over a balanced stage's: with it the hand-off sits mid-window
+*   between a gap at ss, 85 C and an overlap at ff, 85 C (each ~2 ps inside
+*   its row)
+XP4   ph   n3   vdd  vdd  sg13_lv_pmos  w=12.8u l=0.13u  ng=8
+XN4   ph   n3   vss  vss  sg13_lv_nmos  w=9u    l=0.13u  ng=6
 .ends lo_phase1

@@ -19,10 +19,17 @@ XM2  src_n  rf_gn    tail   vss   sg13_lv_nmos w=64u  l=0.13u ng=8
 XM7  src_p  vp_bleed vdd    vdd   sg13_lv_pmos w=32u  l=1u    ng=8
 XM8  src_n  vp_bleed vdd    vdd   sg13_lv_pmos w=32u  l=1u    ng=8
 
-* switches, 0.4 mA each while on, one on a side at a time
-* W = 16 um as the quad's: each on switch carries the quad switch's current at
-* the same density, so it needs the same Vgs; a wider one would load each
-* phase line (two gates a line) and its driver's C V f budget
+* switches, 0.4 mA each while on, one on a side at a time; gates lifted above
+* vdd through ph_couple (on level vdd + lift, lift tracking vb_ph)
+* W = 16 um: at 0.4 mA the on switch's Vgs is 0.72 V at ss_cold (0.68 tt, 0.59
+*   ff_hot); 12 um takes 26 mV more, 8 um 68 mV. The lift that gets the RF pair
+*   to 0.05 V over its Vdsat at the hand-off (ideal rail-to-rail edges, ss_cold)
+*   is 0.16 V at 16 um and 0.19 V at 12 um; a lift over about 0.2 V costs gain
+*   against the IF node where thresholds are low (ideal 0.25 V lift: -0.6 dB at
+*   tt, -1.1 dB at ff_hot) and puts the ff_cold gate peak over 1.55 V: no
+*   narrower switch fits. A gate node (two switch gates, ph_couple's devices, 5
+*   fF of wire) is about 40 fF; the phase driver sees k = 0.83 to 0.86 of it
+*   through the coupling cap, besides its own 20 fF of wire.
 XS1  ifc_ip ph0      src_p  vss   sg13_lv_nmos w=16u  l=0.13u ng=4
 XS2  ifc_qp ph90     src_p  vss   sg13_lv_nmos w=16u  l=0.13u ng=4
 XS3  ifc_in ph180    src_p  vss   sg13_lv_nmos w=16u  l=0.13u ng=4

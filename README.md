@@ -300,11 +300,11 @@ mixer:spec:phase_current            1.91 mA at tt against the 1.45 mA line (lo_c
 | `layout/rules.py` | the project's own check of LU.b and the wide-metal spacings on a GDS |
 | `model/mixer.va` | the Verilog-A model of the whole mixer (OpenVAF) |
 | `benches/` | ngspice decks, one a bench; the compression search and the model bench (command benches) |
-| `mixer/measure.py` | FFT gain, leakage, offset, compression search, noise weighting, gain budget, IIP3 |
+| `mixer/measure/` | the benches' measurements, one module a figure family (`python3 -m mixer.measure CMD`): spectrum (FFT gain, leakage, offset, gain budget), quadrature (I/Q balance, image rejection, divider start), noise (frozen-state weighting, the switch gates' levels), compression (the search, IIP3), stress (the netlist listing, device voltages), settle |
 | `mixer/model_fit.py` | the model's parameters from the block runs of one corner |
 | `mixer/records.py`, `mixer/spice.py` | the model's long records; ngspice runs of the command benches |
 | `tools/` | the Python set-up (`python-env`), the crossings runner, the datasheet's plots and the routed register's picture (`plot_register.py`) |
 | `tests/` | pytest of the measurements, the rules script and the set-up; planted faults under `tests/faults/` |
-| `signoff/` | sign-off configurations (mixer, core, crossings), the blocks, benches and own rows the mixer and the crossings share (`mixer.project.toml`), the locked limits and the pending list |
+| `signoff/` | sign-off configurations (mixer, core, crossings; ideal_phases, run by `make ideal-phases` and not in CI), the blocks, benches and own rows the mixer and the crossings share (`mixer.project.toml`), the locked limits and the pending list |
 | `doc/attempts/` | patches tried on an unmet row, their records and the script that reruns them |
 | `doc/` | datasheet and its plots, model records, design review, design failures, gain budget, crossings, the layout picture |

@@ -540,7 +540,7 @@ is at vn_bias's level at the release and keeps it through the transient. powerup
 ss_hot: 3.20 dB, step 9.9 mV (1.9 dB with lo_phase's last NMOS at 6 um; -2.0 dB with
 that and the pre-amplifiers at 150 uA).
 
-## LO phases: overlap and duty over their rows at tt, ss_cold and ff_hot (open)
+## LO phases: overlap and duty over their rows at tt, ss_cold and ff_hot (mended)
 Seen: with the phase drivers sized for the 20 fF line (above), lo_phase gives an overlap
 of 16.0 ps at tt, 15.2 ps at ss_cold and 24.9 ps at ff_hot (row 15 ps) and a duty of
 31.2% at ff_hot (row 29%); 4.4 ps at ss_hot, 6.0 ps at ff_cold.
@@ -574,3 +574,332 @@ channel: ngspice writes its expanded listing of the run (devices.txt), the post 
 nodes from it and the largest |Vgs|, |Vgd|, |Vds| or |Vgb| over the run from stress.raw.
 ff_cold: 1.599 V, the |Vds| of x180's upper NMOS at that kick (build run of stress_iq at
 ff_cold); the span is still printed (1.693 V).
+
+## Quadrature switch drive: a narrower switch under the lift
+Seen: with ideal phases lifted straight onto the gates (core_op_iq's deck at
+ss_cold), 12 um switches gave the RF pair 0.016 V over its Vdsat at a 0.15 V lift and
+0.047 V at 0.19 V, against 0.044 and 0.076 V with 16 um.
+Cause: at 0.4 mA a 12 um switch needs 26 mV more Vgs than a 16 um one (8 um: 68 mV) at
+ss_cold, and the source follows the gate at about 1/1.15 (body effect).
+Fix: 16 um kept (ip/mixer_core_iq.sp); the phase drivers see k of two 16 um gates through
+ph_couple. Only ss_cold was run for 12 um, the corner that binds.
+
+## Quadrature switch drive: coupling ratio 0.75 with a 0.12 pF cap
+Seen: ph_couple with 9 x 9 um caps gave k = 0.754 at tt (ideal_phases through
+ph_couple, vb_ph from a bench source), under the 0.8 asked.
+Cause: the gate node is about 40 fF, not 20: the on switch's gate charges its channel,
+and the hold device, the resistor and 5 fF of wire add to two gates.
+Fix: 12 x 12 um (0.22 pF): k = 0.845 at tt, 0.859 at ss_cold, 0.826 at ff_hot
+(ideal_phases, five corners).
+
+## Quadrature switch drive: the gates' far end joined to vb_ph by a transmission gate
+Seen: the lift took 9.4 ns (63%) at ss_cold and stood 15 mV short 21 ns after the
+release (ideal_phases through ph_couple, vb_ph 0.55 V from a bench source); 3.4 ns at tt.
+Cause: at vb_ph = 0.55 V and 1.08 V the NMOS half has 0.53 V of Vgs against a 0.57 V
+threshold and the PMOS half (n-well on vdd) 0.55 V against 0.60 V: 9.2 kohm at ss_cold
+(0.85 kohm at tt), four times that in the lift's time constant, and vb_ph's line had to
+carry the whole lift charge.
+Fix: a PMOS alone with its n-well on the far end gb (no body effect); a cap on gb
+(18 x 18 um), held at vdd with the gates, that brings the gates' lift charge at the
+release, so vb_ph's decoupling only evens out the difference. tau 2.39 ns at ss_cold,
+2.18 tt, 1.98 ss_hot, 1.79 ff_hot, 1.77 ff_cold; lift residual 1.2 mV or less at 21 ns
+(ideal_phases, five corners).
+
+## Quadrature switch drive: vb_ph from the tail level
+Seen: vb_ph as a third of the way from a copy of the tail (an RF device at the pair's
+density on vb_rf, as vb_q's in bias) to vdd gave lifts of 0.129 V at ss_cold, 0.137
+ss_hot, 0.141 ff_hot, 0.163 tt, and the RF pair 0.005, 0.015, 0.021 and 0.092 V over its
+Vdsat with 20 mV of RF (ideal_phases through ph_couple; ff_cold not run); gains 10.37,
+7.58, 7.45, 9.39 dB.
+Cause: the tail copy sits lowest where thresholds are highest (0.22 V at ss_cold, 0.30 V
+at tt), while the lift that the RF pair needs is the same 0.16 V or so at every corner
+(ideal lifted phases, core_op_iq's deck): the pair's need and the switch's Vgs together
+follow vdd.
+Fix: vb_ph = 0.53 vdd from an rppd divider (ip/bias_iq.sp). core_op_iq: RF pair 0.068 V
+over Vdsat at ss_cold, 0.138 tt, 0.066 ss_hot, 0.054 ff_hot, 0.308 ff_cold.
+
+## Quadrature switch drive: vb_ph sagging after the release
+Seen: with a 13.5 x 13.5 um far-end cap, vb_ph stood 14 mV under its held level in the
+window at ss_cold, 15 mV at ss_hot, 10 mV at tt and 9.5 mV at ff_hot (ideal_phases),
+and the lift with it.
+Cause: the gates took more charge at the release than the cap brought: their own
+gate charge is not linear, and the divider (15 kohm on 4 pF) restores the rest over
+about 60 ns.
+Fix: 18 x 18 um: vb_ph within 4.3 mV of its held level at ss_cold, 1.1 mV at tt (window
+mean against the operating point, ideal_phases); bias_start_iq release_vb_ph_mv -3.96
+at ss_cold, -1.07 at tt.
+
+## Quadrature switch drive: ff_hot RF pair 0.047 V with vb_ph at 0.52 vdd
+Seen: with vb_ph = 0.52 vdd (and a 17 um far-end cap), core_op_iq gave the RF pair
+0.0465 V over its Vdsat at ff_hot (lift 0.147 V; row 0.05 V); 0.058 V at ss_hot,
+0.059 V at ss_cold, 0.129 V at tt (ff_cold not run).
+Cause: k is lowest at ff_hot (0.826: the gate charge is largest), so the same vb_ph
+lifts least there, and vb_ph still stood 4 mV under its held level in the window.
+Fix: 0.53 vdd and an 18 um cap: ff_hot 0.054 V (lift 0.158 V), core_op_iq at ff_hot.
+
+## Quadrature switch drive: the lift lost to the LO chain's wide phases (mended)
+Seen: the whole body from its hold (hold_iq, lo_phase's drivers into ph_couple) gives
+the RF pair -0.037 V over its Vdsat at ss_hot, -0.017 V at ss_cold and +0.014 V at
+ff_hot (+0.082 V at tt) with 20 mV of RF, where ideal phases through ph_couple give
++0.046, +0.045 and +0.032 V (ideal_phases). At ss_hot the phase line peaks at 1.024 V,
+spends 36% of the period over vdd/2 (mean 0.368 V against 0.27 V for a 25% pulse), and
+the gate peaks at 1.128 V against 1.256 V with ideal phases (a copy of hold_iq's deck at
+ss_hot with the gate and line nodes saved).
+Cause: an AC-coupled gate sits about its mean, so its on level is vb_ph + k (peak less
+the line's mean): a line whose pulses are wide (the skewed stages that made the
+DC-coupled hand-off) and short of vdd loses about k x 0.1 V there.
+The levers: the phase drivers' pulse (25% in mean, tops at vdd), or a vb_ph that
+follows the lines' mean; gains from the hold were then 9.43 (tt), 9.97 (ss_cold), 7.02
+(ss_hot), 7.51 dB (ff_hot).
+Fix: both, in two steps: lo_phase rebuilt so its lines reach vdd with short edges ("LO
+chain: the loss at ss, 85 C", below), then vb_ph raised where the switches' Vgs is
+highest ("RF-pair headroom with the channel's own phases", below).
+
+## LO chain: the loss at ss, 85 C from the hold, and phases at the edge of their speed
+Seen: from the balanced hold the channel lost ~1.5 dB at ss_hot against ideal 25% phases
+(R4-5). The phase bench, given 10 mV peak differential RF at 2.5 GHz (the divided LO's own
+frequency, so I and Q come out at DC, figure zif_gain_db), shows it: the built chain
+into DC-coupled gates gives 8.69 dB at ss_hot, the same core from ideal phases (30 ps
+edges) 10.19 dB, 1.50 dB apart (scratch copies of lo_phase, ss_hot).
+Cause: the edges, and with them the tops. ph0 rose and fell in 48 ps (20 to 80%) at
+ss_hot against the ideal's 18 ps, so a line stayed within 50 mV of vdd for 32 ps of
+its 100 ps (73 ps ideal), its peak 25 mV short; the lower switch source then averaged
+0.330 V against 0.369 V (RF pair in triode). The level conversion's timing and the
+hand-off were not the cause there: the complementary skew settles within 4 ns of the
+release (+4 ps at ss_hot) and the hand-off had no gap. Through ph_couple (lifted gates)
+the same chain gives 10.98 dB against the ideal's 11.42 dB, its lines 56 mV short of
+vdd and edges of 51 ps (scratch runs old3_ss_hot, id3_ss_hot), and it worked at
+the edge: it leaned on a late end of each phase (lines crossing 45 ps after the next phase
+started at ss_hot, 61 ps at ff_hot), and its phase NAND, driving the 20 um last stage,
+did not finish its output edge within the pulse at ss_hot once the end came earlier:
+with the ending devices 10 to 40% stronger (the input NMOS 2.5 um and the last NMOS
+7 um; or the NAND PMOS 5.5 to 8 um and the last NMOS 7.5 to 10 um) the phases at
+ss_hot fell to peaks of 0.66 to 0.86 V a few ns after the release and stayed there
+(zif_gain_db down to 5.9 dB), while ff_hot's overlap came to 13 to 20 ps. With the
+same chain into ph_couple the overlap was 12.75 ps at ss_hot, 24.2 ss_cold, 22.0 tt,
+30.75 ff_hot, 12.9 ff_cold and the lines 43 mV short of vdd at ss_hot (row 30 mV).
+Runs: the chain's loss in scratch runs scdc_sshot against iddc_sshot; through
+ph_couple scratch runs A2_* (five corners) and old3_ss_hot against id3_ss_hot.
+Fix: the phase NAND drives one small inverter and three inverters tapered by ~2.5
+drive the line, so every edge after the pulse is formed is short against it; the
+hand-off's delay is made in the input NAND (weak NMOS over its foot) and the phase
+NAND (weak PMOS), and the inverters' ending devices are strong, since a delay made
+late in the chain grew at ff, 85 C. lo_phase through ph_couple (scratch runs f3_ph_*):
+ss_hot gap 3.0 ps, overlap 0, lines 7.8 mV over vdd, zif_gain_db 11.30 (11.38 ideal);
+ff_hot overlap 13.1 ps; tt 6.0, ss_cold 6.75, ff_cold 1.1 ps with a 1.1 ps gap.
+In the whole channel from the hold (hold_iq, scratch runs f3_hold_*) the weaker gain is
+7.37 dB at ss_hot (7.02 dB with the three-gate chain in the same deck,
+scratch runs hold_old_ss_hot), 7.63 ff_hot, 9.48 tt, 10.27 ss_cold, 9.38 ff_cold;
+from power-up (powerup_iq) 7.34 dB at ss_hot and 9.47 dB at tt.
+
+## LO phases: hand-off spread over the corners, sizes of the three-gate chain (attempts)
+Seen: the three-gate lo_phase (input NAND, phase NAND, last inverter) into ph_couple
+kept a hand-off that moved by 15 to 22 ps between ss_hot and ff_hot; a late end built
+from weak devices grew at ff (its stage delays' end-to-start ratio 1.28 at ss_hot and
+1.50 at ff_hot), and every size that brought ff_hot's overlap under 15 ps narrowed
+the pulse at ss_hot until it was lost.
+Attempts (scratch lo_phase with ph_couple or its 0.3 pF / 8 kohm stand-in; overlap at
+ss_hot / ff_hot, ps): all sizes times ~0.75 with stronger ends, ss_hot lost (0.12 V
+lines), ff_hot a 13.9 ps gap, 1.63 mA at tt; times ~0.75, the input NMOS as it was:
+ss_hot lost, 7.9, 1.60 mA; input NMOS 1.5 um, NAND PMOS 6 um, last NMOS 7.5 um:
+25.1 / 40.0; input NMOS 1.9 um, NAND 7 um PMOS and 7.5 um NMOS, last NMOS 7.5 um:
+17.1 / 38.9; start devices 1.3 to 1.4 times larger: 46.3 /
+56.1 and 64 / 64; those with ends 1.3 to 1.5 times larger: ss_hot lost / 15.9, and a
+1.9 ps gap with lines 59 mV short / 28.75; the phase ends through two inverters
+(a delay in the end path only, in this chain and in the five-stage one below): 9.0 /
+54.9 and 20.3 / 57.3, the delay no shorter at ff_hot than at ss_hot. Tried at ss_hot
+and ff_hot, the corners that bound the hand-off; none reached both, so none went on to
+the other three.
+Fix: the five-stage chain of the entry above. Its own trims (scratch, ss_hot / ff_hot):
+input NMOS 1.2 um and the inverters balanced, 25.1 / 33.0; 1.5 um, 3.75 / 22.9; the
+inverters' ends stronger, gap 13.1 / 10.9, and at 0.8 of that, gap 6.75 / 15.0;
+the inverters 0.8 times as wide, gap 3.75 / 12.0 (kept, then the input NMOS 0.95 um
+with the ends a little stronger: gap 1.2 / 13.9, and the last NMOS 9 um: gap 3.0 /
+13.1); the inverters 0.65 times as wide, lines 36 mV short at ss_hot.
+
+## LO phases: current over the 1.45 mA line (open)
+Seen: lo_current at tt gives 2.04 mA for lo_phase through ph_couple (scratch runs f3_cur_tt),
+against the 1.45 mA line; 1.91 mA for the three-gate chain, which did not keep its
+phases at ss_hot with margin (entries above). powerup_iq at tt: 8.31 mW against the
+specification's 7.5 mW (scratch runs f3_pu_tt).
+Cause: C V f at 2.5 GHz and 1.2 V is 3 uA a fF. A line is ~55 fF (20 fF of wire and
+0.22 pF in series with two 16 um gates) and the last stage's drains ~15 fF: 0.21 mA a
+line, 0.84 mA for four. The last stage's gates (21 um, ~25 fF) and the stages and
+NANDs before it (~30 fF a phase, the input NANDs shared) take ~0.66 mA more, and the
+crowbar of the rest. A last stage able to bring the line's top within 30 mV of vdd at
+ss_hot needs 12.8 um of PMOS: at 0.65 times the inverters' width the lines stopped
+36 mV short there (scratch lo_phase, ss_hot).
+Split at tt (lo_current with the stages on their own supplies, scratch): last stage
+0.90 mA, the middle inverters 0.53 mA, input NANDs, phase NANDs and first inverters
+0.61 mA.
+Fix: open (signoff/pending, phase_current). The levers left: the stages before the
+last (1.14 mA, more than the line's own stage; their crowbar on the skewed edges), and
+the line's own load, its 20 fF of wire (the body's estimate, driver side) and the
+switch gates, which the core keeps at 16 um (mixer_core_iq).
+
+## LO divider: level conversion current, a DC-coupled converter (attempt, open)
+Seen: level conversion 0.75 mA at tt (lo_current) against its 0.3 mA line.
+Attempt: the pre-amplifiers at 75 uA (11 kohm loads, 2.5 um pairs) DC-coupled into one
+CMOS inverter a output (2u/0.5u, its trip point raised to where the pre-amplifier's
+RC rise and current fall cross it together), no coupled class-A stages and no hold
+current: at tt the pre-amplifier's outputs swung only 0.49 to 1.10 V (its tail node
+sits a Vgs under the CML's mean, ~0.4 V, and the on side cannot fall below it), the
+inverters' NMOS stayed on at the low level and the outputs reached 0.58 V: no logic
+levels, all four phases held high (scratch lo_phase, tt and ss_hot).
+Cause of the line's reach: the chains' C V f alone, driving lo_phase's input NANDs
+(~12 fF each with wire), is ~0.15 mA, so two pre-amplifiers would have ~0.15 mA for
+both, and a DC-coupled pre-amplifier on the CML cannot pull its outputs under ~0.45 V.
+Fix: open (signoff/pending, level_current); the converter of "level conversion dead
+at ss" attempt 4 stays.
+
+## LO phases and divider: sizing history taken out of the netlists
+The three-gate lo_phase (replaced above) and lo_divider carried their runs beside their
+devices; kept here. Three-gate chain at its 10 fF sizes, overlap change for 0.5 um more
+(tt / ss_cold / ff_cold / ff_hot, ps): input PMOS +4/+8/+3/+5, input NMOS -5/-6/-3/-6,
+phase NAND PMOS -6/-8/-3/-5, its NMOS +4/+4/+2/+6, last NMOS -4/-4/-1/-2; 1 um more on
+the last PMOS +2/+1/+2/+3. Its input NAND's foot: 4.5 um gave a 0.6 ps gap at ff_cold
+and 13.9 ps of overlap at ff_hot, 6 um 2.3 ps and 9.0 ps. Its phase NAND's NMOS at
+3.5 um left gaps of 5 and 6.6 ps at tt and ff_cold, at 5 um 20 ps of overlap at
+ss_cold. Its last PMOS alone at 12.5 um (the NAND at the 10 fF sizes) widened the
+ss_hot gap to 17 ps; the input PMOS at 3.5 um with 20 fF lines left a 7.9 ps gap and
+0.72 V peaks at ss_hot (lo_phase, scratch runs of the time). lo_divider: the switch's
+charge at the release takes 0.8 mV off the divider's filtered vn_bias at ss_hot
+(powerup_iq); latches at 0.3 mA in 1.2 kohm ran as 0.25 mA in 1.44 kohm at ss_hot for
+0.1 mA more.
+
+## LO divider: level conversion without its output inverters (attempt, reverted)
+Seen: level conversion 0.75 mA at tt against its 0.3 mA line (lo_current). Split at tt
+(a scratch lo_current with lo_level's stages on supplies of their own,
+lvl_split_tt): pre-amplifiers 0.253 mA, biased inverters 0.167, footered copies 0.080,
+the two output inverters of the four chains 0.248 mA.
+Cause: the chains are mostly C V f at 3 uA a fF, not class A: a biased inverter's output
+node (~10 fF) is ~30 of its 42 uA, a copy's (~6 fF) 18 of 20 uA, the output pair's two
+nodes with the input NAND's 4 um of gate (~17 fF) ~51 of 62 uA. The four chains' nodes
+take ~0.4 mA and the two class-A pre-amplifiers 0.25 mA; the least any converter pays is
+C V f of lo_phase's four input-NAND inputs, ~0.11 mA.
+Attempt: the footered copy drives lo_phase's input NAND itself, the two output
+inverters taken out (two inversions after the coupling: each edge still passes one PMOS
+and one NMOS delay). Copy 2.5u/1.25u (a1), then 4u/2u with an 8 um footer (a1b).
+Figures: level conversion at tt 0.564 mA (a1), 0.609 mA (a1b), divider and phases
+unchanged. lo_phase at ff_hot: overlap 13.8 and 15.1 ps. At ss_hot: a1 duty 35.5 to
+36.2%, overlap 44.9 ps; a1b no figures (the measurement fails). A scratch copy of
+lo_phase printing i_p's edges at ss_hot: 102/108 ps (20-80%, rise/fall) with a1,
+94/104 ps with a1b, against 37/41 ps with the output inverters.
+Cause of the miss: at ss, 1.08 V, 85 C the biased inverter's output is a slow, partial
+swing; the output pair's gain squares it, and no copy size does that alone (a larger copy
+loads the biased inverter as much as it gains). lo_phase's input NAND, whose weak NMOS
+puts its trip point high, reads a slow rise late and the phases widen.
+Reverted. Runs: lo_current and lo_phase in scratch runs a1_*, scratch runs a1b_*; the edge probe
+in scratch runs pr_a1_ss_hot, pr_a1b_ss_hot, against pr_o_ss_hot (present sizes).
+
+## LO phases: the three inverters 0.85 times as wide (attempt, reverted)
+Seen: phase current 2.04 mA at tt against its 1.45 mA line.
+Cause of the line's reach, a phase at tt (gate ~2.2 fF a um): the line's ~54 fF, the
+last stage's drains ~20 fF and gates ~48 fF (21.8 um), the middle and first stages and
+the NANDs ~50 fF; ~175 fF at 3 uA a fF is ~0.53 mA, four phases ~2.1 mA, so crowbar is
+a small share. 1.45 mA leaves ~67 fF a phase for the whole driver (now ~120 fF), a last
+stage under ~12 um, and the line's top at ss_hot does not allow that.
+Attempt (a2): every inverter of lo_phase1 0.85 times as wide (first 1.7u/1.15u, middle
+5.4u/2u, last 10.9u/7.6u), the NANDs as they are; the hand-off keeps its place since the
+start and end paths scale together.
+lo_current at tt: phases 1.876 mA (2.039 with the present sizes), level conversion 0.750,
+divider 0.496.
+powerup_iq at tt: 8.116 mW, weaker gain 9.22 dB (8.313 mW, 9.20 dB with the present
+sizes, scratch runs final_powerup_iq_tt).
+| corner | duty % | overlap ps | gap ps | short mV | hold dB | rf margin V |
+|---|---|---|---|---|---|---|
+| tt | 25.8-26.3 | 5.3 | 0 | -39.2 | 9.23 | 0.162 |
+| ss_cold | 25.7-26.5 | 7.1 | 0 | -23.6 | 10.44 | 0.055 |
+| ss_hot | 24.7-25.3 | 1.4 | 1.4 | 20.6 | 7.53 | 0.034 |
+| ff_cold | 24.4-25.0 | 0 | 3.0 | -44.3 | 9.01 | 0.363 |
+| ff_hot | 27.7-28.0 | 13.1 | 0 | -27.2 | 7.32 | 0.085 |
+Off share under 1e-5 %, Q lag 89.97 to 89.99 degrees. The present sizes, the same benches
+and bias the same day: tt 26.3-26.7 / 6.9 / 0 / -45.4 / 9.21 / 0.171; ss_cold 26.3-26.8 /
+7.9 / 0 / -44.0 / 10.48 / 0.070; ss_hot 24.6-25.2 / 0.75 / 1.5 / -7.6 / 7.58 / 0.052;
+ff_cold 25.0-25.4 / 1.7 / 1.1 / -49.0 / 9.01 / 0.370; ff_hot 28.0-28.5 / 13.9 / 0 / -32.5
+/ 7.28 / 0.092.
+Every phase row and iq_hold_gain hold, but iq_rf_headroom (hold_iq rf_margin_v, 0.05 V)
+goes to 0.034 V at ss_hot: the line's top 20.6 mV short of vdd there (7.6 mV over with
+the present sizes), the gates' on level 1.246 V against 1.264 V. Not kept: it turns a met
+row into a miss for 0.2 mW, and iq_power stays missed. It is the one to take if vb_ph
+gains ~20 mV of RF-pair headroom at ss_hot.
+Variant a2b: the last stage as it is, first and middle 0.75 times as wide (taper ~3.3 into
+the last stage): at ss_hot the line stopped 78 mV short, gap 4.9 ps, rf margin 0.007 V
+(lo_phase, hold_iq): the middle's slower edge costs the top more than a smaller last PMOS.
+Runs: scratch runs a2_* (lo_phase and hold_iq at five corners, lo_current and powerup_iq
+at tt), a2b_*, and
+scratch runs base_* for the present sizes.
+
+## LO phases: smaller devices on a phase's ending edge (attempt, reverted)
+Attempt (a3): only the devices that end a phase 0.85 times as wide (first NMOS 1.15u,
+middle PMOS 5.4u, last NMOS 7.6u; first PMOS 1.7u), the start edge and the last PMOS,
+which sets the line's top, as they are. lo_phase: ss_hot overlap 11.25 ps, ff_hot 23.25
+ps with 30.25% duty (rows 15 ps, 29%); hold_iq at ss_hot 7.62 dB, rf margin 0.060 V. The
+end brought back earlier by the input NAND's NMOS: at 1.5 um (a3b) ff_hot 3.75 ps of
+overlap and ss_hot lost (no figures), phases 1.922 mA at tt; at 1.15 um (a3c) ff_hot 13.1
+ps, but ss_hot a 3.75 ps gap with the line 40.9 mV short (row 30 mV) and rf margin 0.027 V.
+Cause: the end's delay made in the input NAND moves two to three times as much at ss_hot
+as at ff_hot, so ss_hot's top and headroom and ff_hot's overlap bound it from both sides
+(as in "hand-off spread over the corners"); a phase chain of lower current needs a
+hand-off that does not move with the corner, or a lighter line.
+Reverted: lo_phase and lo_divider are at their sizes before these attempts. Runs:
+scratch runs a3_*, a3b_*, a3c_* (ss_hot, ff_hot; hold_iq ss_hot; lo_current tt for a3b).
+
+## Quadrature noise bench: .noise saved nothing under the deck's .save
+Seen: the first noise_iq run at tt (gates still DC-coupled) ran its transient, operating
+points and DC sweep, but every .noise stopped with "no data saved for Noise analysis;
+analysis not run".
+Cause: the deck's .save list (the transient's nodes and the replica currents) binds the
+later analyses too, and .noise's output vectors were not in it.
+Fix: `save all` in the control block after the transient, before the frozen states.
+noise_iq at tt then gave 3.47 nV/rtHz on the DC-coupled gates and 3.44 nV/rtHz through
+ph_couple (noise_iq, tt).
+
+## Quadrature noise bench: reading the gate levels back into the run
+Seen: a file of `let` lines read with ngspice's `source` after the transient replaced the
+circuit with an empty one ("Circuit: * levels"), and the alters that hold the gates found
+no devices (scratch deck).
+Cause: `source` reads an input deck, not a list of commands.
+Fix: mixer.measure gate_levels writes the levels as a one-point ASCII raw file, which the
+deck `load`s as a plot of its own and takes the values from as strings before the next
+analysis (noise_iq, five corners).
+## Quadrature channel: power-up lost 1.5 dB more than the hold at ss_hot
+Seen: before the switch drive was revised, the weaker of I and Q from the balanced hold
+(hold_iq, div_rst released at 1 ns) was 4.70 dB at ss_hot against 3.20 dB from power-up
+(powerup_iq).
+Cause: not the power-up's bias but the LO running in the hold. The same hold_iq deck
+with the release at 121 ns (the LO running 120 ns in the hold, as in powerup_iq) gave
+3.06 dB at ss_hot; with the release at 1 ns and the window moved to 141-161 ns it gave
+4.49 dB, so the state is not a slow settling after the release. The divider's filtered
+bias (vnf) sat 0.7 mV under vn_bias in the window after a late release and 0.3 mV over
+it after an early one, and the phases' mean was 16 mV lower: at ss, 85 C the DC-coupled
+chain's pulse width moved by that much with about a millivolt of its bias.
+Fix: the switch gates lifted above vdd (ph_couple, vb_ph) take the chain off that edge:
+with the lift and the same chain the two releases give 7.02 dB (at 1 ns) and 6.82 dB (at
+121 ns) at ss_hot. Runs: hold_iq at ss_hot and scratch copies of it with the release and
+window moved, single runs.
+
+## Quadrature switch drive: RF-pair headroom with the channel's own phases
+Seen: with lo_phase rebuilt and vb_ph = 0.53 vdd, hold_iq (the channel's own phases
+through ph_couple, the RF idle, 20 ns after the release) gave the RF pair 0.0015 V over
+its Vdsat at ss_hot, 0.017 V at ss_cold and 0.043 V at ff_hot (row iq_rf_headroom,
+0.05 V); 0.114 V at tt, 0.305 V at ff_cold.
+Cause: the minimum over an LO period falls at the hand-offs, where two gates cross near
+0.95 V and the switch source dips (0.43 V against 0.51 V mid-phase at ss_hot); the
+channel's lines have slower edges at ss, 85 C than the 30 ps ideal phases, so the dip
+is deeper there than ideal_phases shows.
+Attempts (hold_iq, RF idle; the ff_cold gate peak from stress_iq):
+1. vb_ph = 0.57 vdd: 0.027 V ss_hot, 0.044 ss_cold, 0.068 ff_hot; gains 7.52, 10.42,
+   7.51 dB. Three corners run.
+2. vb_ph = 0.59 vdd: 0.041 V ss_hot, 0.058 ss_cold, 0.082 ff_hot; gains 7.56, 10.46,
+   7.40 dB; ff_cold gate peak 1.561 V. A share of vdd that meets ss_hot (about 0.62)
+   puts the ff_cold gate near 1.60 V against the 1.65 V rating and takes more gain at
+   ff_hot and tt than it needs there.
+3. vb_ph = vd + a (vdd - vd), vd an NMOS diode's Vgs at about 13 uA (more where
+   thresholds are high): a = 0.435 gave 0.092 V ss_hot, 0.146 ss_cold, 0.088 ff_hot,
+   0.181 tt, 0.360 ff_cold, gains 7.56, 10.28, 7.32, 9.12, 9.09 dB (five corners), more
+   lift than needed at tt and ff_hot.
+Fix: attempt 3 with a = 0.38 (ip/bias_iq.sp): 0.072 V ss_hot, 0.129 ss_cold, 0.065
+ff_hot, 0.155 tt, 0.329 ff_cold; gains from the hold 7.59, 10.38, 7.53, 9.32, 9.29 dB;
+compression at ss_cold 104 mV (compression_iq); ff_cold gate peak 1.531 V (stress_iq).
+Single runs of each bench at the corners named.
