@@ -122,19 +122,38 @@ the analog benches it runs in Icarus through ngspice's d_cosim (ip/ctrl.sp).
 ```
  lo_p,lo_n (5 GHz) -> lo_input -> lo_divider (CML toggle; pre-amplifiers and coupled
                                  chains to CMOS levels) -> i_p,i_n,q_p,q_n (2.5 GHz)
-                   -> lo_phase (ph0 = I.~Q, ph90 = I.Q, ph180 = ~I.Q, ph270 = ~I.~Q in
-                                three gates; all four high while div_rst) ----------+
-                                                                                     v
+                   -> lo_phase (ph0 = I.~Q, ph90 = I.Q, ph180 = ~I.Q, ph270 = ~I.~Q: input
+                                NAND, phase NAND, three tapered inverters; all four high
+                                while div_rst) -> ph0..ph270, 0 to vdd
+                   -> ph_couple (0.22 pF a line; 10.9 kohm to vb_ph; gates at vdd while
+                                 div_rst) -> g0..g270, lifted above vdd ---------------+
+                                                                                       v
  rf_p,rf_n -> rf_input -> mixer_core_iq (tail, RF pair, bleed, 8 switches) -> ifc_ip,in,qp,qn
                           if_load_iq (1.6 kohm) x2 -> if_buffer x2 -> if_ip,if_in,if_qp,if_qn
  rst_n,sclk,sdata,sen -> ctrl (register) -> en, div_rst
- ibias (50 uA) -> bias_iq (en; fast start while div_rst) -> vn_bias vn_sink vp_bleed vb_rf vb_if
+ ibias (50 uA) -> bias_iq (en; fast start while div_rst) -> vn_bias vn_sink vp_bleed vb_rf vb_if vb_ph
 ```
 
 Pins: `vdd vss ibias lo_p lo_n rf_p rf_n if_ip if_in if_qp if_qn rst_n sclk sdata sen`.
 The LO is a 5 GHz square wave, 400 mV peak differential open circuit, 50 ohm a side;
 logic pins are vdd-level CMOS. `mixer_iq_body` is everything behind the LO input and the
-register, with en and div_rst as pins, for the block benches.
+register, with en and div_rst as pins, for the block benches; its switch gate nodes are
+g0 to g270.
+
+The switch drive. With 25% phases one switch of a side is on at a time, so its source,
+and the RF pair's drain, sits a switch Vgs under the on gate. Driven rail to rail the on
+gate is at vdd, and the RF pair was left under its Vdsat at four corners (-0.069 V at
+ss_cold). So each phase line reaches its two switch gates through a MIM cap (ph_couple,
+0.22 pF, 0.83 to 0.86 of the swing at the gates), and the gates' mean comes from vb_ph
+through 10.9 kohm: a 25% pulse sits 3:1 about its mean, on at vb_ph + 0.75 k vdd, which
+is above vdd by the lift. vb_ph = vd + 0.38 (vdd - vd), vd an NMOS diode's Vgs (bias_iq):
+the vdd share keeps the on gate a fixed part of the swing, under the IF node's reach
+(compression, gain at ff_hot), and the diode adds where the switches' Vgs is highest (ss).
+While div_rst is held every line is high and each gate and the resistors' far end are
+pulled to vdd together, so vb_ph carries no current and keeps its level; at the release
+the gates gain the lift with a 1.8 to 2.4 ns time constant (2.4 ns at the slow resistor
+and cap corner), and every window opens 20 ns after the release. The review of this
+drive, R4-1 to R4-5, is in doc/design_review.rst.
 
 The register: an 8-bit word written MSB first, sen high framing it, sdata taken on
 sclk's rising edge (sclk up to 100 MHz), the word taken at the eighth edge; a frame cut
@@ -143,7 +162,7 @@ short changes nothing; rst_n low (asynchronous) gives the reset values.
 | bit | name | reset | function |
 |---|---|---|---|
 | 0 | en | 0 | bias on; low: every mirror off, the divider and its level conversion off |
-| 1 | div_rst | 1 | holds the divider with all four phases high (every IF load at its running 0.2 mA) and closes the bias's fast start |
+| 1 | div_rst | 1 | holds the divider with all four phases high and each switch gate at vdd (every IF load at its running 0.2 mA), and closes the bias's fast start |
 | 7:2 | - | 0 | taken, drive nothing |
 
 Power-up by the host: release rst_n, write 0x03 (en), wait 180 ns (the bias lines settle

@@ -217,20 +217,28 @@ so one RF pair serves both outputs with its full current in each quarter period.
 for each output would double the tail current or halve each pair's gm; the shared pair
 keeps the single channel's 1.2 mA tail, its one-third bleed and its input network, and
 the I and Q gains match by construction, since both come from the same transconductor.
-The cost is that each output sees the RF current half the time, and the eight switch
-gates are driven rail to rail (DC-coupled), which leaves the RF pair less headroom than
-the single channel's AC-coupled quad.
+The cost is that each output sees the RF current half the time, and that one switch of
+a side, on alone, sets the RF pair's drain a switch Vgs under its gate: driven rail to
+rail, the RF pair was left under its Vdsat at four corners. So the phase lines reach the
+switch gates through MIM caps (ph_couple, 0.22 pF, 0.83 to 0.86 of the swing at the
+gates), with the gates' mean set through 10.9 kohm by vb_ph = vd + 0.38 (vdd - vd), vd
+an NMOS diode's Vgs (bias_iq): the on gate rises above vdd, by more where the switches'
+Vgs is highest (ss), while the vdd share keeps it under the IF node's reach. In the hold
+every line is high and each gate and the resistors' far end go to vdd together; at the
+release the gates gain the lift with a time constant of at most 2.4 ns.
 
 ```
  lo_p,lo_n (5 GHz) -> lo_input -> lo_divider: CML master-slave toggle (0.25 mA a latch),
                       pre-amplifiers and four-stage coupled chains -> i_p,i_n,q_p,q_n (2.5 GHz)
-                   -> lo_phase: input NANDs (hold), NAND(A, B), line driver:
-                      ph0 = I.~Q, ph90 = I.Q, ph180 = ~I.Q, ph270 = ~I.~Q; all four high in hold --+
+                   -> lo_phase: input NANDs (hold), NAND(A, B), three tapered inverters:
+                      ph0 = I.~Q, ph90 = I.Q, ph180 = ~I.Q, ph270 = ~I.~Q; all four high in hold
+                   -> ph_couple: MIM cap a line, 10.9 kohm to vb_ph; gates at vdd in hold
+                      -> g0..g270, on above vdd -----------------------------------------------+
                                                                                                   v
  rf_p,rf_n -> rf_input -> mixer_core_iq (tail, RF pair, bleed, 8 switches) -> ifc_ip,in,qp,qn
                           if_load_iq (1.6 kohm) x2 -> if_buffer x2 -> if_ip,if_in,if_qp,if_qn
  rst_n,sclk,sdata,sen -> ctrl (3-wire register) -> en, div_rst
- ibias (50 uA) -> bias_iq (en; fast start while div_rst) -> vn_bias vn_sink vp_bleed vb_rf vb_if
+ ibias (50 uA) -> bias_iq (en; fast start while div_rst) -> vn_bias vn_sink vp_bleed vb_rf vb_if vb_ph
 ```
 
 ## 11. Pins
@@ -259,7 +267,7 @@ words. rst_n low gives the reset values at once.
 | bit | name | reset | function |
 |---|---|---|---|
 | 0 | en | 0 | bias on; low: every mirror off, the divider and its level conversion off, supply current under 20 uA |
-| 1 | div_rst | 1 | holds the divider with all four phases high, every IF load at its running current, and closes the bias's fast start |
+| 1 | div_rst | 1 | holds the divider with all four phases high and each switch gate at vdd, every IF load at its running current, and closes the bias's fast start |
 | 7:2 | - | 0 | taken, drive nothing |
 
 Timing at the pins, as flow/ctrl.sdc constrains the routed register and the flow's
