@@ -230,7 +230,9 @@ sign-off run is named.
      - high
      - The phase drivers are DC-coupled, rail to rail, and div_rst holds all four phases
        high (lo_phase: each phase is AB + div_rst): every switch on, every IF load at its
-       running 0.2 mA, no AC-coupled switch gate at all. Short benches (lo_phase,
+       running 0.2 mA, no AC-coupled switch gate at all (since R4-1 the gates are
+       AC-coupled and held at vdd with their bias resistors' far end, the same held
+       state). Short benches (lo_phase,
        core_op_iq, stress_iq) start from that held operating point and release div_rst
        from a bench source at about 1 ns. mixer_iq has its own headroom rows.
      - powerup_iq in the CI run of commit a3f31ea: the IF outputs' mean moves 6.4 mV at
@@ -271,3 +273,84 @@ sign-off run is named.
        was set for 10 fF, and the sizes that meet it stop the channel at ss); level
        conversion 0.802 mA (row ``level_current``, open). Row ``iq_power``: 8.18 mW at
        tt (powerup_iq), open.
+
+Review of the quadrature switch drive (R4)
+------------------------------------------
+
+The channel's first build met its locked rows with 0.2 dB to spare at ss_hot, its RF pair
+under its Vdsat at four corners with rail-to-rail phases, and 8.18 mW. One reviewer read
+the revised switch drive and the built netlists and reported five faults (R4-1 to R4-5).
+Figures are from the sign-off run (``signoff run signoff/mixer.toml``) of the CI run of
+commit d3ebc18, schematic netlists, unless a single bench run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R4-1
+     - The hold loads vb_ph: with the gates held at vdd, four bias resistors push 65 to
+       330 uA into a replica line of tens of uA, which rises near vdd; at the release its
+       decoupling shares charge with the gates and the on level reaches 1.6 to 1.9 V at
+       ff_cold.
+     - high
+     - ph_couple: the four bias resistors meet at gb, which a PMOS joins to vb_ph only
+       while running; in the hold gb and each gate are pulled to vdd together, so no
+       current flows into vb_ph, which bias_iq holds at its level with its own fast-start
+       copy (never switched to vdd). A cap on gb, held at vdd, brings the gates' lift
+       charge at the release.
+     - stress_iq across the release (20 ns after it) at five corners: largest MOS terminal voltage 1.60 V at ff_cold (row ``iq_device_stress``, 1.65 V), the highest switch gate 1.53 V there; 1.27 to 1.49 V at the other corners.
+       bias_start_iq: vb_ph moves by -28 mV at ss_cold, -19 at ss_hot, -7 at tt, -2 at ff_hot and +2 at ff_cold (``release_vb_ph_mv``), and comes back through its 15 kohm line in about 60 ns; the window's figures include it. The gates' release charge is matched at mid lift only: a cap on gb that follows the lift is left open at the release.
+   * - R4-2
+     - A 2 to 10 ns lift time constant does not fit the windows after a release: at
+       10 ns the residual lift 20 ns after the release is 13 to 21 mV.
+     - high
+     - ph_couple: 10.9 kohm a gate against 0.22 pF of coupling and about 40 fF of gate
+       node; gb held by its cap and vb_ph's decoupling. Every short run from the hold
+       (hold_iq, mismatch_iq, noise_iq, compression_iq) opens its window 20 ns after
+       its release; powerup_iq's window opens 20 ns after its release.
+     - ideal_phases (``make ideal-phases``): tau 2.39 ns at ss_cold (res and cap wcs),
+       2.18 tt, 1.98 ss_hot, 1.79 ff_hot, 1.77 ff_cold; residual 1.2 mV or less 21 ns
+       after the release. Row ``iq_settle`` now holds the four switch gates against
+       vb_ph: 0.91 to 1.70 mV (5 mV).
+   * - R4-3
+     - Under .op the coupling caps are open and every gate sits at vb_ph: the four
+       switches of a side share the current, and neither frozen noise state exists.
+     - high
+     - mixer_iq_body names the gate nodes (g0 to g270); noise_iq runs a transient from
+       the hold, reads the gate levels of each frozen state from it, and holds the core's
+       gates at them in the .noise runs; it prints the frozen state's off share.
+     - rows ``iq_noise`` (3.26 nV/rtHz at tt, 4.06 at ss_hot, the highest; 6 nV/rtHz) and ``iq_noise_frozen_state`` (2.1e-4 % at ff_hot, the highest; 2 %).
+   * - R4-4
+     - A lift largest at ss_cold would take the I/Q input compression under 80 mV there
+       (hand estimate: 106 mV at a 0.15 V lift, 76 mV at 0.20 V).
+     - high
+     - Compression of the core with ideal lifted phases at ss_cold was run before vb_ph
+       was set (ideal_phases, amplitudes stepped by hand): about 106, 109, 109 and 107 mV
+       at lifts of 0.10, 0.15, 0.20 and 0.25 V; the estimate's triode at the IF trough
+       does not set in on this core. The lift is capped instead by gain at tt and ff_hot
+       and by the ff_cold gate stress. vb_ph is a share of vdd over an NMOS diode's Vgs,
+       not a stack of the source level and a switch Vgs (which would stand above vdd):
+       the vdd share keeps the on gate a fixed part of the swing under the IF node, and
+       the diode adds lift where the switches' Vgs is highest, which the channel's own
+       phases need at ss; a copy of the tail level tracked the wrong way
+       (doc/failures.md).
+     - row ``iq_compression`` at five corners (compression_iq, from the hold):
+       117.6 mV at tt, 104.1 at ss_cold (the lowest), 130.2 ss_hot, 125.7 ff_hot, 114.1 ff_cold. vb_ph = vd + 0.38 (vdd - vd) with vd an NMOS diode's Vgs (bias_iq): lifts of 0.19 (ff_hot) to 0.31 V (ss_cold) with ideal phases (core_op_iq); RF pair 0.065 V over its Vdsat at ff_hot, the lowest, with the channel's own phases (row ``iq_rf_headroom``).
+   * - R4-5
+     - A 6 dB gain row from power-up is out of reach at ss_hot unless the chain's own
+       loss goes: 1.5 dB lost from the hold, 3.1 dB from power-up.
+     - medium
+     - lo_phase rebuilt (input NAND, phase NAND, three tapered inverters into the line)
+       so that the lines reach vdd with short edges at every corner; the power-up's
+       further loss came from the LO running in the hold, which moved the DC-coupled
+       chain's pulse width with a millivolt of its bias (doc/failures.md); the lifted
+       gates take the chain off that edge.
+     - rows ``iq_hold_gain`` (7.53 dB at ff_hot, the lowest, 7.59 at ss_hot, 9.32 tt) and ``iq_gain_margin`` (7.53 dB at ff_hot, the lowest, 7.58 at ss_hot; 3.20 dB in the first build); lo_phase's
+       ``zif_gain_db`` (the chain's conversion of a 2.5 GHz RF to DC at the IF nodes) is
+       11.38 dB at ss_hot; the same core from ideal phases gave about 0.1 dB more in
+       scratch runs (doc/failures.md).

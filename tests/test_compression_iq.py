@@ -1,23 +1,18 @@
 # ----------------------------------------------------------------------------
 # test_compression_iq.py
-# Tests of the compression search over two outputs, at the pins, and of the
-# quadrature compression driver's refusals
+# Tests of the compression search over two outputs, at the pins (the
+# driver's refusals are in test_compression.py)
 # ----------------------------------------------------------------------------
-"""Tests of the compression search over two outputs, at the pins, and of the
-quadrature compression driver's refusals."""
+"""Tests of the compression search over two outputs, at the pins; the
+quadrature driver's refusals are tested beside the single channel's in
+test_compression.py."""
 
 import math
-import os
-import subprocess
-import sys
 
 import pytest
 
-from measure_cases import ROOT
 from mixer.measure import (MeasureError, compression_at_pins, compression_search, weaker_drop,
                            with_amplitude)
-
-DRIVER = ROOT / "benches" / "compression_iq.py"
 
 
 def tanh_gain(amplitude, corner, gain_0):
@@ -104,31 +99,3 @@ def test_with_amplitude_sets_the_one_line():
         with_amplitude(body.replace("20m", "30m"), ".param arf = 20m", 0.1)
     with pytest.raises(MeasureError, match="single line"):
         with_amplitude(body * 2, ".param arf = 20m", 0.1)
-
-
-def run_driver(environment):
-    return subprocess.run([sys.executable, str(DRIVER)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, check=False, timeout=120)
-
-
-def test_driver_refuses_to_run_outside_signoff():
-    environment = {key: value for key, value in os.environ.items()
-                   if not key.startswith("SIGNOFF_")}
-    result = run_driver(environment)
-    assert result.returncode == 1
-    assert "SIGNOFF_HEADER" in result.stderr
-    assert "=" not in result.stdout
-
-
-def test_driver_fails_on_a_header_that_ngspice_cannot_read(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* corner header\n.lib /nonexistent/models.lib mos_tt\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* no cells\n")
-    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path),
-                   "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-                   "SIGNOFF_VDD": "1.2"}
-    result = run_driver(environment)
-    assert result.returncode == 1
-    assert "compression_iq: error" in result.stderr
-    assert "icp1db_mv" not in result.stdout

@@ -57,8 +57,8 @@ SCALED_COPIES = [
 SIZE_KEYS = ("w", "l", "ng")
 
 
-def device(path, name):
-    """Model and size parameters of one instance line of a netlist."""
+def instance(path, name):
+    """Fields and parameters of the one instance line of a netlist named name."""
     found = []
     for line in Path(path).read_text(encoding="utf-8").splitlines():
         fields = line.split("$")[0].split()
@@ -67,7 +67,12 @@ def device(path, name):
     if len(found) != 1:
         raise AssertionError(f"{path}: {len(found)} lines for instance {name}, one expected")
     fields = found[0]
-    params = dict(field.split("=", 1) for field in fields if "=" in field)
+    return fields, dict(field.split("=", 1) for field in fields if "=" in field)
+
+
+def device(path, name):
+    """Model and size parameters of one instance line of a netlist."""
+    fields, params = instance(path, name)
     models = [field for field in fields[1:] if "=" not in field and field.startswith("sg13_")]
     if len(models) != 1:
         raise AssertionError(f"{path}: instance {name} names no single sg13_ model")
@@ -88,15 +93,7 @@ def number(text):
 
 def sized(path, name):
     """Model, width and length of a MOS or rppd instance line."""
-    found = []
-    for line in Path(path).read_text(encoding="utf-8").splitlines():
-        fields = line.split("$")[0].split()
-        if fields and fields[0].lower() == name.lower():
-            found.append(fields)
-    if len(found) != 1:
-        raise AssertionError(f"{path}: {len(found)} lines for instance {name}, one expected")
-    fields = found[0]
-    params = dict(field.split("=", 1) for field in fields if "=" in field)
+    fields, params = instance(path, name)
     models = [field for field in fields[1:] if "=" not in field
               and (field.startswith("sg13_") or field == "rppd")]
     if len(models) != 1 or "w" not in params or "l" not in params:

@@ -35,7 +35,7 @@ gates brought out so that the noise bench can freeze the LO.
 
 The figures below come from `signoff run signoff/mixer.toml` and
 `signoff run signoff/core.toml` as `make test` runs them, in the CI run of commit
-a3f31ea on 2026-12-25 (`.ci/run` on a fresh clone with an empty HOME), at the five
+d3ebc18 on 2026-12-25 (`.ci/run` on a fresh clone with an empty HOME), at the five
 corners of the specification. The core (RF pair, quad, bleed and tail) is simulated from
 its drawn layout (layout/mixer_core.py), extracted with its wiring capacitance; the other
 blocks are schematic netlists. Noise is an estimate from .noise at frozen LO states,
@@ -93,16 +93,18 @@ the core. Where the gain goes, corner by corner, is in doc/gain_budget.md; the c
 between and beside the specification's five are in doc/crossings.md; the design review
 and its repairs are in doc/design_review.rst.
 
-The whole CI run (`.ci/run` on a fresh clone of commit a3f31ea with an empty HOME:
+The whole CI run (`.ci/run` on a fresh clone of commit d3ebc18 with an empty HOME:
 set-up, unit tests, layout, the model, rules and both sign-offs, the quadrature channel,
-its mismatch run and the register's flow in) took 1004 s on 8 cores, the figures above
+its mismatch run and the register's flow in) took 1397 s on 8 cores, the figures above
 being those of its sign-off runs. Each bench's run time in that run, the longest of its
 corners, from the file times of its run folders (build/signoff/mixer/spec/BENCH/CORNER):
-powerup_iq 267 s, powerup 173 s, model 157 s, compression 147 s, bias_start_iq 68 s,
-noise 50 s, flow 47 s, lo_phase 45 s, lo_current 44 s, stress 44 s, conversion 40 s,
-mismatch_iq 37 s a seed, mismatch 21 s a seed, power 19 s, powerdown_iq 17 s, stress_iq
-14 s, core_op 10 s, lo_drive 6 s, core_op_iq 2 s, and ctrl_smoke, if_follower and logic
-1 s or less.
+powerup_iq 308 s, compression_iq 272 s, powerup 187 s, compression 160 s, model 158 s,
+noise_iq 79 s, bias_start_iq 79 s, hold_iq 74 s, lo_phase 61 s, mismatch_iq 59 s a
+seed, lo_current 59 s, noise 50 s, stress_iq 43 s, flow 43 s, stress 41 s, conversion
+38 s, mismatch 22 s a seed, power 19 s, powerdown_iq 18 s, core_op 10 s, lo_drive 7 s,
+and if_follower, ctrl_smoke and logic 1 s or less. signoff starts the benches in the
+order their rows are read, so the rows of the longest quadrature benches come first in
+signoff/mixer.project.toml.
 
 The stretch rows: vb_q, the quad gates' bias, now sits no higher than a copy of the
 switch source level that the RF pair needs plus a switch Vgs (ip/bias.sp), 38 mV under
@@ -166,49 +168,62 @@ short changes nothing; rst_n low (asynchronous) gives the reset values.
 | 7:2 | - | 0 | taken, drive nothing |
 
 Power-up by the host: release rst_n, write 0x03 (en), wait 180 ns (the bias lines settle
-in 100 ns at ss_cold, the follower gates in 175 ns: bias_start_iq in the CI run of commit
-a3f31ea), write 0x01 (div_rst cleared). The
+in 100 ns at ss_cold, the follower gates in 174 ns: bias_start_iq in the CI run of commit
+d3ebc18), write 0x01 (div_rst cleared). The
 powerup_iq bench does exactly that from zero supply, with the LO started once en is
 written, and measures a 20 ns window 20 ns after the release.
 
 Results from the sign-off run (`signoff run signoff/mixer.toml`) of the CI run of
-commit a3f31ea on 2026-12-25, all blocks of mixer_iq as schematic netlists; an empty cell
-is a row judged at tt only:
+commit d3ebc18 on 2026-12-25, all blocks of mixer_iq as schematic netlists; an empty cell
+is a row judged at tt only. Noise is an estimate from .noise at frozen states (below).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| function_iq: I / Q gain from power-up, 20 mV RF (dB) | >= 3 | 9.41 / 9.42 | 9.26 / 9.28 | 3.20 / 3.23 | 7.46 / 7.49 | 9.51 / 9.53 |
-| iq_phase_balance: Q against I less 90 deg (deg) | <= 2 | 0.07 | 0.01 | 0.11 | 0.03 | 0.06 |
-| iq_gain_balance (dB) | <= 0.3 | 0.019 | 0.019 | 0.022 | 0.021 | 0.020 |
-| divider_startup (ns) | <= 10 | 0.56 | 1.87 | 1.47 | 0.54 | 0.53 |
-| iq_settle: AC-coupled nodes in the window (mV) | <= 5 | 1.96 | 1.34 | 2.63 | 2.28 | 2.03 |
-| iq_release_step: IF outputs across the release (mV) | <= 10 | 6.41 | 8.39 | 9.92 | 5.23 | 5.07 |
-| iq_power (mW) | <= 7.5 | 8.18, missed | | | | |
-| iq_powerdown: supply current, en low (uA) | <= 20 | 0.43 | 0.0008 | 1.12 | 16.9 | 0.23 |
+| function_iq: I / Q gain from power-up, 20 mV RF (dB) | >= 3 | 9.33 / 9.31 | 10.40 / 10.39 | 7.58 / 7.58 | 7.54 / 7.53 | 9.30 / 9.30 |
+| iq_gain_margin: the weaker, from power-up (dB) | >= 6 | 9.31 | 10.39 | 7.58 | 7.53 | 9.30 |
+| iq_hold_gain: the weaker, from the balanced hold (dB) | >= 6 | 9.32 | 10.38 | 7.59 | 7.53 | 9.29 |
+| iq_compression: input 1 dB, the weaker (mV peak diff.) | >= 80 | 117.6 | 104.1 | 130.2 | 125.7 | 114.1 |
+| iq_noise: input-referred at 100 MHz, the noisier (nV/rtHz) | <= 6 | 3.26 | 2.90 | 4.06 | 3.95 | 3.07 |
+| iq_noise_frozen_state: off share (%) | <= 2 | 3e-6 | 2e-7 | 8e-6 | 2e-4 | 8e-6 |
+| iq_phase_balance: Q against I less 90 deg (deg) | <= 2 | 0.03 | 0.05 | 0.07 | 0.09 | 0.12 |
+| iq_gain_balance (dB) | <= 0.3 | 0.012 | 0.013 | 0.001 | 0.011 | 0.004 |
+| divider_startup (ns) | <= 10 | 0.54 | 2.23 | 1.81 | 0.52 | 0.51 |
+| iq_settle: AC-coupled nodes and switch gates in the window (mV) | <= 5 | 1.35 | 1.70 | 1.41 | 1.29 | 0.91 |
+| iq_release_step: IF outputs across the release (mV) | <= 10 | 3.08 | 3.17 | 2.99 | 3.16 | 2.21 |
+| iq_power (mW) | <= 7.5 | 8.30, missed | | | | |
+| iq_powerdown: supply current, en low (uA) | <= 20 | 0.44 | 0.0008 | 1.12 | 17.1 | 0.23 |
 | iq_bias_start: en to the lines within 5 mV (ns) | <= 110 | 81.5 | 100.4 | 94.7 | 71.0 | 62.7 |
-| lo_phase duty, shortest / longest (%) | 22 to 29 | 29.0 / 29.0 | 28.8 / 28.8 | 26.1 / 26.1 | 31.0 / 31.2, missed | 26.4 / 26.5 |
-| lo_phase_overlap / gap at the switch threshold (ps) | <= 15 / <= 5 | 16.0, missed / 0 | 15.2, missed / 0 | 4.4 / 0 | 24.9, missed / 0 | 6.0 / 0 |
-| lo_phase_peak: vdd less the lowest phase peak (mV) | <= 30 | -42.6 | -36.9 | 25.5 | -28.9 | -43.9 |
-| lo_off_share (%) | <= 2 | 7e-12 | 2e-12 | 3e-8 | 2e-8 | 6e-15 |
-| lo_quadrature: Q lag (deg) | 88 to 92 | 89.98 | 89.99 | 89.98 | 89.98 | 89.96 |
-| iq_device_stress: largest device voltage (V) | <= 1.65 | 1.47 | 1.43 | 1.35 | 1.26 | 1.59 |
-| iq_rf_headroom: RF pair over Vdsat, ideal rail-to-rail phases (V) | >= 0.05 | -0.010 | -0.069 | -0.067 | -0.060 | 0.148 |
-| iq_tail_headroom (V) | >= 0.05 | 0.152 | 0.099 | 0.057 | 0.110 | 0.170 |
+| lo_phase duty at the switch gates, shortest / longest (%) | 22 to 29 | 26.3 / 26.7 | 26.5 / 27.3 | 24.8 / 25.4 | 28.0 / 28.5 | 24.7 / 25.3 |
+| lo_phase_overlap / gap at the switch threshold (ps) | <= 15 / <= 5 | 6.9 / 0 | 9.0 / 0 | 1.5 / 1.05 | 13.9 / 0 | 1.1 / 1.1 |
+| lo_phase_peak: vdd less the lowest phase-line peak (mV) | <= 30 | -45.6 | -43.4 | -6.9 | -32.6 | -49.6 |
+| lo_off_share (%) | <= 2 | 4e-9 | 3e-10 | 2e-6 | 3e-6 | 3e-11 |
+| lo_quadrature: Q lag (deg) | 88 to 92 | 89.98 | 89.99 | 89.98 | 89.99 | 89.97 |
+| iq_device_stress: largest device voltage (V) | <= 1.65 | 1.49 | 1.44 | 1.36 | 1.27 | 1.60 |
+| iq_rf_headroom: RF pair over Vdsat, own phases, RF idle (V) | >= 0.05 | 0.155 | 0.129 | 0.072 | 0.065 | 0.329 |
+| iq_tail_headroom (V) | >= 0.05 | 0.164 | 0.116 | 0.071 | 0.122 | 0.179 |
 
-Mismatch, 30 fixed seeds at tt from the held state (mismatch_iq, same run): LO leakage at
-the I output 2.19 mV and at Q 2.66 mV at the worst seed (limit 5 mV); the offsets of I
-within -7.6 and +9.7 mV and of Q within -7.7 and +9.7 mV at mean +/- 3 sigma (limit
-+/- 15 mV); image rejection from the I/Q gain and phase errors 26.8 dB at the worst seed
-(limit 25 dB; the next lowest 29.9 dB).
+Mismatch, 30 fixed seeds at tt from the balanced hold (mismatch_iq, same run; window 20
+to 40 ns after the release): LO leakage at the I output 1.92 mV and at Q 2.17 mV at the
+worst seed (limit 5 mV); the offsets of I within -7.5 and +9.8 mV and of Q within -6.8
+and +6.5 mV at mean +/- 3 sigma (limit +/- 15 mV); image rejection from the I/Q gain and
+phase errors 27.1 dB at the worst seed (limit 25 dB; the next lowest 30.2 dB).
 
-Benches: powerup_iq (function, balance, start, settle, step, power), powerdown_iq,
-bias_start_iq, lo_phase, stress_iq, core_op_iq, mismatch_iq. At tt the divider draws
-0.496 mA with its input stage (line 0.8 mA), its level conversion 0.802 mA (line 0.3 mA,
-missed) and the phases 1.906 mA into the real switch gates and 20 fF of wire a line (line
-1.45 mA, set for 10 fF; missed), all from lo_current. The register's bench in Icarus (`logic`) counts 0 failed checks and 0
-unknown outputs after reset; in d_cosim (`ctrl_smoke`) the register sets its outputs
-right after reset and three writes; its planted fault (the word shifted in LSB first) is
-caught by the logic bench.
+Benches: powerup_iq (function, balance, start, settle, step, power), hold_iq (gain from
+the hold, headroom with the channel's own phases), noise_iq, compression_iq, powerdown_iq,
+bias_start_iq, lo_phase, lo_current, stress_iq, core_op_iq (held state and headroom with
+ideal phases), mismatch_iq (the hold_iq deck over 30 seeds). `make ideal-phases
+CORNER=...` runs the core with ideal 25% phases through ph_couple (or, DIRECT=1, straight
+to the gates), outside CI, to set the LO chain's loss apart. At tt the divider draws
+0.496 mA with its input stage (line 0.8 mA), its level conversion 0.750 mA (line 0.3 mA,
+missed) and the phases 2.039 mA into ph_couple and the switch gates (line 1.45 mA,
+missed), all from lo_current. The noise is an estimate: noise_iq runs the channel from
+the hold, reads the switch gates' on, off and crossing levels from its window, and holds
+the core's gates at them in .noise runs of the frozen states (one switch of a side on,
+and the hand-off with two on), weighted by their time shares and referred by the run's
+own gains. The register's bench in Icarus (`logic`) counts 0 failed checks and 0 unknown
+outputs after reset; in d_cosim (`ctrl_smoke`) the register sets its outputs right after
+reset and three writes; its planted fault (the word shifted in LSB first) is caught by
+the logic bench.
 
 The control register goes through the kit's stock OpenROAD flow by one script
 (flow/run.sh, settings in flow/config.mk and flow/ctrl.sdc): yosys with read_slang,
@@ -218,22 +233,21 @@ OpenSTA with a 5% early and late derate, and runs the register's bench on the fi
 netlist with the kit's cell models (zero delay). In the same run: 0 routing DRC
 violations, 0 antenna violations, 0 unrouted nets; setup slack 1.59 ns (slow corner),
 hold slack 0.132 ns (fast corner); 30 cells (7 flip-flops) in a 3375 um2 core; the
-gate-level bench 0 failures and 0 unknown outputs; the flow took 46 s.
+gate-level bench 0 failures and 0 unknown outputs; the flow took 43 s.
 
 ![Routed control register](doc/register_layout.png)
 
 doc/register_layout.png: the routed register in its 100 x 100 um die with its power ring,
 drawn by tools/plot_register.py from the flow's final GDS.
 
-The channel works at the five corners: its weakest gain is 3.20 dB at ss_hot. What
-is not met: the power at tt (8.18 mW against the specification's 7.5 mW), the phase and
-level-conversion current lines, the phase bench's overlap (16.0 ps at tt, 15.2 ps at
-ss_cold, 24.9 ps at ff_hot against 15 ps) and longest duty (31.2% at ff_hot), and the RF
-pair's headroom under ideal rail-to-rail phases. The phase drivers are sized for the body's
-20 fF lines so that the phases reach vdd at ss (they stopped short of it at the sizes set
-for 10 fF, and the channel lost its gain there), and the divider's bias is held at its
-level through the release; the hand-off then moves by ~20 ps between ss_hot and ff_hot.
-Each miss stands on the pending list with its attempts (doc/failures.md).
+The channel meets every row of its own at the five corners with at least 1.5 dB over the
+6 dB gain margin rows (7.53 dB at ff_hot from power-up) and 15 mV over the headroom rows
+(0.065 V at ff_hot); the first build gave 3.20 dB at ss_hot with the RF pair under its
+Vdsat at four corners. What is not met: the power at tt (8.30 mW against the
+specification's 7.5 mW) and the phase and level-conversion current lines, each on the
+pending list with its attempts on the lifted drive (doc/failures.md). vb_ph falls by up
+to 28 mV at the release (ss_cold; 19 mV at ss_hot, release_vb_ph_mv in bias_start_iq)
+and comes back through its 15 kohm line in about 60 ns: the window's figures include it.
 
 ## 3. Use
 
@@ -300,12 +314,9 @@ SIGNOFF OPEN means that everything that failed is on the pending list,
 mixer:spec:lo_edges_alike       quad gate rise is 1.81-2.13 times its fall (2.13 at ss_cold, lo_drive): the rise is a resistive pull-up against the turning-on switch's larger load. Out of reach after three attempts, each rerun at the five corners and recorded in doc/attempts/lo_edges_alike/ (doc/failures.md): a PMOS cross-coupled pair; input-gated PMOS pull-ups; feed-forward caps from the opposite input. None held the ratio under 1.3 at all five corners, and wherever it fell the fall had slowed. Earlier tries: more tail current with lower loads up to 2.1 mA, pair 24-72u, coupling caps 0.38-1.3 pF.
 crossing_ff_lv_hot_rf_headroom  crossings (doc/crossings.md): at ff, 1.08 V, 85 C with typical resistors the RF pair has 24 mV over its Vdsat at the LO crossing (row core_rf_headroom, 0.05 V); the tail mirror gives 1.28 mA there instead of 1.2 mA and the typical replica resistor gives the tail 146 mV, so the split of the headroom between tail and RF pair follows the resistor corner; vb_q sits 56 mV under vdd there (its copy of the RF pair's needed source level)
 crossing_ff_passive_wcs_lo      crossings (doc/crossings.md): ff devices with wcs resistors at 1.08 V, -20 C cross the quad gates at 42.6% (row lo_crossing, 44 to 56%): the larger load resistor slows the rise, as in mixer:spec:lo_edges_alike
-mixer:spec:level_current            0.80 mA at tt against the 0.3 mA line (lo_current): two 125 uA pre-amplifiers and four chains of an inverter biased at its trip point, its footered copy and two output stages into lo_phase's input NANDs. Converters within the line gave no logic levels at ss, 1.08 V; trims tried at five corners (doc/failures.md, 'level conversion dead at ss', attempt 4): 100 uA pre-amplifiers, 1 and 1.25 um biased inverters, three-stage chains - each lost ss_hot; 150 uA pre-amplifiers lost ss_hot in the whole channel ('the divider's bias kicked at the release')
-mixer:spec:iq_power                 8.18 mW at tt against the specification's 7.5 mW (powerup_iq): the level conversion that works at ss (0.80 mA) and the phase drivers sized for the body's 20 fF lines (1.91 mA). Four attempts in doc/failures.md ('power over 7.5 mW'): divider latches at 0.2 and 0.225 mA (lost ss_hot; 0.25 mA kept), pre-amplifiers at 100 and 112 uA (ss_hot hand-off gap), bias_iq's vb_rf line at half current (bias start 110.5 ns at ss_cold; reverted) and vb_if at half current (kept), phase drivers at 1.50 and 1.55 mA (the channel stopped at ss_hot); best 7.547 mW with vb_rf halved and the phases sized for 10 fF of wire, when the channel did not work at ss
-mixer:spec:iq_rf_headroom           RF pair Vds over its Vdsat with rail-to-rail phases, lowest over an LO period: -0.069 V ss_cold, -0.067 ss_hot, -0.060 ff_hot, -0.010 tt, +0.148 ff_cold (core_op_iq): a DC-coupled gate at vdd leaves the switch source a Vgs under vdd. Three attempts in doc/failures.md ('RF-pair headroom with rail-to-rail phases'): 16 um switches (kept), 32 um (best: -14 mV at ss_cold, over the phase current line), 24 um with vb_rf lowered; with lo_phase's own phases, which peak at 1.12 V at ss_cold (over vdd), the channel gives 9.26 dB at ss_cold (powerup_iq)
-mixer:spec:lo_phase_overlap         16.0 ps at tt, 15.2 ps at ss_cold, 24.9 ps at ff_hot against 15 ps (lo_phase): the hand-off moves ~20 ps between ss_hot (4.4 ps) and ff_hot, since a switch of lower threshold is on over more of each edge, and ss_hot needs its phases to overlap to reach vdd. Three attempts in doc/failures.md ('overlap and duty over their rows'): last NMOS 6 um (22.6 ps at ff_hot, 1.9 dB at ss_hot), 6.5 um (21.1 ps, 1.025 V peaks at ss_hot), input PMOS 4.25 and 5 um (22.1 and 14.3 ps, ss_hot peaks 1.00 and 0.94 V)
-mixer:spec:lo_phase_duty_max        31.2% at ff_hot against 29% (lo_phase): the same hand-off overlap of 24.9 ps there (lo_phase_overlap), with the same three attempts in doc/failures.md ('overlap and duty over their rows'); tt 29.0%
-mixer:spec:phase_current            1.91 mA at tt against the 1.45 mA line (lo_current), which was set for 10 fF of wire a phase line; mixer_iq_body has 20 fF. Three sizes at tt (scratch lo_current runs): the 10 fF sizes 1.50 mA and 1.55 mA with the input PMOS at 4.5 um - the channel stopped at ss with both (doc/failures.md, 'phases short of vdd at ss'); the phase gates 1.4 times larger, 1.91 mA, kept
+mixer:spec:level_current            0.75 mA at tt against the 0.3 mA line (lo_current): two 125 uA pre-amplifiers (0.25 mA), four biased inverters (0.17), their footered copies (0.08) and the chains' output inverters (0.25), which give i_p its 37-41 ps edges at ss_hot. Attempts on the switch drive with lifted gates (doc/failures.md): a DC-coupled pre-amplifier into one inverter an output (no logic levels: its outputs stay over 0.49 V); the output inverters taken out, the footered copy into lo_phase (0.56 and 0.61 mA, duty 36% and 45 ps overlap at ss_hot: i_p's edges 94-108 ps). Earlier, on the DC-coupled drive: 100 uA pre-amplifiers, 1 and 1.25 um biased inverters, three-stage chains, 150 uA pre-amplifiers, each lost ss_hot
+mixer:spec:phase_current            2.04 mA at tt against the 1.45 mA line (lo_current, through ph_couple): almost all of it charges the chain's own nodes (about 175 fF a phase: the line 54, the last stage 68, the stages before 50), 2.1 mA by C V f. Attempts with lifted gates (doc/failures.md): every inverter at 0.85 of its width, 1.88 mA (every phase row and iq_hold_gain met at five corners, but iq_rf_headroom 0.034 V at ss_hot with vb_ph at 0.61 vdd; not kept); the first and middle stages at 0.75, 1.90 mA (4.9 ps gap, 78 mV short at ss_hot); smaller devices on the ending edge, 1.92 mA (ff_hot overlap 23 ps or ss_hot lost). A last stage that keeps the line within 30 mV of vdd at ss_hot needs 12.8 um of PMOS
+mixer:spec:iq_power                 8.30 mW at tt against the specification's 7.5 mW (powerup_iq): the LO chain's phases (2.04 mA) and level conversion (0.75 mA) over their lines. Attempts with lifted gates, each at five corners (doc/failures.md): the level conversion without its output inverters (ss_hot lost); lo_phase's inverters at 0.85 of their width, 8.12 mW (rows met, RF-pair headroom lost at ss_hot at that vb_ph); smaller ending-edge devices (ff_hot overlap or ss_hot lost). Four attempts before on the DC-coupled drive; best then 7.547 mW when the channel did not work at ss
 ```
 
 ## 5. Files

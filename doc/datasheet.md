@@ -62,7 +62,7 @@ specification's and those of every bench.
 ## 4. Electrical characteristics
 
 The table gives each figure at the five corners of the specification. The transistor
-figures come from the sign-off runs of the CI run of commit a3f31ea (`.ci/run` on a fresh
+figures come from the sign-off runs of the CI run of commit d3ebc18 (`.ci/run` on a fresh
 clone, signoff 1.6c, `signoff run signoff/mixer.toml`, 2026-12-25), whose circuits,
 benches and limits this page's commit keeps, with the core (tail, RF pair, quad and
 bleed) extracted from its drawn layout (capacitance only) and the other blocks as
@@ -287,38 +287,46 @@ A host: applies the supply and the bench current with rst_n low; releases rst_n;
 0x03 (en high, div_rst held); starts the LO; waits 180 ns (the bias lines settle within
 5 mV in 100.4 ns at ss_cold, iq_bias_start, and the follower gates in 175 ns, both in
 the run of section 4); writes
-0x01 (div_rst cleared). The divider starts within 2.7 ns of the last write's eighth edge
-(divider_startup, ss_cold) and the outputs settle from the balanced hold. The powerup_iq
+0x01 (div_rst cleared). The divider starts within 2.3 ns of the last write's eighth edge
+(divider_startup, 2.23 ns at ss_cold), the switch gates gain their lift with a time
+constant of at most 2.4 ns, and the outputs settle from the balanced hold. The powerup_iq
 bench runs this sequence from zero supply with the register in Icarus through d_cosim.
 To power down, write 0x00 or hold rst_n low.
 
 ## 14. Electrical characteristics
 
-From the sign-off run of section 4 (the CI run of commit a3f31ea), all blocks of mixer_iq
+From the sign-off run of section 4 (the CI run of commit d3ebc18), all blocks of mixer_iq
 as schematic netlists (the drawn core is the single channel's); powerup_iq unless named;
-an empty cell is a row judged at tt only.
+an empty cell is a row judged at tt only. The noise is an estimate from .noise at frozen
+states (noise_iq: the switch gates held at the on, off and crossing levels read from the
+run's own transient, the states weighted by their time shares).
 
 | parameter | source | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| I / Q conversion gain after power-up, 20 mV RF (dB) | schematic | >= 3 | 9.41 / 9.42 | 9.26 / 9.28 | 3.20 / 3.23 | 7.46 / 7.49 | 9.51 / 9.53 |
-| Q against I less 90 degrees (deg) | schematic | <= 2 | 0.07 | 0.01 | 0.11 | 0.03 | 0.06 |
-| I/Q gain balance (dB) | schematic | <= 0.3 | 0.019 | 0.019 | 0.022 | 0.021 | 0.020 |
-| divider start after the release (ns) | schematic | <= 10 | 0.56 | 1.87 | 1.47 | 0.54 | 0.53 |
-| total power, LO and RF running, with the bench current (mW) | schematic | <= 7.5 | 8.18, missed | 5.91 | 6.10 | 7.37 | 10.35 |
-| supply current with en low (uA), powerdown_iq | schematic | <= 20 | 0.43 | 0.0008 | 1.12 | 16.9 | 0.23 |
+| I / Q conversion gain after power-up, 20 mV RF (dB) | schematic | >= 3; >= 6 (margin row) | 9.33 / 9.31 | 10.40 / 10.39 | 7.58 / 7.58 | 7.54 / 7.53 | 9.30 / 9.30 |
+| weaker of I and Q from the balanced hold, hold_iq (dB) | schematic | >= 6 | 9.32 | 10.38 | 7.59 | 7.53 | 9.29 |
+| input 1 dB compression, weaker of I and Q, compression_iq (mV peak diff.) | schematic | >= 80 | 117.6 | 104.1 | 130.2 | 125.7 | 114.1 |
+| input-referred noise at 100 MHz, noisier of I and Q, noise_iq (nV/rtHz) | schematic, estimate | <= 6 | 3.26 | 2.90 | 4.06 | 3.95 | 3.07 |
+| Q against I less 90 degrees (deg) | schematic | <= 2 | 0.03 | 0.05 | 0.07 | 0.09 | 0.12 |
+| I/Q gain balance (dB) | schematic | <= 0.3 | 0.012 | 0.013 | 0.001 | 0.011 | 0.004 |
+| divider start after the release (ns) | schematic | <= 10 | 0.54 | 2.23 | 1.81 | 0.52 | 0.51 |
+| total power, LO and RF running, with the bench current (mW) | schematic | <= 7.5 | 8.30, missed | 6.08 | 6.32 | 7.46 | 10.53 |
+| supply current with en low (uA), powerdown_iq | schematic | <= 20 | 0.44 | 0.0008 | 1.12 | 17.1 | 0.23 |
 | bias start, en to the lines within 5 mV (ns), bias_start_iq | schematic | <= 110 | 81.5 | 100.4 | 94.7 | 71.0 | 62.7 |
-| phase duty at the switch threshold, lo_phase (%) | schematic | 22 to 29 | 29.0 | 28.8 | 26.1 | 31.0 to 31.2, missed | 26.4 to 26.5 |
-| phase overlap / gap, lo_phase (ps) | schematic | <= 15 / <= 5 | 16.0, missed / 0 | 15.2, missed / 0 | 4.4 / 0 | 24.9, missed / 0 | 6.0 / 0 |
-| vdd less the lowest phase peak, lo_phase (mV) | schematic | <= 30 | -42.6 | -36.9 | 25.5 | -28.9 | -43.9 |
-| largest MOS terminal voltage, stress_iq (V) | schematic | <= 1.65 | 1.47 | 1.43 | 1.35 | 1.26 | 1.59 |
+| phase duty at the switch gates, lo_phase (%) | schematic | 22 to 29 | 26.3 to 26.7 | 26.5 to 27.3 | 24.8 to 25.4 | 28.0 to 28.5 | 24.7 to 25.3 |
+| phase overlap / gap at the switch threshold, lo_phase (ps) | schematic | <= 15 / <= 5 | 6.9 / 0 | 9.0 / 0 | 1.5 / 1.05 | 13.9 / 0 | 1.1 / 1.1 |
+| vdd less the lowest phase-line peak, lo_phase (mV) | schematic | <= 30 | -45.6 | -43.4 | -6.9 | -32.6 | -49.6 |
+| RF pair over its Vdsat, the channel's own phases, RF idle, hold_iq (V) | schematic | >= 0.05 | 0.155 | 0.129 | 0.072 | 0.065 | 0.329 |
+| tail over its Vdsat, hold_iq (V) | schematic | >= 0.05 | 0.164 | 0.116 | 0.071 | 0.122 | 0.179 |
+| largest MOS terminal voltage, stress_iq (V) | schematic | <= 1.65 | 1.49 | 1.44 | 1.36 | 1.27 | 1.60 |
+| highest switch gate over the release, stress_iq (V) | schematic | | 1.40 | 1.34 | 1.29 | 1.22 | 1.53 |
 
-The channel works at the five corners; its weakest gain is 3.20 dB at ss_hot, where the
-phases peak at 1.05 V. The phase drivers are sized for the body's 20 fF lines, and the
-hand-off they make moves by ~20 ps between ss_hot and ff_hot, so the overlap of adjacent
-phases is over its 15 ps row at tt, ss_cold and ff_hot. At tt the divider draws 0.496 mA,
-its level conversion 0.802 mA (line 0.3 mA, missed) and the phases 1.906 mA (line
-1.45 mA, missed; lo_current). The total power at tt is 8.18 mW against the
-specification's 7.5 mW.
+The switch gates are lifted above vdd (section 10): the on gate peaks at 1.53 V at
+ff_cold, and at the release vb_ph falls by up to 28 mV (ss_cold) and comes back in about
+60 ns, within the window's figures. At tt the divider draws 0.496 mA, its level
+conversion 0.750 mA (line 0.3 mA, missed) and the phases 2.039 mA into ph_couple and the
+switch gates (line 1.45 mA, missed; lo_current). The total power at tt is 8.30 mW
+against the specification's 7.5 mW.
 
 I and Q gain at each corner, from the powerup_iq runs of the same sign-off run
 (tools/plots):
@@ -328,16 +336,16 @@ I and Q gain at each corner, from the powerup_iq runs of the same sign-off run
 ## 15. Mismatch
 
 30 fixed seeds at tt, each from the balanced hold with div_rst released by a bench
-source, 20 mV RF, a 20 ns coherent window 9 to 29 ns after the release (mismatch_iq, same
-run, schematic):
+source, 20 mV RF, a 20 ns coherent window 20 to 40 ns after the release (mismatch_iq,
+same run, schematic):
 
 | parameter | limit | value |
 |---|---|---|
-| LO leakage, 2.5 GHz at the I output, worst seed (mV peak diff.) | <= 5 | 2.19 |
-| LO leakage at the Q output, worst seed (mV peak diff.) | <= 5 | 2.66 |
-| I output DC offset, untrimmed, mean -/+ 3 sigma (mV) | within +/-15 | -7.6 to +9.7 |
-| Q output DC offset, untrimmed, mean -/+ 3 sigma (mV) | within +/-15 | -7.7 to +9.7 |
-| image rejection from the I/Q gain and phase errors, worst seed (dB) | >= 25 | 26.8 (the next lowest 29.9) |
+| LO leakage, 2.5 GHz at the I output, worst seed (mV peak diff.) | <= 5 | 1.92 |
+| LO leakage at the Q output, worst seed (mV peak diff.) | <= 5 | 2.17 |
+| I output DC offset, untrimmed, mean -/+ 3 sigma (mV) | within +/-15 | -7.5 to +9.8 |
+| Q output DC offset, untrimmed, mean -/+ 3 sigma (mV) | within +/-15 | -6.8 to +6.5 |
+| image rejection from the I/Q gain and phase errors, worst seed (dB) | >= 25 | 27.1 (the next lowest 30.2) |
 
 The offsets are taken over the window, while the step of the core's IF nodes across the
 release still decays through the followers' 30 ns coupling.
@@ -362,23 +370,21 @@ The routed register, drawn by tools/plot_register.py from the flow's final GDS.
 
 ## 17. Verification status of mixer_iq
 
-Met at the five corners: conversion gain of I and Q from power-up, their phase and gain
-balance, settle and release step, divider start, bias start, power-down current, the
-phase bench's gap, phase peak, off share and quadrature, tail headroom, device voltages, the
-mismatch rows (LO leakage, offsets, image rejection), the register's benches in Icarus
-and in d_cosim, and the flow's rows. Open, each with its attempts in doc/failures.md:
-the power at tt, the phase and level-conversion current lines, the phase overlap (tt,
-ss_cold, ff_hot) and longest duty (ff_hot), and the RF pair's headroom under ideal
-rail-to-rail phases. The pending list, as CI prints it:
+Met at the five corners: conversion gain of I and Q from power-up and from the balanced
+hold with the 6 dB margin rows, input compression, noise (an estimate) and its frozen
+state, phase and gain balance, settle and release step, divider start, bias start,
+power-down current, the phase bench's duty, overlap, gap, phase peak, off share and
+quadrature, the RF-pair and tail headroom with the channel's own phases, device voltages,
+the mismatch rows (LO leakage, offsets, image rejection), the register's benches in
+Icarus and in d_cosim, and the flow's rows. Open, each with its attempts in
+doc/failures.md: the power at tt and the phase and level-conversion current lines. The
+pending list, as CI prints it:
 
 ```
 mixer:spec:lo_edges_alike       quad gate rise is 1.81-2.13 times its fall (2.13 at ss_cold, lo_drive): the rise is a resistive pull-up against the turning-on switch's larger load. Out of reach after three attempts, each rerun at the five corners and recorded in doc/attempts/lo_edges_alike/ (doc/failures.md): a PMOS cross-coupled pair; input-gated PMOS pull-ups; feed-forward caps from the opposite input. None held the ratio under 1.3 at all five corners, and wherever it fell the fall had slowed. Earlier tries: more tail current with lower loads up to 2.1 mA, pair 24-72u, coupling caps 0.38-1.3 pF.
 crossing_ff_lv_hot_rf_headroom  crossings (doc/crossings.md): at ff, 1.08 V, 85 C with typical resistors the RF pair has 24 mV over its Vdsat at the LO crossing (row core_rf_headroom, 0.05 V); the tail mirror gives 1.28 mA there instead of 1.2 mA and the typical replica resistor gives the tail 146 mV, so the split of the headroom between tail and RF pair follows the resistor corner; vb_q sits 56 mV under vdd there (its copy of the RF pair's needed source level)
 crossing_ff_passive_wcs_lo      crossings (doc/crossings.md): ff devices with wcs resistors at 1.08 V, -20 C cross the quad gates at 42.6% (row lo_crossing, 44 to 56%): the larger load resistor slows the rise, as in mixer:spec:lo_edges_alike
-mixer:spec:level_current            0.80 mA at tt against the 0.3 mA line (lo_current): two 125 uA pre-amplifiers and four chains of an inverter biased at its trip point, its footered copy and two output stages into lo_phase's input NANDs. Converters within the line gave no logic levels at ss, 1.08 V; trims tried at five corners (doc/failures.md, 'level conversion dead at ss', attempt 4): 100 uA pre-amplifiers, 1 and 1.25 um biased inverters, three-stage chains - each lost ss_hot; 150 uA pre-amplifiers lost ss_hot in the whole channel ('the divider's bias kicked at the release')
-mixer:spec:iq_power                 8.18 mW at tt against the specification's 7.5 mW (powerup_iq): the level conversion that works at ss (0.80 mA) and the phase drivers sized for the body's 20 fF lines (1.91 mA). Four attempts in doc/failures.md ('power over 7.5 mW'): divider latches at 0.2 and 0.225 mA (lost ss_hot; 0.25 mA kept), pre-amplifiers at 100 and 112 uA (ss_hot hand-off gap), bias_iq's vb_rf line at half current (bias start 110.5 ns at ss_cold; reverted) and vb_if at half current (kept), phase drivers at 1.50 and 1.55 mA (the channel stopped at ss_hot); best 7.547 mW with vb_rf halved and the phases sized for 10 fF of wire, when the channel did not work at ss
-mixer:spec:iq_rf_headroom           RF pair Vds over its Vdsat with rail-to-rail phases, lowest over an LO period: -0.069 V ss_cold, -0.067 ss_hot, -0.060 ff_hot, -0.010 tt, +0.148 ff_cold (core_op_iq): a DC-coupled gate at vdd leaves the switch source a Vgs under vdd. Three attempts in doc/failures.md ('RF-pair headroom with rail-to-rail phases'): 16 um switches (kept), 32 um (best: -14 mV at ss_cold, over the phase current line), 24 um with vb_rf lowered; with lo_phase's own phases, which peak at 1.12 V at ss_cold (over vdd), the channel gives 9.26 dB at ss_cold (powerup_iq)
-mixer:spec:lo_phase_overlap         16.0 ps at tt, 15.2 ps at ss_cold, 24.9 ps at ff_hot against 15 ps (lo_phase): the hand-off moves ~20 ps between ss_hot (4.4 ps) and ff_hot, since a switch of lower threshold is on over more of each edge, and ss_hot needs its phases to overlap to reach vdd. Three attempts in doc/failures.md ('overlap and duty over their rows'): last NMOS 6 um (22.6 ps at ff_hot, 1.9 dB at ss_hot), 6.5 um (21.1 ps, 1.025 V peaks at ss_hot), input PMOS 4.25 and 5 um (22.1 and 14.3 ps, ss_hot peaks 1.00 and 0.94 V)
-mixer:spec:lo_phase_duty_max        31.2% at ff_hot against 29% (lo_phase): the same hand-off overlap of 24.9 ps there (lo_phase_overlap), with the same three attempts in doc/failures.md ('overlap and duty over their rows'); tt 29.0%
-mixer:spec:phase_current            1.91 mA at tt against the 1.45 mA line (lo_current), which was set for 10 fF of wire a phase line; mixer_iq_body has 20 fF. Three sizes at tt (scratch lo_current runs): the 10 fF sizes 1.50 mA and 1.55 mA with the input PMOS at 4.5 um - the channel stopped at ss with both (doc/failures.md, 'phases short of vdd at ss'); the phase gates 1.4 times larger, 1.91 mA, kept
+mixer:spec:level_current            0.75 mA at tt against the 0.3 mA line (lo_current): two 125 uA pre-amplifiers (0.25 mA), four biased inverters (0.17), their footered copies (0.08) and the chains' output inverters (0.25), which give i_p its 37-41 ps edges at ss_hot. Attempts on the switch drive with lifted gates (doc/failures.md): a DC-coupled pre-amplifier into one inverter an output (no logic levels: its outputs stay over 0.49 V); the output inverters taken out, the footered copy into lo_phase (0.56 and 0.61 mA, duty 36% and 45 ps overlap at ss_hot: i_p's edges 94-108 ps). Earlier, on the DC-coupled drive: 100 uA pre-amplifiers, 1 and 1.25 um biased inverters, three-stage chains, 150 uA pre-amplifiers, each lost ss_hot
+mixer:spec:phase_current            2.04 mA at tt against the 1.45 mA line (lo_current, through ph_couple): almost all of it charges the chain's own nodes (about 175 fF a phase: the line 54, the last stage 68, the stages before 50), 2.1 mA by C V f. Attempts with lifted gates (doc/failures.md): every inverter at 0.85 of its width, 1.88 mA (every phase row and iq_hold_gain met at five corners, but iq_rf_headroom 0.034 V at ss_hot with vb_ph at 0.61 vdd; not kept); the first and middle stages at 0.75, 1.90 mA (4.9 ps gap, 78 mV short at ss_hot); smaller devices on the ending edge, 1.92 mA (ff_hot overlap 23 ps or ss_hot lost). A last stage that keeps the line within 30 mV of vdd at ss_hot needs 12.8 um of PMOS
+mixer:spec:iq_power                 8.30 mW at tt against the specification's 7.5 mW (powerup_iq): the LO chain's phases (2.04 mA) and level conversion (0.75 mA) over their lines. Attempts with lifted gates, each at five corners (doc/failures.md): the level conversion without its output inverters (ss_hot lost); lo_phase's inverters at 0.85 of their width, 8.12 mW (rows met, RF-pair headroom lost at ss_hot at that vb_ph); smaller ending-edge devices (ff_hot overlap or ss_hot lost). Four attempts before on the DC-coupled drive; best then 7.547 mW when the channel did not work at ss
 ```
