@@ -1,33 +1,19 @@
 *-------------------------------------------------------------------------------
 * lo_divider.sp  Divide-by-two of the 5 GHz LO: I and Q at 2.5 GHz, CMOS levels
 *-------------------------------------------------------------------------------
-* CML, not CMOS. The LO reaches this block as +/-0.19 V about vb_lo behind
-* lo_input's coupling caps: a CML clock pair takes that swing as it is, where
-* a CMOS divider would first need a rail-to-rail 5 GHz clock (self-biased
-* inverters that draw crowbar current even with the channel powered down).
-* The latches run from vn_bias mirrors, so vn_bias = 0 turns them off, and both
-* latches are the same circuit, so Q's quarter-period lag is set by the
-* differential LO crossings alone. The cost is level conversion (lo_level).
-*
-* Two cells: lo_divider_cml (latches and the vb_lo line) and lo_level (the
-* CML to CMOS converters), joined by lo_divider. They share vdd in the
-* channel; a bench that must split the two supply currents instantiates the
-* two cells on their own supplies, wired as lo_divider wires them.
-*
-* Current at tt (1.2 V): the latches take their tails, 2 x 0.25 mA, and the
-* vb_lo line 3 x 12.5 uA, 0.5 mA (line 0.8 mA). Level conversion: two
-* pre-amplifiers of 125 uA, four inverters biased at their trip points
-* (class A, ~60 uA each at tt), their copies and two output stages into
-* lo_phase's input NANDs, 0.75 mA (line 0.3 mA; lo_current).
+* CML, not CMOS: the LO arrives as +/-0.19 V about vb_lo, which a CML clock
+* pair takes as it is (a CMOS divider would need a rail-to-rail 5 GHz clock
+* of self-biased inverters). Both latches are alike, so Q's quarter-period
+* lag comes from the LO crossings alone; vn_bias = 0 turns them off.
+* Cells: lo_divider_cml (latches, vb_lo) and lo_level (CML to CMOS), joined
+* here; a bench splitting their currents places them on their own supplies.
+* At tt: latches 2 x 0.25 mA and vb_lo 3 x 12.5 uA, 0.5 mA (line 0.8 mA);
+* level conversion 0.75 mA (line 0.3 mA; lo_current).
 
 .subckt lo_divider lo_bp lo_bn vb_lo div_rst i_p i_n q_p q_n vn_bias vdd vss
-* vn_bias through a slow local filter (~210 kohm and 0.9 pF, ~190 ns): the
-* core's tail shares vn_bias, and its drain's kicks at the release would
-* otherwise close a loop through the level conversion's timing, the phases
-* and the switch sources (at ss a mV of vn_bias is a few % of every current
-* here). While div_rst is held an NMOS (2 um) joins vnf to vn_bias, so vnf
-* starts at vn_bias's level at the release and falls with it at power-down;
-* its loads are gates, so the level stays vn_bias's.
+* vn_bias through a slow filter (~190 ns): the core's tail kicks at the
+* release would close a loop through the level conversion's timing; an NMOS
+* joins vnf to vn_bias while div_rst is held, so vnf starts at its level
 XRvn  vn_bias vnm   vss  rppd  w=0.5u  l=37.5u  b=0
 XRvs  vnm   vnf     vss  rhigh w=0.5u  l=70u    b=0
 XSvn  vn_bias div_rst vnf vss sg13_lv_nmos  w=2u  l=0.13u  ng=2
@@ -39,16 +25,10 @@ Xlvl  mp mn sp sn div_rst i_p i_n q_p q_n vnf vdd vss    lo_level
 *-------------------------------------------------------------------------------
 * lo_divider_cml: master-slave CML toggle and the vb_lo line
 *-------------------------------------------------------------------------------
-* Master (m*) tracks ~Q while lo_bp is high; slave (s*) tracks the master
-* while lo_bn is high. I = mp - mn, Q = sp - sn: the slave copies the master
-* half an input period (a quarter output period) later, so Q lags I by 90
-* degrees from whatever state the loop starts in.
-* Hold (div_rst high): a reset device beside the slave's data pair, twice its
-* width at the same gate level (vdd, the CML high), writes Q = 0 at each slave
-* track phase (2:1 current, 0.13 V differential) and the slave's cross pair
-* restores full swing while it holds. The master then tracks ~Q = 1 without a
-* fight: I = 1, Q = 0 held, with the LO running or not. Dummies of the same
-* size (gate at vss) load the other three outputs alike.
+* Master tracks ~Q while lo_bp is high, slave the master while lo_bn is
+* high: I = mp - mn, Q = sp - sn, Q a quarter period behind I.
+* Hold: a device twice the slave's data pair at vdd writes Q = 0 at each
+* slave phase; the master then holds I = 1. Dummies load the other outputs.
 .subckt lo_divider_cml lo_bp lo_bn vb_lo div_rst mp mn sp sn vn_bias vdd vss
 
 * loads, 1.44 kohm: 0.25 mA gives 0.36 V single-ended swing, enough to steer
@@ -104,12 +84,8 @@ XMb3  vb_lo vp_r  vdd  vdd  sg13_lv_pmos  w=4u   l=0.5u   ng=1
 XMb4  vb_lo vb_lo lo_t vss  sg13_lv_nmos  w=1u   l=0.13u  ng=1
 XRlt  lo_t vss    vss       rppd          w=0.5u l=23u    b=0
 XClo  vb_lo vss             cap_cmim      w=20u  l=20u
-* fast start, while div_rst is held: an 8-fold copy of the line (8 PMOS units
-* from vp_r, 8 clock fingers on 12 kohm / 8) joined to vb_lo, since 12.5 uA
-* alone charges the line's 0.6 pF and lo_input's 2.7 pF of coupling too
-* slowly for the window. The copy has the line's density, so opening it
-* leaves the level where it was; once div_rst falls its PMOS gates go to vdd
-* and its foot opens.
+* fast start while div_rst is held: an 8-fold copy of the line at its density
+* (the level stays), for lo_input's 2.7 pF of coupling
 XIr1  rs_b  div_rst vdd vdd sg13_lv_pmos  w=1u   l=0.13u  ng=1
 XIr2  rs_b  div_rst vss vss sg13_lv_nmos  w=0.5u l=0.13u  ng=1
 XTf1  vp_f  div_rst vp_r vss sg13_lv_nmos w=1u   l=0.13u  ng=1
@@ -119,9 +95,7 @@ XMf3  vb_lo vp_f  vdd  vdd  sg13_lv_pmos  w=32u  l=0.5u   ng=8
 XMf4  vb_lo vb_lo lo_tf vss sg13_lv_nmos  w=8u   l=0.13u  ng=8
 XRltf lo_tf lo_ff vss       rppd          w=4u   l=21.5u  b=0  $ 1.5 kohm less the foot switch
 XMf5  lo_ff div_rst vss vss sg13_lv_nmos  w=8u   l=0.13u  ng=2
-* powered down (vn_bias = 0): vb_lo at vss. A vn_bias unit holds pdn low
-* against a 0.5u/10u PMOS (~2 uA); with the unit off, pdn rises and XMb6
-* grounds vb_lo
+* powered down (vn_bias = 0): pdn rises (a unit against ~2 uA), vb_lo to vss
 XMb5  pdn  vn_bias vss vss  sg13_lv_nmos  w=4u   l=0.5u   ng=1
 XMb7  pdn  vss    vdd  vdd  sg13_lv_pmos  w=0.5u l=10u    ng=1
 XMb6  vb_lo pdn   vss  vss  sg13_lv_nmos  w=1u   l=0.13u  ng=1
@@ -130,35 +104,19 @@ XMb6  vb_lo pdn   vss  vss  sg13_lv_nmos  w=1u   l=0.13u  ng=1
 *-------------------------------------------------------------------------------
 * lo_level: CML (0.36 V under vdd) to vdd-level CMOS
 *-------------------------------------------------------------------------------
-* A pre-amplifier a channel (I, Q), then four chains alike: a MIM coupling
-* cap into an inverter biased at its own trip point by a feedback resistor,
-* a footered copy of it, and two output inverters.
-* Why the pre-amplifier: at ss, 1.08 V, Vtn + |Vtp| (0.52 + 0.51 V at -20 C)
-* is about vdd, so an inverter at its trip point carries almost no current
-* and has a gain near one at 2.5 GHz: the CML's 0.36 V through a coupling
-* divider does not reach the logic levels. Switched by ~0.9 V of swing it
-* turns hard at every corner.
-* Why DC-coupled: the hold leaves the CML static at full swing, so coupled
-* pre-amplifier gates would start the release 0.16 V apart; on the CML
-* outputs as they are, the pair starts balanced.
-* The coupled inverters keep the duty near 50% at every corner, since each
-* one's mean input sits at its own trip point.
-* Hold (div_rst high, en high): each pre-amplifier's outputs sit at their
-* running mean and the chains run, biased at their trip points, so the
-* outputs sit mid-rail (lo_phase holds every phase high then anyway) and the
-* coupling caps hold their running charge: the release moves no coupled
-* node. Power-down (vn_bias = 0): the pre-amplifiers are off, footers turn
-* the chains off, and all four outputs sit high.
-* Chain polarity: four inversions, so i_p follows the pre-amplifier output
-* that rises with mp (yi_p), and so on. Four and not three: i_p's rise and
-* i_n's fall come from opposite edges of the two chains, and with four
-* stages each edge passes two PMOS and two NMOS delays, whose ratio moves
-* with the corner.
+* A pre-amplifier a channel, then four chains: a MIM cap into an inverter
+* biased at its trip point, its footered copy and two output inverters.
+* Pre-amplifier: at ss, 1.08 V an inverter at its trip point has a gain near
+* one at 2.5 GHz, so the CML's 0.36 V must first become ~0.9 V; DC-coupled,
+* so the pair starts balanced at the release from the static held CML.
+* Coupled inverters keep the duty near 50% (each input's mean at its own trip
+* point). Hold: pre-amplifier outputs at their running mean, the chains
+* running, so no coupled node moves at the release. Power-down: all off,
+* outputs high. Four inversions, so each edge passes two PMOS and two NMOS.
 .subckt lo_level ci_p ci_n cq_p cq_n div_rst i_p i_n q_p q_n vn_bias vdd vss
 XNr   rstb div_rst vss vss  sg13_lv_nmos  w=0.5u l=0.13u  ng=1
 XPr   rstb div_rst vdd vdd  sg13_lv_pmos  w=1u   l=0.13u  ng=1
-* on: high while vn_bias runs. A vn_bias unit holds pdn low against a
-* 0.5u/10u PMOS (~2 uA), as in lo_divider_cml; with en low it rises
+* on: high while vn_bias runs (pdn as in lo_divider_cml)
 XMb5  pdn  vn_bias vss vss  sg13_lv_nmos  w=4u   l=0.5u   ng=1
 XMb7  pdn  vss    vdd  vdd  sg13_lv_pmos  w=0.5u l=10u    ng=1
 XPo   on   pdn    vdd  vdd  sg13_lv_pmos  w=1u   l=0.13u  ng=1
@@ -172,25 +130,17 @@ Xcqn  yq_n on q_n  vdd vss  lo_level1
 .ends lo_level
 
 .subckt lo_preamp inp inn outn outp hold holdb vn_bias vdd vss
-* tail, 10 units of 12.5 uA (4u/0.5u on vn_bias, as the latches'): 125 uA,
-* through a switch that opens in hold; the least that keeps the outputs near
-* 50% duty at ss, 85 C, where the complementary skew becomes lo_phase's gap
+* tail 125 uA (10 units), switched off in hold: the least that keeps the
+* outputs near 50% duty at ss, 85 C
 XMsw  t    holdb  ts   vss  sg13_lv_nmos  w=8u   l=0.13u  ng=2
 XMt   ts   vn_bias vss vss  sg13_lv_nmos  w=40u  l=0.5u   ng=10
-* pair, 5 um: 12.5 uA/um a side at balance, as the vb_lo replica; the CML's
-* 0.36 V steers it fully. Its tail sits a Vgs under the CML's mean, ~0.3 V
-* at ss, 1.08 V, -20 C, over the tail's Vdsat and the switch's few mV
+* pair 5 um (12.5 uA/um at balance): the CML's 0.36 V steers it fully
 XM1   outn inp    t    vss  sg13_lv_nmos  w=5u   l=0.13u  ng=4
 XM2   outp inn    t    vss  sg13_lv_nmos  w=5u   l=0.13u  ng=4
-* loads, 8.2 kohm (31 squares of rppd): the full 125 uA would drop 1 V, so
-* the on side falls until the pair leaves saturation, ~0.9 V of swing; with
-* ~12 fF a node (coupling cap, pair drains) R C is ~0.1 ns
+* loads 8.2 kohm: ~0.9 V of swing, ~0.1 ns with ~12 fF a node
 XRp   vdd  outp   vss       rppd          w=0.5u l=15.5u  b=0
 XRn   vdd  outn   vss       rppd          w=0.5u l=15.5u  b=0
-* hold: half the tail into each load, so both outputs sit at their running
-* mean (the hold keeps the CML static at full swing, which would hold one
-* output at vdd and the other 0.9 V under it). The coupled chains then hold
-* the charge they run with and recentre within a few ns of the release
+* hold: half the tail into each load, each output at its running mean
 XMha  outp hold   ha   vss  sg13_lv_nmos  w=1u   l=0.13u  ng=1
 XMsa  ha   vn_bias vss vss  sg13_lv_nmos  w=20u  l=0.5u   ng=5
 XMhb  outn hold   hb   vss  sg13_lv_nmos  w=1u   l=0.13u  ng=1
@@ -198,29 +148,21 @@ XMsb  hb   vn_bias vss vss  sg13_lv_nmos  w=20u  l=0.5u   ng=5
 .ends lo_preamp
 
 .subckt lo_level1 cin en out vdd vss
-* coupling, 6 x 6 um MIM (~55 fF), several times the inverter's input with
-* Miller, so ~85% of the swing reaches it; bottom plate on the pre-amplifier
+* coupling 55 fF MIM: ~85% of the swing at the inverter's input
 XCc   x    cin              cap_cmim      w=6u   l=6u
-* feedback, 20 kohm rhigh: R / (1 + A) with the input's ~60 fF gives ~0.3 ns,
-* short against the release, long against the 0.4 ns period's content
+* feedback 20 kohm rhigh: ~0.3 ns with the input, short against the release
 XRf   y    x    vss         rhigh         w=0.5u l=7u     b=0
-* biased inverter, 1.5u/3u: at ss it is switched by the swing, not biased
-* into gain; the smallest that keeps edges at ss, 85 C. The footer on en
-* (high while vn_bias runs) turns it off in power-down. Footers twice the
-* NMOS's width, so the series pair's share of the fall moves little with
-* the corner (the complementary skew)
+* biased inverter 3u/1.5u, the smallest with edges at ss, 85 C; footer on en
+* twice the NMOS (the fall's share moves little with the corner)
 XP1   y    x    vdd  vdd    sg13_lv_pmos  w=3u   l=0.13u  ng=1
 XN1   y    x    f    vss    sg13_lv_nmos  w=1.5u l=0.13u  ng=1
 XNf   f    en   vss  vss    sg13_lv_nmos  w=6u   l=0.13u  ng=2
-* a footered copy, so that its trip point is the one y is centred on (duty
-* near 50% at every corner)
+* footered copy: its trip point is the one y is centred on
 XP2   z    y    vdd  vdd    sg13_lv_pmos  w=2u   l=0.13u  ng=1
 XN2   z    y    f2   vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1
 XNf2  f2   en   vss  vss    sg13_lv_nmos  w=4u   l=0.13u  ng=2
-* two output inverters tapered by two, into one input NAND of lo_phase
-* (~8 fF with wire); PMOS 2.5 and 2.75 times the NMOS, which centres the
-* complementary skew (i_n's fall against i_p's rise); lo_phase's hand-offs
-* take it as gap where it is positive, as overlap where negative
+* two output inverters, tapered by two, into a lo_phase input NAND; PMOS 2.5
+* to 2.75 times the NMOS centres i_n's fall against i_p's rise
 XP3   o3   z    vdd  vdd    sg13_lv_pmos  w=1.25u l=0.13u ng=1
 XN3   o3   z    vss  vss    sg13_lv_nmos  w=0.5u  l=0.13u ng=1
 XP4   out  o3   vdd  vdd    sg13_lv_pmos  w=2.75u l=0.13u ng=1
