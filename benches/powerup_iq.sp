@@ -43,10 +43,11 @@ Vsdat  sdata  0      PWL(0 0 84.9n 0 85.1n {vdd} 104.9n {vdd} 105.1n 0
 Vsck1  sck_a  0      PULSE(0 {vdd} 29.9n 0.2n 0.2n 4.8n 10n 8)
 Vsck2  sclk   sck_a  PULSE(0 {vdd} 209.9n 0.2n 0.2n 4.8n 10n 8)
 
-* LO, 5 GHz square, 400 mV peak differential open circuit, 40 ps edges,
-* 50 ohm a side, started at 160 ns mid-edge at its mean
-Vlop   lop_s  0      PWL(0 0 20p  0.2 80p  0.2 120p -0.2 180p -0.2 200p 0) r=0 td=160n
-Vlon   lon_s  0      PWL(0 0 20p -0.2 80p -0.2 120p  0.2 180p  0.2 200p 0) r=0 td=160n
+* LO, 5 GHz square, 400 mV peak differential open circuit, 40 ps edges from
+* 10 to 90 % (50 ps ramps), 50 ohm a side, started at 160 ns mid-edge at its
+* mean
+Vlop   lop_s  0      PWL(0 0 25p  0.2 75p  0.2 125p -0.2 175p -0.2 200p 0) r=0 td=160n
+Vlon   lon_s  0      PWL(0 0 25p -0.2 75p -0.2 125p  0.2 175p  0.2 200p 0) r=0 td=160n
 Rlop   lop_s  lo_p   50
 Rlon   lon_s  lo_n   50
 
