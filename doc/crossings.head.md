@@ -27,8 +27,26 @@ signoff/crossings.toml, with the extracted core:
 The rows there are the specification's gain limit and the project's block rows
 (lo_drive_swing, lo_crossing, lo_edge_speed, lo_edges_alike, if_sink_headroom,
 core_rf_headroom, core_tail_headroom, device_stress), with the
-same limits as in signoff/mixer.toml. What follows below "Runs" is written by
-tools/crossings from what signoff printed, failures included.
+same limits as in signoff/mixer.toml.
+
+The quadrature channel has its own crossings (signoff/crossings_iq.toml): slow and fast
+devices at 1.08 and 1.32 V, at -20 and 85 C, each with resistors and capacitors both at
+their low (bcs) and both at their high (wcs) corner, 16 corners in all. Its LO has 40 ps
+edges from 10 to 90 % (benches/lo_source_5g.inc). Each quadrature block's shortest bench
+runs at every one of them:
+
+| bench | blocks it covers |
+|---|---|
+| lo_phase | lo_input, lo_divider, lo_phase, ph_couple, mixer_core_iq (phases at the switch gates) |
+| hold_iq | the whole channel from the balanced hold (gain of I and Q, RF-pair and tail headroom) |
+| bias_start_iq | bias_iq (start-up of every line, vb_ph at the release) |
+| stress_iq | device voltages across the release |
+
+The whole power-up (powerup_iq, about six minutes) runs at ss_lv_cold_bcs, where the
+channel once failed to convert, with the specification's gain limit as row
+function_iq_crossing. The rows at the other corners are the project's, with the limits of
+signoff/mixer.toml. What follows below "Runs" is written by tools/crossings from what
+signoff printed, failures included.
 
 ## Outcome
 
