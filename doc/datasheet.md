@@ -55,7 +55,8 @@ specification's and those of every bench.
 | supply | 1.08 to 1.32 V |
 | temperature | -20 to 85 C |
 | bias current into ibias | 50 uA from vdd |
-| LO drive | 2.5 GHz square wave, 400 mV peak differential open circuit, 40 ps edges, 50 ohm a side |
+| LO drive | 2.5 GHz square wave, 400 mV peak differential open circuit, 40 ps edges, 50 ohm a side; the single channel's benches ramp 0.4 V in 40 ps (32 ps from 10 to 90 %) |
+| LO drive of mixer_iq | 5 GHz square wave, 400 mV peak differential open circuit, 40 ps edges from 10 to 90 % (50 ps ramps), 50 ohm a side |
 | RF drive | 2.4 GHz, 50 ohm a side; 20 mV peak differential for the gain figures |
 | IF load | 1 pF a side to ground |
 

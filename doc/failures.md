@@ -903,3 +903,53 @@ Fix: attempt 3 with a = 0.38 (ip/bias_iq.sp): 0.072 V ss_hot, 0.129 ss_cold, 0.0
 ff_hot, 0.155 tt, 0.329 ff_cold; gains from the hold 7.59, 10.38, 7.53, 9.32, 9.29 dB;
 compression at ss_cold 104 mV (compression_iq); ff_cold gate peak 1.531 V (stress_iq).
 Single runs of each bench at the corners named.
+
+## Quadrature channel: no conversion at ss, 1.08 V, -20 C with the low resistor corner (mended)
+Seen: powerup_iq at ss, 1.08 V, -20 C with resistors and capacitors at bcs, LO edges 40 ps
+from 10 to 90 %: I -56.5 dB and Q -56.8 dB on the committed circuit before this fix (a
+single run: -52.2 dB for the weaker of I and Q); hold_iq there -1.5 dB, RF pair 0.13 V
+under its Vdsat; lo_phase stopped on a measure, its phase lines never reaching vdd/2. The
+divider ran and the register acted. The five corners pair slow devices with wcs
+resistors when cold, and the crossings had run only the single channel.
+Cause: the level conversion's biased inverter has its 20 kohm rhigh feedback resistor
+from its output to its input. At the low resistor corner (rhigh 25 % low) it became
+15 kohm and loaded the inverter, whose gain at 2.5 GHz is small at ss, 1.08 V, -20 C;
+the second node of each chain swung 0.33 to 0.79 V and the third 0.17 to 0.99 V, so the
+outputs i_p to q_n ran at 54.4 % duty with 59 and 75 ps edges. The 25 % pulses formed
+from them lost about 30 ps, and the phase NAND and its three inverters, whose starting
+edges are the weak ones, narrowed them to nothing: ph0 was 27 ps wide at vdd/2 with its
+peak 0.5 V under vdd. With wcs resistors (ss_cold) the same devices gave 47.4 % and
+142 ps phases.
+Fix: feedback 40 kohm (ip/lo_divider.sp), 30 kohm at its low corner; 80 kohm gave the
+same figures there. lo_phase at the crossing then: i_p at 48.6 %, 49 and 56 ps edges,
+phases 140 ps wide at vdd/2, lines 40 mV over vdd; hold_iq 8.74 dB; powerup_iq 8.73 dB
+for the weaker of I and Q. The benches' 5 GHz LO now has 40 ps edges from 10 to 90 %
+(50 ps ramps); it had ramped 0.4 V in 40 ps.
+
+## Quadrature channel: phase lines short of vdd with mismatch at ss, -20 C
+Seen: with the feedback at 40 kohm, lo_phase at ss_cold (wcs passives) with 40 seeds:
+9 of 40 left a phase line more than 30 mV under vdd, the worst 457 mV (seed 16), with
+the shortest phase at 14.7 % of the period at the switch gates (row lo_phase_duty_min,
+22 %, holds only without mismatch).
+Cause: mismatch of the four single-ended chains of the level conversion moves each
+output's duty on its own (seed 16: i_p 52.3 %, i_n 46.5 %), and a phase formed from two
+of them loses both errors; seed 17, with the outputs within 0.7 % of 50 %, lost its
+ph180 to the input NAND of qa (its weak NMOS ends a phase late, and its duty there was
+56 % against 60 % for the other three). A line pulse under about 115 ps wide at vdd/2
+no longer reaches vdd at ss, -20 C.
+Attempts (three seeds, ss_cold, scratch runs of the lo_phase deck outside signoff, whose
+device order differs, so their seeds are not signoff's):
+1. Weak cross-coupled inverters (0.4/0.16 um) between each pair's third nodes: the
+   worst line short 82, -2 and 139 mV, against 204, 457 and 259 mV without them.
+2. Attempt 1 with a second cross-coupled pair (0.8/0.3 um) on the outputs i_p, i_n and
+   q_p, q_n: 142, 250 and 314 mV; the outputs' edges slowed to 56 to 76 ps.
+Kept: attempt 1 (ip/lo_divider.sp, lo_keep). At the five corners lo_phase meets every
+row: overlap 12.0 ps at ff_hot (14.0 without it), gap 3.0 ps at ff_cold (2.25 ps of
+overlap without it); level conversion 0.78 mA at tt (0.75). Over signoff's 40 seeds at
+ss_cold (`signoff sim` of lo_phase on a scratch configuration with a 40-sample row):
+7 seeds end more than 30 mV short, the worst 137 mV, and one loses a phase line
+altogether (its measure finds no edge); at ss, 1.08 V, -20 C with bcs passives 23 of 40
+fail, 13 with a line lost. Open (signoff/pending, iq_mismatch_phase_peak): the phase
+chain needs a pulse of about 115 ps at vdd/2 on the line to reach vdd at ss, -20 C, and
+mismatch of the single-ended chains and of the input NANDs' weak NMOS moves a phase's
+width by more than the 15 to 40 ps it has over that.
