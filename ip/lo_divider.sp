@@ -8,7 +8,7 @@
 * Cells: lo_divider_cml (latches, vb_lo) and lo_level (CML to CMOS), joined
 * here; a bench splitting their currents places them on their own supplies.
 * At tt: latches 2 x 0.25 mA and vb_lo 3 x 12.5 uA, 0.5 mA (line 0.8 mA);
-* level conversion 0.78 mA (line 0.3 mA; lo_current).
+* level conversion 0.75 mA (line 0.3 mA; lo_current).
 
 .subckt lo_divider lo_bp lo_bn vb_lo div_rst i_p i_n q_p q_n vn_bias vdd vss
 * vn_bias through a slow filter (~190 ns): the core's tail kicks at the
@@ -110,11 +110,9 @@ XMb6  vb_lo pdn   vss  vss  sg13_lv_nmos  w=1u   l=0.13u  ng=1
 * one at 2.5 GHz, so the CML's 0.36 V must first become ~0.9 V; DC-coupled,
 * so the pair starts balanced at the release from the static held CML.
 * Coupled inverters keep the duty near 50% (each input's mean at its own trip
-* point), and the two chains of a pair are cross-coupled at their third
-* node so that they switch together. Hold: pre-amplifier outputs at their
-* running mean, the chains running, so no coupled node moves at the release.
-* Power-down: all off, outputs high. Four inversions, so each edge passes
-* two PMOS and two NMOS.
+* point). Hold: pre-amplifier outputs at their running mean, the chains
+* running, so no coupled node moves at the release. Power-down: all off,
+* outputs high. Four inversions, so each edge passes two PMOS and two NMOS.
 .subckt lo_level ci_p ci_n cq_p cq_n div_rst i_p i_n q_p q_n vn_bias vdd vss
 XNr   rstb div_rst vss vss  sg13_lv_nmos  w=0.5u l=0.13u  ng=1
 XPr   rstb div_rst vdd vdd  sg13_lv_pmos  w=1u   l=0.13u  ng=1
@@ -125,17 +123,10 @@ XPo   on   pdn    vdd  vdd  sg13_lv_pmos  w=1u   l=0.13u  ng=1
 XNo   on   pdn    vss  vss  sg13_lv_nmos  w=0.5u l=0.13u  ng=1
 Xai   ci_p ci_n yi_n yi_p div_rst rstb vn_bias vdd vss  lo_preamp
 Xaq   cq_p cq_n yq_n yq_p div_rst rstb vn_bias vdd vss  lo_preamp
-Xci   yi_p on i_p zi_p vdd vss  lo_level1
-Xcn   yi_n on i_n zi_n vdd vss  lo_level1
-Xcq   yq_p on q_p zq_p vdd vss  lo_level1
-Xcqn  yq_n on q_n zq_n vdd vss  lo_level1
-* each pair's third nodes cross-coupled by weak inverters: the two chains of
-* a pair then switch together, and a trip-point offset in one shifts I or Q
-* by half as much (at ss, -20 C, mismatch moved a phase by up to 60 ps)
-XKi1  zi_n zi_p vdd vss  lo_keep
-XKi2  zi_p zi_n vdd vss  lo_keep
-XKq1  zq_n zq_p vdd vss  lo_keep
-XKq2  zq_p zq_n vdd vss  lo_keep
+Xci   yi_p on i_p  vdd vss  lo_level1
+Xcn   yi_n on i_n  vdd vss  lo_level1
+Xcq   yq_p on q_p  vdd vss  lo_level1
+Xcqn  yq_n on q_n  vdd vss  lo_level1
 .ends lo_level
 
 .subckt lo_preamp inp inn outn outp hold holdb vn_bias vdd vss
@@ -156,13 +147,7 @@ XMhb  outn hold   hb   vss  sg13_lv_nmos  w=1u   l=0.13u  ng=1
 XMsb  hb   vn_bias vss vss  sg13_lv_nmos  w=20u  l=0.5u   ng=5
 .ends lo_preamp
 
-.subckt lo_keep a b vdd vss
-* a fifth of the footered copy's drive, so the copy always overrides it
-XP    b    a    vdd  vdd    sg13_lv_pmos  w=0.4u  l=0.13u ng=1
-XN    b    a    vss  vss    sg13_lv_nmos  w=0.16u l=0.13u ng=1
-.ends lo_keep
-
-.subckt lo_level1 cin en out z vdd vss
+.subckt lo_level1 cin en out vdd vss
 * coupling 55 fF MIM: ~85% of the swing at the inverter's input
 XCc   x    cin              cap_cmim      w=6u   l=6u
 * feedback 40 kohm rhigh (30 kohm at its low corner): it loads y, and
