@@ -279,8 +279,8 @@ Review of the quadrature switch drive (R4)
 
 The channel's first build met its locked rows with 0.2 dB to spare at ss_hot, its RF pair
 under its Vdsat at four corners with rail-to-rail phases, and 8.18 mW. One reviewer read
-the revised switch drive and the built netlists and reported five faults (R4-1 to R4-5).
-Figures are from the sign-off run (``signoff run signoff/mixer.toml``) of the CI run of
+the revised switch drive and the built netlists and reported five faults (R4-1 to R4-5);
+R4-6 was found later at a crossing corner (doc/crossings.md). Figures are from the sign-off run (``signoff run signoff/mixer.toml``) of the CI run of
 commit d3ebc18, schematic netlists, unless a single bench run is named.
 
 .. list-table::
@@ -354,3 +354,10 @@ commit d3ebc18, schematic netlists, unless a single bench run is named.
        ``zif_gain_db`` (the chain's conversion of a 2.5 GHz RF to DC at the IF nodes) is
        11.38 dB at ss_hot; the same core from ideal phases gave about 0.1 dB more in
        scratch runs (doc/failures.md).
+   * - R4-6
+     - Slow devices, 1.08 V, -20 C, low resistor corner: the level conversion stalls;
+       mixer_iq gives -52 dB.
+     - high
+     - The level conversion's feedback resistor 40 kohm, 30 kohm at its low corner.
+     - Row ``function_iq_crossing`` (signoff/crossings_iq.toml); phase lines with
+       mismatch at ss, -20 C open.

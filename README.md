@@ -137,8 +137,8 @@ the analog benches it runs in Icarus through ngspice's d_cosim (ip/ctrl.sp).
 ```
 
 Pins: `vdd vss ibias lo_p lo_n rf_p rf_n if_ip if_in if_qp if_qn rst_n sclk sdata sen`.
-The LO is a 5 GHz square wave, 400 mV peak differential open circuit, 50 ohm a side;
-logic pins are vdd-level CMOS. `mixer_iq_body` is everything behind the LO input and the
+The LO is a 5 GHz square wave, 400 mV peak differential open circuit, 50 ohm a side,
+with 40 ps edges from 10 to 90 % in the benches; logic pins are vdd-level CMOS. `mixer_iq_body` is everything behind the LO input and the
 register, with en and div_rst as pins, for the block benches; its switch gate nodes are
 g0 to g270.
 
@@ -169,44 +169,44 @@ short changes nothing; rst_n low (asynchronous) gives the reset values.
 
 Power-up by the host: release rst_n, write 0x03 (en), wait 180 ns (the bias lines settle
 in 100 ns at ss_cold, the follower gates in 174 ns: bias_start_iq in the CI run of commit
-d3ebc18), write 0x01 (div_rst cleared). The
+8b65c93), write 0x01 (div_rst cleared). The
 powerup_iq bench does exactly that from zero supply, with the LO started once en is
 written, and measures a 20 ns window 20 ns after the release.
 
 Results from the sign-off run (`signoff run signoff/mixer.toml`) of the CI run of
-commit d3ebc18 on 2026-12-25, all blocks of mixer_iq as schematic netlists; an empty cell
+commit 8b65c93 on 2026-12-26, all blocks of mixer_iq as schematic netlists; an empty cell
 is a row judged at tt only. Noise is an estimate from .noise at frozen states (below).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| function_iq: I / Q gain from power-up, 20 mV RF (dB) | >= 3 | 9.33 / 9.31 | 10.40 / 10.39 | 7.58 / 7.58 | 7.54 / 7.53 | 9.30 / 9.30 |
-| iq_gain_margin: the weaker, from power-up (dB) | >= 6 | 9.31 | 10.39 | 7.58 | 7.53 | 9.30 |
-| iq_hold_gain: the weaker, from the balanced hold (dB) | >= 6 | 9.32 | 10.38 | 7.59 | 7.53 | 9.29 |
-| iq_compression: input 1 dB, the weaker (mV peak diff.) | >= 80 | 117.6 | 104.1 | 130.2 | 125.7 | 114.1 |
-| iq_noise: input-referred at 100 MHz, the noisier (nV/rtHz) | <= 6 | 3.26 | 2.90 | 4.06 | 3.95 | 3.07 |
-| iq_noise_frozen_state: off share (%) | <= 2 | 3e-6 | 2e-7 | 8e-6 | 2e-4 | 8e-6 |
-| iq_phase_balance: Q against I less 90 deg (deg) | <= 2 | 0.03 | 0.05 | 0.07 | 0.09 | 0.12 |
-| iq_gain_balance (dB) | <= 0.3 | 0.012 | 0.013 | 0.001 | 0.011 | 0.004 |
-| divider_startup (ns) | <= 10 | 0.54 | 2.23 | 1.81 | 0.52 | 0.51 |
-| iq_settle: AC-coupled nodes and switch gates in the window (mV) | <= 5 | 1.35 | 1.70 | 1.41 | 1.29 | 0.91 |
-| iq_release_step: IF outputs across the release (mV) | <= 10 | 3.08 | 3.17 | 2.99 | 3.16 | 2.21 |
-| iq_power (mW) | <= 7.5 | 8.30, missed | | | | |
-| iq_powerdown: supply current, en low (uA) | <= 20 | 0.44 | 0.0008 | 1.12 | 17.1 | 0.23 |
+| function_iq: I / Q gain from power-up, 20 mV RF (dB) | >= 3 | 9.33 / 9.32 | 10.40 / 10.38 | 7.62 / 7.62 | 7.54 / 7.52 | 9.30 / 9.31 |
+| iq_gain_margin: the weaker, from power-up (dB) | >= 6 | 9.32 | 10.38 | 7.62 | 7.52 | 9.30 |
+| iq_hold_gain: the weaker, from the balanced hold (dB) | >= 6 | 9.32 | 10.38 | 7.61 | 7.53 | 9.31 |
+| iq_compression: input 1 dB, the weaker (mV peak diff.) | >= 80 | 117.5 | 104.2 | 130.3 | 125.7 | 114.2 |
+| iq_noise: input-referred at 100 MHz, the noisier (nV/rtHz) | <= 6 | 3.27 | 2.89 | 4.07 | 3.96 | 3.08 |
+| iq_noise_frozen_state: off share (%) | <= 2 | 3e-6 | 2e-7 | 6e-6 | 2e-4 | 8e-6 |
+| iq_phase_balance: Q against I less 90 deg (deg) | <= 2 | 0.01 | 0.05 | 0.07 | 0.04 | 0.10 |
+| iq_gain_balance (dB) | <= 0.3 | 0.008 | 0.013 | 0.002 | 0.014 | 0.014 |
+| divider_startup (ns) | <= 10 | 0.55 | 2.26 | 1.80 | 0.54 | 0.53 |
+| iq_settle: AC-coupled nodes and switch gates in the window (mV) | <= 5 | 1.44 | 1.80 | 1.41 | 1.31 | 0.93 |
+| iq_release_step: IF outputs across the release (mV) | <= 10 | 2.99 | 2.98 | 2.93 | 3.10 | 2.17 |
+| iq_power (mW) | <= 7.5 | 8.29, missed | | | | |
+| iq_powerdown: supply current, en low (uA) | <= 20 | 0.43 | 0.0006 | 1.12 | 17.0 | 0.23 |
 | iq_bias_start: en to the lines within 5 mV (ns) | <= 110 | 81.5 | 100.4 | 94.7 | 71.0 | 62.7 |
-| lo_phase duty at the switch gates, shortest / longest (%) | 22 to 29 | 26.3 / 26.7 | 26.5 / 27.3 | 24.8 / 25.4 | 28.0 / 28.5 | 24.7 / 25.3 |
-| lo_phase_overlap / gap at the switch threshold (ps) | <= 15 / <= 5 | 6.9 / 0 | 9.0 / 0 | 1.5 / 1.05 | 13.9 / 0 | 1.1 / 1.1 |
-| lo_phase_peak: vdd less the lowest phase-line peak (mV) | <= 30 | -45.6 | -43.4 | -6.9 | -32.6 | -49.6 |
-| lo_off_share (%) | <= 2 | 4e-9 | 3e-10 | 2e-6 | 3e-6 | 3e-11 |
+| lo_phase duty at the switch gates, shortest / longest (%) | 22 to 29 | 26.5 / 27.0 | 26.2 / 27.0 | 25.6 / 26.2 | 28.0 / 28.5 | 25.0 / 25.6 |
+| lo_phase_overlap / gap at the switch threshold (ps) | <= 15 / <= 5 | 7.9 / 0 | 8.2 / 0 | 5.5 / 0 | 14.0 / 0 | 2.2 / 0 |
+| lo_phase_peak: vdd less the lowest phase-line peak (mV) | <= 30 | -45.7 | -42.4 | -16.2 | -32.6 | -49.8 |
+| lo_off_share (%) | <= 2 | 4e-9 | 4e-10 | 1e-6 | 3e-6 | 2e-11 |
 | lo_quadrature: Q lag (deg) | 88 to 92 | 89.98 | 89.99 | 89.98 | 89.99 | 89.97 |
-| iq_device_stress: largest device voltage (V) | <= 1.65 | 1.49 | 1.44 | 1.36 | 1.27 | 1.60 |
-| iq_rf_headroom: RF pair over Vdsat, own phases, RF idle (V) | >= 0.05 | 0.155 | 0.129 | 0.072 | 0.065 | 0.329 |
+| iq_device_stress: largest device voltage (V) | <= 1.65 | 1.49 | 1.44 | 1.36 | 1.28 | 1.60 |
+| iq_rf_headroom: RF pair over Vdsat, own phases, RF idle (V) | >= 0.05 | 0.156 | 0.128 | 0.079 | 0.064 | 0.328 |
 | iq_tail_headroom (V) | >= 0.05 | 0.164 | 0.116 | 0.071 | 0.122 | 0.179 |
 
 Mismatch, 30 fixed seeds at tt from the balanced hold (mismatch_iq, same run; window 20
 to 40 ns after the release): LO leakage at the I output 1.92 mV and at Q 2.17 mV at the
-worst seed (limit 5 mV); the offsets of I within -7.5 and +9.8 mV and of Q within -6.8
-and +6.5 mV at mean +/- 3 sigma (limit +/- 15 mV); image rejection from the I/Q gain and
-phase errors 27.1 dB at the worst seed (limit 25 dB; the next lowest 30.2 dB).
+worst seed (limit 5 mV); the offsets of I within -7.6 and +9.7 mV and of Q within -7.0
+and +6.3 mV at mean +/- 3 sigma (limit +/- 15 mV); image rejection from the I/Q gain and
+phase errors 27.5 dB at the worst seed (limit 25 dB; the next lowest 30.2 dB).
 
 Benches: powerup_iq (function, balance, start, settle, step, power), hold_iq (gain from
 the hold, headroom with the channel's own phases), noise_iq, compression_iq, powerdown_iq,
@@ -214,8 +214,8 @@ bias_start_iq, lo_phase, lo_current, stress_iq, core_op_iq (held state and headr
 ideal phases), mismatch_iq (the hold_iq deck over 30 seeds). `make ideal-phases
 CORNER=...` runs the core with ideal 25% phases through ph_couple (or, DIRECT=1, straight
 to the gates), outside CI, to set the LO chain's loss apart. At tt the divider draws
-0.496 mA with its input stage (line 0.8 mA), its level conversion 0.750 mA (line 0.3 mA,
-missed) and the phases 2.039 mA into ph_couple and the switch gates (line 1.45 mA,
+0.493 mA with its input stage (line 0.8 mA), its level conversion 0.745 mA (line 0.3 mA,
+missed) and the phases 2.040 mA into ph_couple and the switch gates (line 1.45 mA,
 missed), all from lo_current. The noise is an estimate: noise_iq runs the channel from
 the hold, reads the switch gates' on, off and crossing levels from its window, and holds
 the core's gates at them in .noise runs of the frozen states (one switch of a side on,
@@ -241,13 +241,25 @@ doc/register_layout.png: the routed register in its 100 x 100 um die with its po
 drawn by tools/plot_register.py from the flow's final GDS.
 
 The channel meets every row of its own at the five corners with at least 1.5 dB over the
-6 dB gain margin rows (7.53 dB at ff_hot from power-up) and 15 mV over the headroom rows
-(0.065 V at ff_hot); the first build gave 3.20 dB at ss_hot with the RF pair under its
-Vdsat at four corners. What is not met: the power at tt (8.30 mW against the
+6 dB gain margin rows (7.52 dB at ff_hot from power-up) and 14 mV over the headroom rows
+(0.064 V at ff_hot); the first build gave 3.20 dB at ss_hot with the RF pair under its
+Vdsat at four corners. What is not met: the power at tt (8.29 mW against the
 specification's 7.5 mW) and the phase and level-conversion current lines, each on the
 pending list with its attempts on the lifted drive (doc/failures.md). vb_ph falls by up
 to 28 mV at the release (ss_cold; 19 mV at ss_hot, release_vb_ph_mv in bias_start_iq)
 and comes back through its 15 kohm line in about 60 ns: the window's figures include it.
+
+The channel's crossings (signoff/crossings_iq.toml, `make crossings`, doc/crossings.md)
+run its blocks' benches with slow and fast devices at both supplies and both temperature
+ends, the passives at bcs and at wcs. At ss, 1.08 V, -20 C with bcs passives the level
+conversion once stalled and the channel gave -52 dB: the biased inverters' 20 kohm
+feedback resistor, 15 kohm at its low corner, loaded them until the chain no longer
+restored its levels. It is now 40 kohm, and the power-up there gives 8.73 dB (row
+function_iq_crossing). Four project rows are missed at some crossings and stand on the
+pending list: device voltage at ss, 1.32 V, -20 C (1.69 V, at the release), RF-pair
+headroom at 1.08 V, 85 C with wcs passives, and the phases' overlap and longest duty at
+ff, 1.08 V, 85 C with wcs passives. With mismatch at ss, -20 C a phase line can end short
+of vdd (9 of 40 seeds at ss_cold, lo_phase, outside CI); it is open after three attempts.
 
 ## 3. Use
 
@@ -285,8 +297,9 @@ at build/venv, which the benches' post scripts then use as well.
 
 `make bench BENCH=noise CORNER=ss_hot` runs any one bench at one corner,
 `make layout` draws the core and its picture, doc/mixer_core_layout.png, and
-`make crossings` runs each block's shortest bench at the crossing corners and writes
-doc/crossings.md (outside CI, a few minutes). `make records` runs the model bench and the
+`make crossings` runs each block's shortest bench at the crossing corners of both
+channels and writes doc/crossings.md (outside CI; 1502 s with `tools/crossings 7`, seven
+runs at a time). `make records` runs the model bench and the
 compression bench at tt, ff_hot and ss_cold and then the model's long records (gain
 against RF amplitude, IF frequency and LO drive, two-tone IIP3), writing doc/records.md
 and doc/records.json (outside CI, about 8 minutes). `make plots` draws the datasheet's
@@ -314,9 +327,14 @@ SIGNOFF OPEN means that everything that failed is on the pending list,
 mixer:spec:lo_edges_alike       quad gate rise is 1.81-2.13 times its fall (2.13 at ss_cold, lo_drive): the rise is a resistive pull-up against the turning-on switch's larger load. Out of reach after three attempts, each rerun at the five corners and recorded in doc/attempts/lo_edges_alike/ (doc/failures.md): a PMOS cross-coupled pair; input-gated PMOS pull-ups; feed-forward caps from the opposite input. None held the ratio under 1.3 at all five corners, and wherever it fell the fall had slowed. Earlier tries: more tail current with lower loads up to 2.1 mA, pair 24-72u, coupling caps 0.38-1.3 pF.
 crossing_ff_lv_hot_rf_headroom  crossings (doc/crossings.md): at ff, 1.08 V, 85 C with typical resistors the RF pair has 24 mV over its Vdsat at the LO crossing (row core_rf_headroom, 0.05 V); the tail mirror gives 1.28 mA there instead of 1.2 mA and the typical replica resistor gives the tail 146 mV, so the split of the headroom between tail and RF pair follows the resistor corner; vb_q sits 56 mV under vdd there (its copy of the RF pair's needed source level)
 crossing_ff_passive_wcs_lo      crossings (doc/crossings.md): ff devices with wcs resistors at 1.08 V, -20 C cross the quad gates at 42.6% (row lo_crossing, 44 to 56%): the larger load resistor slows the rise, as in mixer:spec:lo_edges_alike
-mixer:spec:level_current            0.75 mA at tt against the 0.3 mA line (lo_current): two 125 uA pre-amplifiers (0.25 mA), four biased inverters (0.17), their footered copies (0.08) and the chains' output inverters (0.25), which give i_p its 37-41 ps edges at ss_hot. Attempts on the switch drive with lifted gates (doc/failures.md): a DC-coupled pre-amplifier into one inverter an output (no logic levels: its outputs stay over 0.49 V); the output inverters taken out, the footered copy into lo_phase (0.56 and 0.61 mA, duty 36% and 45 ps overlap at ss_hot: i_p's edges 94-108 ps). Earlier, on the DC-coupled drive: 100 uA pre-amplifiers, 1 and 1.25 um biased inverters, three-stage chains, 150 uA pre-amplifiers, each lost ss_hot
+mixer:spec:level_current            0.75 mA at tt against the 0.3 mA line (lo_current): two 125 uA pre-amplifiers (0.25 mA), four biased inverters (0.17), their footered copies (0.08) and the chains' output inverters (0.25), which keep i_p's edges short at ss_hot. Attempts on the switch drive with lifted gates (doc/failures.md): a DC-coupled pre-amplifier into one inverter an output (no logic levels: its outputs stay over 0.49 V); the output inverters taken out, the footered copy into lo_phase (0.56 and 0.61 mA, duty 36% and 45 ps overlap at ss_hot: i_p's edges 94-108 ps). Earlier, on the DC-coupled drive: 100 uA pre-amplifiers, 1 and 1.25 um biased inverters, three-stage chains, 150 uA pre-amplifiers, each lost ss_hot
 mixer:spec:phase_current            2.04 mA at tt against the 1.45 mA line (lo_current, through ph_couple): almost all of it charges the chain's own nodes (about 175 fF a phase: the line 54, the last stage 68, the stages before 50), 2.1 mA by C V f. Attempts with lifted gates (doc/failures.md): every inverter at 0.85 of its width, 1.88 mA (every phase row and iq_hold_gain met at five corners, but iq_rf_headroom 0.034 V at ss_hot with vb_ph at 0.61 vdd; not kept); the first and middle stages at 0.75, 1.90 mA (4.9 ps gap, 78 mV short at ss_hot); smaller devices on the ending edge, 1.92 mA (ff_hot overlap 23 ps or ss_hot lost). A last stage that keeps the line within 30 mV of vdd at ss_hot needs 12.8 um of PMOS
-mixer:spec:iq_power                 8.30 mW at tt against the specification's 7.5 mW (powerup_iq): the LO chain's phases (2.04 mA) and level conversion (0.75 mA) over their lines. Attempts with lifted gates, each at five corners (doc/failures.md): the level conversion without its output inverters (ss_hot lost); lo_phase's inverters at 0.85 of their width, 8.12 mW (rows met, RF-pair headroom lost at ss_hot at that vb_ph); smaller ending-edge devices (ff_hot overlap or ss_hot lost). Four attempts before on the DC-coupled drive; best then 7.547 mW when the channel did not work at ss
+mixer:spec:iq_power                 8.29 mW at tt against the specification's 7.5 mW (powerup_iq): the LO chain's phases (2.04 mA) and level conversion (0.75 mA) over their lines. Attempts with lifted gates, each at five corners (doc/failures.md): the level conversion without its output inverters (ss_hot lost); lo_phase's inverters at 0.85 of their width, 8.12 mW (rows met, RF-pair headroom lost at ss_hot at that vb_ph); smaller ending-edge devices (ff_hot overlap or ss_hot lost). Four attempts before on the DC-coupled drive; best then 7.547 mW when the channel did not work at ss
+single_channel_lo_edges         the single channel's benches (benches/lo_source.inc, powerup.sp, model_records.sp) ramp the 2.5 GHz LO 0.4 V in 40 ps, which is 32 ps from 10 to 90 %, faster than the specification's 40 ps edges read from 10 to 90 %; its rows have not been run with 50 ps ramps (the quadrature channel's 5 GHz LO has them)
+iq_mismatch_phase_peak          with mismatch at ss, -20 C, 1.08 V a phase line can end short of vdd: lo_phase at ss_cold over 40 seeds (scratch runs outside CI; the rows are judged without mismatch at the five corners and the mismatch rows at tt) leaves 9 seeds more than 30 mV short, the worst 457 mV. A line pulse under about 115 ps at vdd/2 no longer reaches vdd there (143 ps nominal), and mismatch of the level conversion's single-ended chains and of the input NANDs' weak NMOS moves a phase by more. Three attempts (doc/failures.md): cross-coupled inverters between each pair's chains (7 of 40 short, one line lost, image rejection at tt 25.4 dB); a second pair on the outputs (slower edges, worse); feedback from each chain's third inverter (narrower phases, 23 of 40 short)
+crossing_iq_stress_ss_hv_cold   crossings of the quadrature channel (doc/crossings.md): at ss, 1.32 V, -20 C (bcs and wcs passives) the largest MOS terminal voltage is 1.689 and 1.691 V against the 1.65 V of row iq_device_stress, across the phase NAND's top NMOS in lo_phase at the release: both its inputs fall together from the hold while its output is low, the node between its two NMOS is kicked to -0.37 V through their gates and stays there until an input rises again, and the output then rises to vdd over it. Not mended
+crossing_iq_rf_headroom_lv_hot  crossings of the quadrature channel: with wcs passives at 1.08 V, 85 C the RF pair has -0.6 mV (ff) and 20 mV (ss) over its Vdsat with the RF idle (row iq_rf_headroom, 0.05 V), the tail 0.169 and 0.108 V; the tail's replica resistor at its high corner gives the tail the headroom the RF pair lacks, as in crossing_ff_lv_hot_rf_headroom. The gain from the hold there is 7.57 and 8.86 dB. Not mended
+crossing_iq_overlap_ff_lv_hot   crossings of the quadrature channel: with wcs passives at ff, 1.08 V, 85 C the phases overlap by 16.1 ps at the switch threshold (row lo_phase_overlap, 15 ps) and the longest is 29.03 % of the period (row lo_phase_duty_max, 29 %); cause not isolated. Not mended
 ```
 
 ## 5. Files
@@ -335,6 +353,6 @@ mixer:spec:iq_power                 8.30 mW at tt against the specification's 7.
 | `mixer/records.py`, `mixer/spice.py` | the model's long records; ngspice runs of the command benches |
 | `tools/` | the Python set-up (`python-env`), the crossings runner, the datasheet's plots and the routed register's picture (`plot_register.py`) |
 | `tests/` | pytest of the measurements, the rules script and the set-up; planted faults under `tests/faults/` |
-| `signoff/` | sign-off configurations (mixer, core, crossings; ideal_phases, run by `make ideal-phases` and not in CI), the blocks, benches and own rows the mixer and the crossings share (`mixer.project.toml`), the locked limits and the pending list |
+| `signoff/` | sign-off configurations (mixer, core, crossings and crossings_iq, run by `make crossings` and not in CI; ideal_phases, run by `make ideal-phases` and not in CI), the blocks, benches and own rows the mixer and the crossings share (`mixer.project.toml`), the locked limits and the pending list |
 | `doc/attempts/` | patches tried on an unmet row, their records and the script that reruns them |
 | `doc/` | datasheet and its plots, model records, design review, design failures, gain budget, crossings, the layout picture |

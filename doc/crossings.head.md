@@ -57,3 +57,15 @@ signoff/pending with its cause: lo_edges_alike at every crossing (as at the
 specification's corners), lo_crossing at ff_passive_wcs (42.6%), and core_rf_headroom at
 ff_lv_hot (24 mV, 33 mV before vb_q followed the RF pair's needed source level). Every
 other row holds at every crossing; the gain stays at 4.46 dB or more.
+
+For the quadrature channel, the whole power-up at ss_lv_cold_bcs gives 8.73 dB for the
+weaker of I and Q (row function_iq_crossing, 3 dB). There the channel once gave -52 dB:
+the level conversion's biased inverters, their 20 kohm feedback resistor at 15 kohm at
+its low corner, no longer restored the levels, and the phases never reached the switch
+gates (doc/failures.md); the resistor is now 40 kohm. From the hold the weaker gain is
+7.53 dB or more at every crossing, and lo_phase_peak holds at all sixteen. The run below
+misses four rows of the project's, each on signoff/pending with its cause:
+iq_device_stress at ss_hv_cold_bcs and ss_hv_cold_wcs (1.689 and 1.691 V against
+1.65 V), iq_rf_headroom at ff_lv_hot_wcs (-0.6 mV) and ss_lv_hot_wcs (20 mV), and
+lo_phase_overlap and lo_phase_duty_max at ff_lv_hot_wcs (16.1 ps, 29.03 %). The run was
+made with an uncommitted edit of signoff/pending only, which no bench reads.

@@ -286,17 +286,16 @@ gives them (their paths are among those the setup slack above covers).
 
 A host: applies the supply and the bench current with rst_n low; releases rst_n; writes
 0x03 (en high, div_rst held); starts the LO; waits 180 ns (the bias lines settle within
-5 mV in 100.4 ns at ss_cold, iq_bias_start, and the follower gates in 175 ns, both in
-the run of section 4); writes
-0x01 (div_rst cleared). The divider starts within 2.3 ns of the last write's eighth edge
-(divider_startup, 2.23 ns at ss_cold), the switch gates gain their lift with a time
+5 mV in 100.4 ns at ss_cold, iq_bias_start, and the follower gates in 174 ns, both in
+the run of section 14); writes 0x01 (div_rst cleared). The divider starts within 2.3 ns
+of the last write's eighth edge (divider_startup, 2.26 ns at ss_cold), the switch gates gain their lift with a time
 constant of at most 2.4 ns, and the outputs settle from the balanced hold. The powerup_iq
 bench runs this sequence from zero supply with the register in Icarus through d_cosim.
 To power down, write 0x00 or hold rst_n low.
 
 ## 14. Electrical characteristics
 
-From the sign-off run of section 4 (the CI run of commit d3ebc18), all blocks of mixer_iq
+From the sign-off run of the CI run of commit 8b65c93 (2026-12-26), all blocks of mixer_iq
 as schematic netlists (the drawn core is the single channel's); powerup_iq unless named;
 an empty cell is a row judged at tt only. The noise is an estimate from .noise at frozen
 states (noise_iq: the switch gates held at the on, off and crossing levels read from the
@@ -304,29 +303,29 @@ run's own transient, the states weighted by their time shares).
 
 | parameter | source | limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| I / Q conversion gain after power-up, 20 mV RF (dB) | schematic | >= 3; >= 6 (margin row) | 9.33 / 9.31 | 10.40 / 10.39 | 7.58 / 7.58 | 7.54 / 7.53 | 9.30 / 9.30 |
-| weaker of I and Q from the balanced hold, hold_iq (dB) | schematic | >= 6 | 9.32 | 10.38 | 7.59 | 7.53 | 9.29 |
-| input 1 dB compression, weaker of I and Q, compression_iq (mV peak diff.) | schematic | >= 80 | 117.6 | 104.1 | 130.2 | 125.7 | 114.1 |
-| input-referred noise at 100 MHz, noisier of I and Q, noise_iq (nV/rtHz) | schematic, estimate | <= 6 | 3.26 | 2.90 | 4.06 | 3.95 | 3.07 |
-| Q against I less 90 degrees (deg) | schematic | <= 2 | 0.03 | 0.05 | 0.07 | 0.09 | 0.12 |
-| I/Q gain balance (dB) | schematic | <= 0.3 | 0.012 | 0.013 | 0.001 | 0.011 | 0.004 |
-| divider start after the release (ns) | schematic | <= 10 | 0.54 | 2.23 | 1.81 | 0.52 | 0.51 |
-| total power, LO and RF running, with the bench current (mW) | schematic | <= 7.5 | 8.30, missed | 6.08 | 6.32 | 7.46 | 10.53 |
-| supply current with en low (uA), powerdown_iq | schematic | <= 20 | 0.44 | 0.0008 | 1.12 | 17.1 | 0.23 |
+| I / Q conversion gain after power-up, 20 mV RF (dB) | schematic | >= 3; >= 6 (margin row) | 9.33 / 9.32 | 10.40 / 10.38 | 7.62 / 7.62 | 7.54 / 7.52 | 9.30 / 9.31 |
+| weaker of I and Q from the balanced hold, hold_iq (dB) | schematic | >= 6 | 9.32 | 10.38 | 7.61 | 7.53 | 9.31 |
+| input 1 dB compression, weaker of I and Q, compression_iq (mV peak diff.) | schematic | >= 80 | 117.5 | 104.2 | 130.3 | 125.7 | 114.2 |
+| input-referred noise at 100 MHz, noisier of I and Q, noise_iq (nV/rtHz) | schematic, estimate | <= 6 | 3.27 | 2.89 | 4.07 | 3.96 | 3.08 |
+| Q against I less 90 degrees (deg) | schematic | <= 2 | 0.01 | 0.05 | 0.07 | 0.04 | 0.10 |
+| I/Q gain balance (dB) | schematic | <= 0.3 | 0.008 | 0.013 | 0.002 | 0.014 | 0.014 |
+| divider start after the release (ns) | schematic | <= 10 | 0.55 | 2.26 | 1.80 | 0.54 | 0.53 |
+| total power, LO and RF running, with the bench current (mW) | schematic | <= 7.5 | 8.29, missed | 6.08 | 6.37 | 7.45 | 10.50 |
+| supply current with en low (uA), powerdown_iq | schematic | <= 20 | 0.43 | 0.0006 | 1.12 | 17.0 | 0.23 |
 | bias start, en to the lines within 5 mV (ns), bias_start_iq | schematic | <= 110 | 81.5 | 100.4 | 94.7 | 71.0 | 62.7 |
-| phase duty at the switch gates, lo_phase (%) | schematic | 22 to 29 | 26.3 to 26.7 | 26.5 to 27.3 | 24.8 to 25.4 | 28.0 to 28.5 | 24.7 to 25.3 |
-| phase overlap / gap at the switch threshold, lo_phase (ps) | schematic | <= 15 / <= 5 | 6.9 / 0 | 9.0 / 0 | 1.5 / 1.05 | 13.9 / 0 | 1.1 / 1.1 |
-| vdd less the lowest phase-line peak, lo_phase (mV) | schematic | <= 30 | -45.6 | -43.4 | -6.9 | -32.6 | -49.6 |
-| RF pair over its Vdsat, the channel's own phases, RF idle, hold_iq (V) | schematic | >= 0.05 | 0.155 | 0.129 | 0.072 | 0.065 | 0.329 |
+| phase duty at the switch gates, lo_phase (%) | schematic | 22 to 29 | 26.5 to 27.0 | 26.2 to 27.0 | 25.6 to 26.2 | 28.0 to 28.5 | 25.0 to 25.6 |
+| phase overlap / gap at the switch threshold, lo_phase (ps) | schematic | <= 15 / <= 5 | 7.9 / 0 | 8.2 / 0 | 5.5 / 0 | 14.0 / 0 | 2.2 / 0 |
+| vdd less the lowest phase-line peak, lo_phase (mV) | schematic | <= 30 | -45.7 | -42.4 | -16.2 | -32.6 | -49.8 |
+| RF pair over its Vdsat, the channel's own phases, RF idle, hold_iq (V) | schematic | >= 0.05 | 0.156 | 0.128 | 0.079 | 0.064 | 0.328 |
 | tail over its Vdsat, hold_iq (V) | schematic | >= 0.05 | 0.164 | 0.116 | 0.071 | 0.122 | 0.179 |
-| largest MOS terminal voltage, stress_iq (V) | schematic | <= 1.65 | 1.49 | 1.44 | 1.36 | 1.27 | 1.60 |
+| largest MOS terminal voltage, stress_iq (V) | schematic | <= 1.65 | 1.49 | 1.44 | 1.36 | 1.28 | 1.60 |
 | highest switch gate over the release, stress_iq (V) | schematic | | 1.40 | 1.34 | 1.29 | 1.22 | 1.53 |
 
 The switch gates are lifted above vdd (section 10): the on gate peaks at 1.53 V at
 ff_cold, and at the release vb_ph falls by up to 28 mV (ss_cold) and comes back in about
-60 ns, within the window's figures. At tt the divider draws 0.496 mA, its level
-conversion 0.750 mA (line 0.3 mA, missed) and the phases 2.039 mA into ph_couple and the
-switch gates (line 1.45 mA, missed; lo_current). The total power at tt is 8.30 mW
+60 ns, within the window's figures. At tt the divider draws 0.493 mA, its level
+conversion 0.745 mA (line 0.3 mA, missed) and the phases 2.040 mA into ph_couple and the
+switch gates (line 1.45 mA, missed; lo_current). The total power at tt is 8.29 mW
 against the specification's 7.5 mW.
 
 I and Q gain at each corner, from the powerup_iq runs of the same sign-off run
@@ -344,9 +343,9 @@ same run, schematic):
 |---|---|---|
 | LO leakage, 2.5 GHz at the I output, worst seed (mV peak diff.) | <= 5 | 1.92 |
 | LO leakage at the Q output, worst seed (mV peak diff.) | <= 5 | 2.17 |
-| I output DC offset, untrimmed, mean -/+ 3 sigma (mV) | within +/-15 | -7.5 to +9.8 |
-| Q output DC offset, untrimmed, mean -/+ 3 sigma (mV) | within +/-15 | -6.8 to +6.5 |
-| image rejection from the I/Q gain and phase errors, worst seed (dB) | >= 25 | 27.1 (the next lowest 30.2) |
+| I output DC offset, untrimmed, mean -/+ 3 sigma (mV) | within +/-15 | -7.6 to +9.7 |
+| Q output DC offset, untrimmed, mean -/+ 3 sigma (mV) | within +/-15 | -7.0 to +6.3 |
+| image rejection from the I/Q gain and phase errors, worst seed (dB) | >= 25 | 27.5 (the next lowest 30.2) |
 
 The offsets are taken over the window, while the step of the core's IF nodes across the
 release still decays through the followers' 30 ns coupling.
@@ -378,14 +377,31 @@ power-down current, the phase bench's duty, overlap, gap, phase peak, off share 
 quadrature, the RF-pair and tail headroom with the channel's own phases, device voltages,
 the mismatch rows (LO leakage, offsets, image rejection), the register's benches in
 Icarus and in d_cosim, and the flow's rows. Open, each with its attempts in
-doc/failures.md: the power at tt and the phase and level-conversion current lines. The
+doc/failures.md: the power at tt and the phase and level-conversion current lines.
+
+Outside CI, the channel's blocks run at 16 crossings (signoff/crossings_iq.toml,
+`make crossings`, doc/crossings.md): slow and fast devices at 1.08 and 1.32 V, -20 and
+85 C, the passives at bcs and at wcs. The channel converts at every one of them: from the
+hold the weaker of I and Q is 7.53 dB or more, and from power-up at ss, 1.08 V, -20 C
+with bcs passives, where it once gave -52 dB, 8.73 dB. Four project rows are missed at
+some crossings: the largest device voltage at ss, 1.32 V, -20 C (1.69 V at the release,
+against 1.65 V), the RF pair's headroom at 1.08 V, 85 C with wcs passives (-0.6 mV at
+ff, 20 mV at ss), and the phases' overlap and longest duty at ff, 1.08 V, 85 C with wcs
+passives (16.1 ps, 29.03 %). With mismatch at ss, -20 C, 1.08 V a phase line can end
+short of vdd: over 40 seeds at ss_cold (lo_phase) 9 end more than 30 mV short, the worst
+457 mV; the mismatch rows are judged at tt, where they hold. Each of these stands on the
 pending list, as CI prints it:
 
 ```
 mixer:spec:lo_edges_alike       quad gate rise is 1.81-2.13 times its fall (2.13 at ss_cold, lo_drive): the rise is a resistive pull-up against the turning-on switch's larger load. Out of reach after three attempts, each rerun at the five corners and recorded in doc/attempts/lo_edges_alike/ (doc/failures.md): a PMOS cross-coupled pair; input-gated PMOS pull-ups; feed-forward caps from the opposite input. None held the ratio under 1.3 at all five corners, and wherever it fell the fall had slowed. Earlier tries: more tail current with lower loads up to 2.1 mA, pair 24-72u, coupling caps 0.38-1.3 pF.
 crossing_ff_lv_hot_rf_headroom  crossings (doc/crossings.md): at ff, 1.08 V, 85 C with typical resistors the RF pair has 24 mV over its Vdsat at the LO crossing (row core_rf_headroom, 0.05 V); the tail mirror gives 1.28 mA there instead of 1.2 mA and the typical replica resistor gives the tail 146 mV, so the split of the headroom between tail and RF pair follows the resistor corner; vb_q sits 56 mV under vdd there (its copy of the RF pair's needed source level)
 crossing_ff_passive_wcs_lo      crossings (doc/crossings.md): ff devices with wcs resistors at 1.08 V, -20 C cross the quad gates at 42.6% (row lo_crossing, 44 to 56%): the larger load resistor slows the rise, as in mixer:spec:lo_edges_alike
-mixer:spec:level_current            0.75 mA at tt against the 0.3 mA line (lo_current): two 125 uA pre-amplifiers (0.25 mA), four biased inverters (0.17), their footered copies (0.08) and the chains' output inverters (0.25), which give i_p its 37-41 ps edges at ss_hot. Attempts on the switch drive with lifted gates (doc/failures.md): a DC-coupled pre-amplifier into one inverter an output (no logic levels: its outputs stay over 0.49 V); the output inverters taken out, the footered copy into lo_phase (0.56 and 0.61 mA, duty 36% and 45 ps overlap at ss_hot: i_p's edges 94-108 ps). Earlier, on the DC-coupled drive: 100 uA pre-amplifiers, 1 and 1.25 um biased inverters, three-stage chains, 150 uA pre-amplifiers, each lost ss_hot
+mixer:spec:level_current            0.75 mA at tt against the 0.3 mA line (lo_current): two 125 uA pre-amplifiers (0.25 mA), four biased inverters (0.17), their footered copies (0.08) and the chains' output inverters (0.25), which keep i_p's edges short at ss_hot. Attempts on the switch drive with lifted gates (doc/failures.md): a DC-coupled pre-amplifier into one inverter an output (no logic levels: its outputs stay over 0.49 V); the output inverters taken out, the footered copy into lo_phase (0.56 and 0.61 mA, duty 36% and 45 ps overlap at ss_hot: i_p's edges 94-108 ps). Earlier, on the DC-coupled drive: 100 uA pre-amplifiers, 1 and 1.25 um biased inverters, three-stage chains, 150 uA pre-amplifiers, each lost ss_hot
 mixer:spec:phase_current            2.04 mA at tt against the 1.45 mA line (lo_current, through ph_couple): almost all of it charges the chain's own nodes (about 175 fF a phase: the line 54, the last stage 68, the stages before 50), 2.1 mA by C V f. Attempts with lifted gates (doc/failures.md): every inverter at 0.85 of its width, 1.88 mA (every phase row and iq_hold_gain met at five corners, but iq_rf_headroom 0.034 V at ss_hot with vb_ph at 0.61 vdd; not kept); the first and middle stages at 0.75, 1.90 mA (4.9 ps gap, 78 mV short at ss_hot); smaller devices on the ending edge, 1.92 mA (ff_hot overlap 23 ps or ss_hot lost). A last stage that keeps the line within 30 mV of vdd at ss_hot needs 12.8 um of PMOS
-mixer:spec:iq_power                 8.30 mW at tt against the specification's 7.5 mW (powerup_iq): the LO chain's phases (2.04 mA) and level conversion (0.75 mA) over their lines. Attempts with lifted gates, each at five corners (doc/failures.md): the level conversion without its output inverters (ss_hot lost); lo_phase's inverters at 0.85 of their width, 8.12 mW (rows met, RF-pair headroom lost at ss_hot at that vb_ph); smaller ending-edge devices (ff_hot overlap or ss_hot lost). Four attempts before on the DC-coupled drive; best then 7.547 mW when the channel did not work at ss
+mixer:spec:iq_power                 8.29 mW at tt against the specification's 7.5 mW (powerup_iq): the LO chain's phases (2.04 mA) and level conversion (0.75 mA) over their lines. Attempts with lifted gates, each at five corners (doc/failures.md): the level conversion without its output inverters (ss_hot lost); lo_phase's inverters at 0.85 of their width, 8.12 mW (rows met, RF-pair headroom lost at ss_hot at that vb_ph); smaller ending-edge devices (ff_hot overlap or ss_hot lost). Four attempts before on the DC-coupled drive; best then 7.547 mW when the channel did not work at ss
+single_channel_lo_edges         the single channel's benches (benches/lo_source.inc, powerup.sp, model_records.sp) ramp the 2.5 GHz LO 0.4 V in 40 ps, which is 32 ps from 10 to 90 %, faster than the specification's 40 ps edges read from 10 to 90 %; its rows have not been run with 50 ps ramps (the quadrature channel's 5 GHz LO has them)
+iq_mismatch_phase_peak          with mismatch at ss, -20 C, 1.08 V a phase line can end short of vdd: lo_phase at ss_cold over 40 seeds (scratch runs outside CI; the rows are judged without mismatch at the five corners and the mismatch rows at tt) leaves 9 seeds more than 30 mV short, the worst 457 mV. A line pulse under about 115 ps at vdd/2 no longer reaches vdd there (143 ps nominal), and mismatch of the level conversion's single-ended chains and of the input NANDs' weak NMOS moves a phase by more. Three attempts (doc/failures.md): cross-coupled inverters between each pair's chains (7 of 40 short, one line lost, image rejection at tt 25.4 dB); a second pair on the outputs (slower edges, worse); feedback from each chain's third inverter (narrower phases, 23 of 40 short)
+crossing_iq_stress_ss_hv_cold   crossings of the quadrature channel (doc/crossings.md): at ss, 1.32 V, -20 C (bcs and wcs passives) the largest MOS terminal voltage is 1.689 and 1.691 V against the 1.65 V of row iq_device_stress, across the phase NAND's top NMOS in lo_phase at the release: both its inputs fall together from the hold while its output is low, the node between its two NMOS is kicked to -0.37 V through their gates and stays there until an input rises again, and the output then rises to vdd over it. Not mended
+crossing_iq_rf_headroom_lv_hot  crossings of the quadrature channel: with wcs passives at 1.08 V, 85 C the RF pair has -0.6 mV (ff) and 20 mV (ss) over its Vdsat with the RF idle (row iq_rf_headroom, 0.05 V), the tail 0.169 and 0.108 V; the tail's replica resistor at its high corner gives the tail the headroom the RF pair lacks, as in crossing_ff_lv_hot_rf_headroom. The gain from the hold there is 7.57 and 8.86 dB. Not mended
+crossing_iq_overlap_ff_lv_hot   crossings of the quadrature channel: with wcs passives at ff, 1.08 V, 85 C the phases overlap by 16.1 ps at the switch threshold (row lo_phase_overlap, 15 ps) and the longest is 29.03 % of the period (row lo_phase_duty_max, 29 %); cause not isolated. Not mended
 ```

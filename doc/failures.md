@@ -906,8 +906,8 @@ Single runs of each bench at the corners named.
 
 ## Quadrature channel: no conversion at ss, 1.08 V, -20 C with the low resistor corner (mended)
 Seen: powerup_iq at ss, 1.08 V, -20 C with resistors and capacitors at bcs, LO edges 40 ps
-from 10 to 90 %: I -56.5 dB and Q -56.8 dB on the committed circuit before this fix (a
-single run: -52.2 dB for the weaker of I and Q); hold_iq there -1.5 dB, RF pair 0.13 V
+from 10 to 90 %: -52.2 dB for the weaker of I and Q on the circuit before this fix;
+hold_iq there -1.5 dB, RF pair 0.13 V
 under its Vdsat; lo_phase stopped on a measure, its phase lines never reaching vdd/2. The
 divider ran and the register acted. The five corners pair slow devices with wcs
 resistors when cold, and the crossings had run only the single channel.
@@ -923,33 +923,38 @@ peak 0.5 V under vdd. With wcs resistors (ss_cold) the same devices gave 47.4 % 
 Fix: feedback 40 kohm (ip/lo_divider.sp), 30 kohm at its low corner; 80 kohm gave the
 same figures there. lo_phase at the crossing then: i_p at 48.6 %, 49 and 56 ps edges,
 phases 140 ps wide at vdd/2, lines 40 mV over vdd; hold_iq 8.74 dB; powerup_iq 8.73 dB
-for the weaker of I and Q. The benches' 5 GHz LO now has 40 ps edges from 10 to 90 %
-(50 ps ramps); it had ramped 0.4 V in 40 ps.
+for the weaker of I and Q. The case stays as row function_iq_crossing in
+signoff/crossings_iq.toml, whose 16 crossings run every quadrature block (doc/crossings.md).
+The benches' 5 GHz LO now has 40 ps edges from 10 to 90 % (50 ps ramps); it had ramped
+0.4 V in 40 ps.
 
-## Quadrature channel: phase lines short of vdd with mismatch at ss, -20 C
-Seen: with the feedback at 40 kohm, lo_phase at ss_cold (wcs passives) with 40 seeds:
-9 of 40 left a phase line more than 30 mV under vdd, the worst 457 mV (seed 16), with
-the shortest phase at 14.7 % of the period at the switch gates (row lo_phase_duty_min,
-22 %, holds only without mismatch).
-Cause: mismatch of the four single-ended chains of the level conversion moves each
-output's duty on its own (seed 16: i_p 52.3 %, i_n 46.5 %), and a phase formed from two
-of them loses both errors; seed 17, with the outputs within 0.7 % of 50 %, lost its
-ph180 to the input NAND of qa (its weak NMOS ends a phase late, and its duty there was
-56 % against 60 % for the other three). A line pulse under about 115 ps wide at vdd/2
-no longer reaches vdd at ss, -20 C.
-Attempts (three seeds, ss_cold, scratch runs of the lo_phase deck outside signoff, whose
-device order differs, so their seeds are not signoff's):
-1. Weak cross-coupled inverters (0.4/0.16 um) between each pair's third nodes: the
-   worst line short 82, -2 and 139 mV, against 204, 457 and 259 mV without them.
-2. Attempt 1 with a second cross-coupled pair (0.8/0.3 um) on the outputs i_p, i_n and
-   q_p, q_n: 142, 250 and 314 mV; the outputs' edges slowed to 56 to 76 ps.
-Kept: attempt 1 (ip/lo_divider.sp, lo_keep). At the five corners lo_phase meets every
-row: overlap 12.0 ps at ff_hot (14.0 without it), gap 3.0 ps at ff_cold (2.25 ps of
-overlap without it); level conversion 0.78 mA at tt (0.75). Over signoff's 40 seeds at
-ss_cold (`signoff sim` of lo_phase on a scratch configuration with a 40-sample row):
-7 seeds end more than 30 mV short, the worst 137 mV, and one loses a phase line
-altogether (its measure finds no edge); at ss, 1.08 V, -20 C with bcs passives 23 of 40
-fail, 13 with a line lost. Open (signoff/pending, iq_mismatch_phase_peak): the phase
-chain needs a pulse of about 115 ps at vdd/2 on the line to reach vdd at ss, -20 C, and
-mismatch of the single-ended chains and of the input NANDs' weak NMOS moves a phase's
-width by more than the 15 to 40 ps it has over that.
+## Quadrature channel: phase lines short of vdd with mismatch at ss, -20 C (open)
+Seen: lo_phase at ss_cold (wcs passives) over 40 seeds (`signoff sim` of lo_phase on a
+scratch configuration with a 40-sample row on lo_phase.ph_short_mv), feedback at 40
+kohm: 9 of 40 seeds leave a phase line more than 30 mV under vdd, the worst 457 mV, its
+shortest phase at 14.7 % of the period at the switch gates. The rows are judged without
+mismatch at the five corners, and the mismatch rows at tt.
+Cause: at ss, -20 C, 1.08 V a line pulse under about 115 ps wide at vdd/2 no longer
+reaches vdd, and the nominal pulse is 143 ps. Mismatch moves a phase's width by more:
+each output of the level conversion is a single-ended chain whose duty follows its own
+trip points, and a phase formed from two of them takes both errors. A 20 mV shift of one
+device's threshold (scratch runs at ss_cold, attempt 1's keepers in place) moves a phase
+by 11 ps for the biased inverter's NMOS, 13 ps for its footered copy's, 7 ps for each
+output inverter's, 7 ps for an input NAND's weak NMOS and 5 ps for the first inverter
+after the phase NAND.
+Attempts:
+1. Weak cross-coupled inverters (0.4/0.16 um) between the third nodes of each pair's
+   chains: 7 of 40 seeds short at ss_cold, the worst 137 mV, but one seed lost a line
+   altogether; at tt the worst image rejection of 30 seeds fell from 27.5 to 25.4 dB
+   (mismatch_iq), the keepers' own 0.16 um NMOS adding offset. Reverted.
+2. Attempt 1 with a second cross-coupled pair (0.8/0.3 um) on i_p, i_n and q_p, q_n
+   (three seeds, scratch runs): worse than attempt 1, the outputs' edges slowed to 56 to
+   76 ps.
+3. Each chain's feedback resistor taken from its third inverter's output instead of its
+   first (attempt 1's keepers in place): the outputs sit at 48.6 to 51.2 % duty at the
+   five corners and the footered copy's offset moves a phase by a third as much (4.5
+   against 12.9 ps), but the phases at ss_cold are 14 ps narrower (128.5 against 142.8 ps at vdd/2):
+   23 of 40 seeds short there. Not kept.
+Open on signoff/pending (iq_mismatch_phase_peak) with the figures of the circuit as
+built. Larger devices in the level conversion's chains (Pelgrom: twice the area for 0.7
+of the spread) cost current on a line already over its limit.
