@@ -150,10 +150,8 @@ XMsb  hb   vn_bias vss vss  sg13_lv_nmos  w=20u  l=0.5u   ng=5
 .subckt lo_level1 cin en out vdd vss
 * coupling 55 fF MIM: ~85% of the swing at the inverter's input
 XCc   x    cin              cap_cmim      w=6u   l=6u
-* feedback 40 kohm rhigh (30 kohm at its low corner): it loads y, and
-* under ~20 kohm the stage's gain at ss, 1.08 V, -20 C no longer restores
-* the levels (the chain stalls); ~0.6 ns with the input, short against the
-* release
+* feedback 40 kohm rhigh: under ~20 kohm (its low corner) it loads y and
+* the chain stalls at ss, 1.08 V, -20 C; ~0.6 ns, short against the release
 XRf   y    x    vss         rhigh         w=0.5u l=14u    b=0
 * biased inverter 3u/1.5u, the smallest with edges at ss, 85 C; footer on en
 * twice the NMOS (the fall's share moves little with the corner)
