@@ -351,7 +351,7 @@ crossing_iq_overlap_ff_lv_hot   crossings of the quadrature channel: with wcs pa
 | `mixer/measure/` | the benches' measurements, one module a figure family (`python3 -m mixer.measure CMD`): spectrum (FFT gain, leakage, offset, gain budget), quadrature (I/Q balance, image rejection, divider start), noise (frozen-state weighting, the switch gates' levels), compression (the search, IIP3), stress (the netlist listing, device voltages), settle |
 | `mixer/model_fit.py` | the model's parameters from the block runs of one corner |
 | `mixer/records.py`, `mixer/spice.py` | the model's long records; ngspice runs of the command benches |
-| `tools/` | the Python set-up (`python-env`), the crossings runner, the datasheet's plots and the routed register's picture (`plot_register.py`) |
+| `tools/` | the Python set-up (`python-env`), the crossings runner and the quadrature crossings' corner list (`crossings_iq_corners`), the datasheet's plots and the routed register's picture (`plot_register.py`) |
 | `tests/` | pytest of the measurements, the rules script and the set-up; planted faults under `tests/faults/` |
 | `signoff/` | sign-off configurations (mixer, core, crossings and crossings_iq, run by `make crossings` and not in CI; ideal_phases, run by `make ideal-phases` and not in CI), the blocks, benches and own rows the mixer and the crossings share (`mixer.project.toml`), the locked limits and the pending list |
 | `doc/attempts/` | patches tried on an unmet row, their records and the script that reruns them |
